@@ -1,0 +1,34 @@
+import argparse
+import sys
+from pathlib import Path
+
+from farsen.blocks.cells import CELLS
+from farsen.kits import KitError, load_kit
+from farsen.primitives import SizeError
+from farsen.writers import magic
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m farsen.layout", description="draw cells and write their GDS")
+    parser.add_argument("kit")
+    parser.add_argument("cells", nargs="+", help="cell names, or all")
+    parser.add_argument("--out", default=None, help="folder for .mag and .gds (default build/KIT)")
+    args = parser.parse_args(argv)
+    try:
+        kit = load_kit(args.kit)
+        names = list(CELLS) if args.cells == ["all"] else args.cells
+        for name in names:
+            if name not in CELLS:
+                raise SizeError(f"unknown cell {name}, known cells: {', '.join(CELLS)}")
+            layout = CELLS[name](kit)
+            gds = magic.write(kit, layout, Path(args.out or f"build/{kit.name}"))
+            x0, y0, x1, y1 = layout.bbox()
+            print(f"{name}: {gds} {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    except (KitError, SizeError, magic.MagicError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
