@@ -68,16 +68,14 @@ def sa_latch(kit):
                     d="tail", g="SAE", s="VSS"),
             mos_row(kit, type="n", w=inverter.get("wn"), l=inverter.get("l"), fingers=1, d="DOUT", g="lat", s="VSS"),
             mos_row(kit, type="n", w=inverter.get("wn"), l=inverter.get("l"), fingers=1, d="DOUTB", g="latb", s="VSS"),
-        ]),
+        ] + latch_pair(kit, s, "n", "lat", "latb", "di", "dib")),
         Row(islands=input_pair(kit, s, "BL", "BLB", "di", "dib", "tail")),
-        Row(islands=latch_pair(kit, s, "n", "lat", "latb", "di", "dib")),
     ]
     p_rows = [
-        Row(flip=True, islands=latch_pair(kit, s, "p", "lat", "latb", "VDD", "VDD") + [
+        Row(islands=latch_pair(kit, s, "p", "lat", "latb", "VDD", "VDD") + [
             mos_row(kit, type="p", w=inverter.get("wp"), l=inverter.get("l"), fingers=1, d="DOUT", g="lat", s="VDD"),
             mos_row(kit, type="p", w=inverter.get("wp"), l=inverter.get("l"), fingers=1, d="DOUTB", g="latb", s="VDD"),
-        ]),
-        Row(islands=reset(kit, s, "lat", "latb", "SAE", "VDD") + reset(kit, s, "di", "dib", "SAE", "VDD")),
+        ] + reset(kit, s, "lat", "latb", "SAE", "VDD") + reset(kit, s, "di", "dib", "SAE", "VDD")),
     ]
     return build(kit, "sa_latch", [Region("n", n_rows), Region("p", p_rows)],
                  ["BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS"])

@@ -18,6 +18,10 @@ class Region:
     kind: str
     rows: list
 
+    @property
+    def ring_net(self):
+        return "VSS" if self.kind == "n" else "VDD"
+
 
 @dataclass
 class Track:
@@ -34,6 +38,8 @@ class Placed:
     down: list = field(default_factory=list)
     up_tracks: dict = field(default_factory=dict)
     down_tracks: dict = field(default_factory=dict)
+    ring_up: list = field(default_factory=list)
+    ring_down: list = field(default_factory=list)
 
 
 def extent(rects, layers, axis):
@@ -45,8 +51,8 @@ def extent(rects, layers, axis):
     return min(r.x0 for r in chosen), max(r.x1 for r in chosen)
 
 
-def place_row(kit, r, row):
-    """Draw a row at y = 0 and give each side's nets a track, nearest track first."""
+def place_row(kit, r, row, ring_up=None, ring_down=None):
+    """Draw a row at y = 0 and give each side's nets a track; a side facing the ring reaches it directly."""
     placed, x = Placed(), 0.0
     space = kit.snap(max(r["diff_space"], r["local_space"] + 2 * (r["end"] - r["cut0_gate_space"] - r["cut0_size"])))
     for island in row.islands:
@@ -55,7 +61,12 @@ def place_row(kit, r, row):
         for pin in drawn.pins:
             upward = (pin.side == "strip") != row.flip
             pin.y = -pin.y if row.flip else pin.y
-            (placed.up if upward else placed.down).append(pin)
+            if upward and pin.net == ring_up:
+                placed.ring_up.append(pin)
+            elif not upward and pin.net == ring_down:
+                placed.ring_down.append(pin)
+            else:
+                (placed.up if upward else placed.down).append(pin)
         x += drawn.width + space
     if row.flip:
         placed.rects = [Rect(q.layer, q.x0, -q.y1, q.x1, -q.y0) for q in placed.rects]
@@ -76,7 +87,8 @@ def place_row(kit, r, row):
 def shifted(placed, dy):
     out = Placed()
     out.rects = [q.moved(0, dy) for q in placed.rects]
-    for source, target in ((placed.up, out.up), (placed.down, out.down)):
+    for source, target in ((placed.up, out.up), (placed.down, out.down),
+                           (placed.ring_up, out.ring_up), (placed.ring_down, out.ring_down)):
         for pin in source:
             target.append(type(pin)(pin.net, pin.x, pin.side, pin.y + dy))
     out.up_tracks = {n: y + dy for n, y in placed.up_tracks.items()}
@@ -95,12 +107,13 @@ def li_reach(placed, r, side):
     return min([local[0]] + ends)
 
 
-def stack(kit, r, rows, base):
+def stack(kit, r, rows, base, ring_net):
     """Stack rows upward from y = base for the lowest down track; keep tracks, stubs and bodies apart."""
     body = {"ndiff", "pdiff", "poly"}
     placed = []
-    for row in rows:
-        p = place_row(kit, r, row)
+    for index, row in enumerate(rows):
+        p = place_row(kit, r, row, ring_up=ring_net if index == len(rows) - 1 else None,
+                      ring_down=ring_net if index == 0 else None)
         if not placed:
             lowest = min(list(p.down_tracks.values()) + [extent(p.rects, body, "y")[0]])
             placed.append(shifted(p, base - lowest))
@@ -128,7 +141,7 @@ def build(kit, name, regions, ports):
     # rows of every region, each stacked from y = 0
     stacks, tracks = [], []
     for region in regions:
-        stacks.append(stack(kit, r, region.rows, 0.0))
+        stacks.append(stack(kit, r, region.rows, 0.0, region.ring_net))
 
     all_rects = [q for rows in stacks for p in rows for q in p.rects]
     xs = extent(all_rects, {"ndiff", "pdiff", "poly", "local"}, "x")
@@ -142,8 +155,8 @@ def build(kit, name, regions, ports):
         poly = extent(rects, {"poly"}, "y")
         local_low = min(li_reach(p, r, "down") for p in rows)
         local_high = max(li_reach(p, r, "up") for p in rows)
-        low_track = min(y for p in rows for y in list(p.down_tracks.values()) + list(p.up_tracks.values()))
-        high_track = max(y for p in rows for y in list(p.down_tracks.values()) + list(p.up_tracks.values()))
+        heights = [y for p in rows for y in list(p.down_tracks.values()) + list(p.up_tracks.values())]
+        low_track, high_track = min(heights + [diff[0]]), max(heights + [diff[1]])
         bottom = min(diff[0] - r["diff_space"], poly[0] - r["poly_diff_space"], local_low - local_margin)
         top = max(diff[1] + r["diff_space"], poly[1] + r["poly_diff_space"], local_high + local_margin)
         rail_clear = rail_height / 2 + r["metal1_space"] + r["track"] / 2 + ring_width / 2
@@ -171,6 +184,14 @@ def build(kit, name, regions, ports):
         rects, outer = guardring(kit, kind=tap, box=(snap(left), bottom, snap(right), top),
                                  width=ring_width, pitch=ring_pitch)
         layout.rects.extend(rects)
+        ring_local = r["cut0_diff_enc_end"] + r["local_width"] / 2
+        for p in rows:
+            for pin in p.ring_down:
+                layout.add("local", snap(pin.x - r["cut0_size"] / 2), snap(bottom - ring_local),
+                           snap(pin.x + r["cut0_size"] / 2), pin.y)
+            for pin in p.ring_up:
+                layout.add("local", snap(pin.x - r["cut0_size"] / 2), pin.y,
+                           snap(pin.x + r["cut0_size"] / 2), snap(top + ring_local))
         if tap == "n":
             enclosure = r["well_ntap_enc"]
             layout.add("nwell", snap(outer[0] - enclosure), snap(outer[1] - enclosure),
