@@ -1,0 +1,118 @@
+import pytest
+
+from farsen.blocks.cells import CELLS
+from farsen.primitives import SizeError
+from farsen.primitives.diffpair import diffpair
+from farsen.primitives.guardring import guardring
+from farsen.primitives.mos import mos_row
+from farsen.primitives.precharge import precharge
+from farsen.primitives.xcpair import xcpair
+
+NETS = dict(gate_a="A", gate_b="B", drain_a="DA", drain_b="DB", tail="T")
+
+
+def row(kit, **change):
+    params = dict(type="n", w=0.42, l=0.15, fingers=2, d="D", g="G", s="S") | change
+    return mos_row(kit, **params)
+
+
+def test_mos_row_at_the_minimum(kit):
+    island = row(kit)
+    assert island.strips == ["S", "D", "S"]
+    assert island.gates == ["G", "G"]
+
+
+@pytest.mark.parametrize("name, value, rule", [("w", 0.415, "difftap.2"), ("l", 0.145, "poly.1a")])
+def test_mos_row_below_the_minimum(kit, name, value, rule):
+    with pytest.raises(SizeError, match=rf"mos_row: {name} = {value} um is below {rule}"):
+        row(kit, **{name: value})
+
+
+def test_mos_row_needs_every_parameter(kit):
+    with pytest.raises(SizeError, match="parameter 'g' is missing"):
+        mos_row(kit, type="n", w=0.42, l=0.15, fingers=1, d="D", s="S")
+
+
+def test_mos_row_needs_whole_fingers(kit):
+    with pytest.raises(SizeError, match="fingers"):
+        row(kit, fingers=0)
+
+
+def test_diffpair_at_the_minimum(kit):
+    island, = diffpair(kit, w=0.42, l=0.15, fingers=4, dummies=1, **NETS)
+    assert island.gates == ["T", "A", "A", "B", "B", "B", "B", "A", "A", "T"]
+    assert island.strips == ["T", "T", "DA", "T", "DB", "T", "DB", "T", "DA", "T", "T"]
+
+
+@pytest.mark.parametrize("name, value, text", [
+    ("w", 0.415, "diffpair: w = 0.415 um is below difftap.2"),
+    ("l", 0.145, "diffpair: l = 0.145 um is below poly.1a"),
+    ("fingers", 6, "diffpair: fingers = 6 must be a multiple of 4"),
+    ("fingers", 3, "diffpair: fingers = 3 must be a whole number of at least 4"),
+    ("dummies", 0, "diffpair: dummies = 0 must be a whole number of at least 1"),
+])
+def test_diffpair_below_the_minimum(kit, name, value, text):
+    params = dict(w=0.42, l=0.15, fingers=4, dummies=1, **NETS) | {name: value}
+    with pytest.raises(SizeError, match=text):
+        diffpair(kit, **params)
+
+
+def test_xcpair_shares_one_diffusion_for_one_source(kit):
+    islands = xcpair(kit, type="p", w=0.42, l=0.15, fingers=2, a="X", b="Y", source_a="V", source_b="V")
+    assert len(islands) == 1
+    assert islands[0].gates == ["Y", "Y", "X", "X"]
+
+
+def test_xcpair_splits_for_two_sources(kit):
+    islands = xcpair(kit, type="n", w=0.42, l=0.15, fingers=2, a="X", b="Y", source_a="SX", source_b="SY")
+    assert [i.strips for i in islands] == [["SX", "X", "SX"], ["SY", "Y", "SY"]]
+    assert [i.gates for i in islands] == [["Y", "Y"], ["X", "X"]]
+
+
+@pytest.mark.parametrize("name, value, rule", [("w", 0.415, "difftap.2"), ("l", 0.145, "poly.1a")])
+def test_xcpair_below_the_minimum(kit, name, value, rule):
+    params = dict(type="n", w=0.42, l=0.15, fingers=2, a="X", b="Y", source_a="S", source_b="S") | {name: value}
+    with pytest.raises(SizeError, match=rf"xcpair: {name} = {value} um is below {rule}"):
+        xcpair(kit, **params)
+
+
+def test_precharge_at_the_minimum(kit):
+    island, = precharge(kit, w=0.42, l=0.15, line="L", line_b="LB", gate="EN", supply="VDD")
+    assert island.kind == "p"
+    assert island.strips == ["VDD", "L", "LB", "VDD"]
+
+
+@pytest.mark.parametrize("name, value, rule", [("w", 0.415, "difftap.2"), ("l", 0.145, "poly.1a")])
+def test_precharge_below_the_minimum(kit, name, value, rule):
+    params = dict(w=0.42, l=0.15, line="L", line_b="LB", gate="EN", supply="VDD") | {name: value}
+    with pytest.raises(SizeError, match=rf"precharge: {name} = {value} um is below {rule}"):
+        precharge(kit, **params)
+
+
+def test_guardring_at_the_minimum(kit):
+    rects, outer = guardring(kit, kind="p", box=(0.0, 0.0, 2.0, 2.0), width=0.29, pitch=0.34)
+    assert outer == (-0.29, -0.29, 2.29, 2.29)
+    assert {r.layer for r in rects} == {"ptap", "local", "cut0:ptap"}
+
+
+@pytest.mark.parametrize("name, value, text", [
+    ("width", 0.285, "guardring: width = 0.285 um is below 0.29 um"),
+    ("pitch", 0.335, "guardring: pitch = 0.335 um is below 0.34 um"),
+])
+def test_guardring_below_the_minimum(kit, name, value, text):
+    params = dict(kind="n", box=(0.0, 0.0, 2.0, 2.0), width=0.29, pitch=0.34) | {name: value}
+    with pytest.raises(SizeError, match=text):
+        guardring(kit, **params)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cells_lay_out(kit, name):
+    layout = CELLS[name](kit)
+    assert layout.area() > 0
+    assert layout.labels and all(label.layer == "metal1" for label in layout.labels)
+
+
+def test_sa_latch_ports_are_labelled(kit):
+    layout = CELLS["sa_latch"](kit)
+    assert sorted(label.text for label in layout.labels) == sorted(["BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS"])
+    assert all(label.layer == "metal1" for label in layout.labels)
