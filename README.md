@@ -1,0 +1,61 @@
+# Farsen
+
+Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the StrongARM latch sa_latch on SKY130.
+
+## Set-up
+
+Two commands set the project up on a fresh machine and run it.
+
+| command | what it does |
+|---|---|
+| `make` | makes a Python environment in build/venv, renders the schematics, draws every layout of both kits and runs `signoff` on both kits |
+| `make test` | makes the same environment and runs the unit tests with pytest |
+
+The machine needs Python 3.11, Magic 8.3, netgen, ngspice, KLayout, GNU patch and the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2). The Python packages (jinja2, klayout, numpy and pytest) come from PyPI into build/venv.
+
+`signoff` is a needed tool. It is the project's sign-off: it runs DRC, LVS and extraction, simulates the benches on the extracted netlists over the corners and holds every figure against the locked specification. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, and the block is not signed off.
+
+| make target | what it does |
+|---|---|
+| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws build/KIT/CELL.mag and .gds with Magic |
+| `make signoff KIT=sky130` | `signoff run signoff/KIT.toml` |
+| `make klayout-lvs KIT=sg13g2` | the kit's KLayout LVS deck on every SG13G2 cell (no SG13G2 cell is drawn yet) |
+
+.ci/run does what CI does. It runs `make test`, draws every layout, runs `signoff run` on both kits, is red unless each ends with SIGNOFF PASS or SIGNOFF OPEN, and prints signoff/pending.
+
+## Design flow
+
+A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templates in farsen/templates render its schematic to cells/KIT/CELL.spice with `python3 -m farsen.render KIT CELL`. The layout generator in farsen/blocks draws it into a kit-neutral shape list, and farsen/writers/magic.py turns that list into Magic Tcl and runs Magic in batch to write the .mag and GDS under build/KIT. The committed schematics are checked against freshly rendered ones by signoff's rebuilt check.
+
+| path | contents |
+|---|---|
+| farsen/kits | kit tables: device names, layer map and every rule value a generator uses, with the kit's rule names |
+| farsen/geometry.py | the shape list: rectangles on abstract layers, labels, ports, instances and bounding box |
+| farsen/primitives | mos_row, diffpair, xcpair, precharge and guardring |
+| farsen/blocks | the floor plan (rows, tracks, metal2 columns, rings and rails) and the cells |
+| farsen/analysis | hand estimates compared with simulation |
+| designs/KIT | sizes of each cell |
+| cells/KIT | rendered schematics, generated and committed |
+| benches | ngspice decks, and benches/KIT/helpers.sp with the kit devices of the benches |
+| signoff | configurations, locked limits and the pending list |
+| tests | unit tests, own cases, fixtures and the planted faults |
+| doc | design review, timing of CI and datasheets |
+
+## Layout
+
+The layout model names layers by level, so that both metal stacks fit one plan. On SKY130 the levels are drawn as Magic types.
+
+| abstract layer | SKY130 (Magic type) |
+|---|---|
+| ndiff, pdiff | ndiffusion, pdiffusion |
+| ptap, ntap | psubdiff, nsubdiff |
+| poly | poly |
+| cut0 | ndiffc, pdiffc, polycont, psubdiffcont, nsubdiffcont |
+| local | locali |
+| cut1 | viali |
+| metal1 | metal1 |
+| cut2 | via |
+| metal2 | metal2 |
+| nwell | nwell |
+
+A row of devices is drawn with its gate bars on one side and its diffusion strips reaching the other side in local interconnect. Each net of a row side gets its own metal1 track, and the tracks of one net are joined by a metal2 column. A row side that faces its guard ring joins its supply strips straight to the ring. NMOS regions lie in a p+ ring to VSS with the VSS rail along the bottom, and PMOS regions in an n+ ring in the n-well with the VDD rail along the top.
