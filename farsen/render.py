@@ -31,7 +31,8 @@ class Sizes:
             raise AttributeError(key)
         name = self._prefix + key
         if key not in self._values:
-            raise RenderError(f"{self._source} has no size {name}")
+            what = f"size {name}" if self._prefix else f"[{key}] section"
+            raise RenderError(f"{self._source} has no {what}")
         value = self._values[key]
         if isinstance(value, dict):
             return Sizes(self._source, value, name + ".")
