@@ -4,7 +4,7 @@ from pathlib import Path
 from farsen.blocks.floorplan import Region, Row, build
 from farsen.primitives import SizeError
 from farsen.primitives.diffpair import diffpair
-from farsen.primitives.mos import mos_row
+from farsen.primitives.mos import mirrored, mos_row
 from farsen.primitives.precharge import precharge
 from farsen.primitives.xcpair import xcpair
 
@@ -30,10 +30,10 @@ def input_pair(kit, s, a, b, da, db, tail):
                     gate_a=a, gate_b=b, drain_a=da, drain_b=db, tail=tail)
 
 
-def latch_pair(kit, s, kind, a, b, source_a, source_b):
+def latch_pair(kit, s, kind, a, b, source_a, source_b, split=False):
     d = section(s, "latch_n" if kind == "n" else "latch_p")
     return xcpair(kit, type=kind, w=d.get("w"), l=d.get("l"), fingers=d.get("fingers"),
-                  a=a, b=b, source_a=source_a, source_b=source_b)
+                  a=a, b=b, source_a=source_a, source_b=source_b, split=split)
 
 
 def reset(kit, s, line, line_b, gate, supply):
@@ -62,23 +62,33 @@ def prim_precharge(kit):
 def sa_latch(kit):
     s = sizes(kit)
     tail, inverter = section(s, "tail"), section(s, "inverter")
+    wn, wp, l = inverter.get("wn"), inverter.get("wp"), inverter.get("l")
+    latch_n = latch_pair(kit, s, "n", "lat", "latb", "di", "dib")
     n_rows = [
-        Row(flip=True, islands=[
+        Row(islands=input_pair(kit, s, "BL", "BLB", "di", "dib", "tail")),
+        Row(islands=[
+            mos_row(kit, type="n", w=wn, l=l, fingers=1, d="DOUT", g="lat", s="VSS"),
+            latch_n[0],
             mos_row(kit, type="n", w=tail.get("w"), l=tail.get("l"), fingers=tail.get("fingers"),
                     d="tail", g="SAE", s="VSS"),
-            mos_row(kit, type="n", w=inverter.get("wn"), l=inverter.get("l"), fingers=1, d="DOUT", g="lat", s="VSS"),
-            mos_row(kit, type="n", w=inverter.get("wn"), l=inverter.get("l"), fingers=1, d="DOUTB", g="latb", s="VSS"),
-        ] + latch_pair(kit, s, "n", "lat", "latb", "di", "dib")),
-        Row(islands=input_pair(kit, s, "BL", "BLB", "di", "dib", "tail")),
+            mirrored(latch_n[1]),
+            mirrored(mos_row(kit, type="n", w=wn, l=l, fingers=1, d="DOUTB", g="latb", s="VSS")),
+        ]),
     ]
+    latch_p = latch_pair(kit, s, "p", "lat", "latb", "VDD", "VDD", split=True)
     p_rows = [
-        Row(islands=latch_pair(kit, s, "p", "lat", "latb", "VDD", "VDD") + [
-            mos_row(kit, type="p", w=inverter.get("wp"), l=inverter.get("l"), fingers=1, d="DOUT", g="lat", s="VDD"),
-            mos_row(kit, type="p", w=inverter.get("wp"), l=inverter.get("l"), fingers=1, d="DOUTB", g="latb", s="VDD"),
-        ] + reset(kit, s, "lat", "latb", "SAE", "VDD") + reset(kit, s, "di", "dib", "SAE", "VDD")),
+        Row(flip=True, islands=[
+            mos_row(kit, type="p", w=wp, l=l, fingers=1, d="DOUT", g="lat", s="VDD"),
+            latch_p[0],
+            *reset(kit, s, "lat", "latb", "SAE", "VDD"),
+            mirrored(latch_p[1]),
+            mirrored(mos_row(kit, type="p", w=wp, l=l, fingers=1, d="DOUTB", g="latb", s="VDD")),
+        ]),
+        Row(islands=reset(kit, s, "di", "dib", "SAE", "VDD")),
     ]
     return build(kit, "sa_latch", [Region("n", n_rows), Region("p", p_rows)],
-                 ["BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS"])
+                 ["BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS"],
+                 pairs={"lat": "latb", "di": "dib", "DOUT": "DOUTB", "BL": "BLB"}, track_space=0.25)
 
 
 CELLS = {"prim_diffpair": prim_diffpair, "prim_xcpair": prim_xcpair,

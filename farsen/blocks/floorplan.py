@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from farsen.geometry import Layout, Rect
 from farsen.primitives import SizeError
 from farsen.primitives.guardring import guardring
-from farsen.primitives.mos import draw_island, rules
+from farsen.primitives.mos import Pin, draw_island, rules
 
 
 @dataclass
@@ -34,12 +34,13 @@ class Track:
 @dataclass
 class Placed:
     rects: list = field(default_factory=list)
-    up: list = field(default_factory=list)
-    down: list = field(default_factory=list)
-    up_tracks: dict = field(default_factory=dict)
-    down_tracks: dict = field(default_factory=dict)
-    ring_up: list = field(default_factory=list)
-    ring_down: list = field(default_factory=list)
+    pins: dict = field(default_factory=lambda: {"up": [], "down": [], "ring_up": [], "ring_down": []})
+    levels: dict = field(default_factory=lambda: {"up": {}, "down": {}})
+    anchor: dict = field(default_factory=dict)
+    tracks: list = field(default_factory=list)
+
+    def track_heights(self, side=None):
+        return [t.y for t in self.tracks if side is None or t.side == side]
 
 
 def extent(rects, layers, axis):
@@ -52,85 +53,170 @@ def extent(rects, layers, axis):
 
 
 def place_row(kit, r, row, ring_up=None, ring_down=None):
-    """Draw a row at y = 0 and give each side's nets a track; a side facing the ring reaches it directly."""
-    placed, x = Placed(), 0.0
+    """Draw a row centred on x = 0 with its diffusion from y = 0; a side facing the ring reaches it directly."""
     space = kit.snap(max(r["diff_space"], r["local_space"] + 2 * (r["end"] - r["cut0_gate_space"] - r["cut0_size"])))
+    drawn, x = [], 0.0
     for island in row.islands:
-        drawn = draw_island(kit, island, x)
-        placed.rects += drawn.rects
-        for pin in drawn.pins:
+        d = draw_island(kit, island, x)
+        drawn.append(d)
+        x += d.width + space
+    shift = kit.snap(-(x - space) / 2)
+    placed = Placed()
+    for d in drawn:
+        placed.rects += [q.moved(shift, 0) for q in d.rects]
+        for pin in d.pins:
             upward = (pin.side == "strip") != row.flip
-            pin.y = -pin.y if row.flip else pin.y
+            moved = Pin(pin.net, kit.snap(pin.x + shift), pin.side, -pin.y if row.flip else pin.y)
             if upward and pin.net == ring_up:
-                placed.ring_up.append(pin)
+                placed.pins["ring_up"].append(moved)
             elif not upward and pin.net == ring_down:
-                placed.ring_down.append(pin)
+                placed.pins["ring_down"].append(moved)
             else:
-                (placed.up if upward else placed.down).append(pin)
-        x += drawn.width + space
+                placed.pins["up" if upward else "down"].append(moved)
     if row.flip:
         placed.rects = [Rect(q.layer, q.x0, -q.y1, q.x1, -q.y0) for q in placed.rects]
-
     w = max(island.w for island in row.islands)
     strip_anchor = kit.snap(w / 2)
     gate_anchor = kit.snap(r["bar_gap"] + r["bar"] / 2)
-    up_anchor = gate_anchor if row.flip else strip_anchor
-    down_anchor = -strip_anchor if row.flip else -gate_anchor
-    for pins, tracks, anchor, step in ((placed.up, placed.up_tracks, up_anchor, r["pitch"]),
-                                       (placed.down, placed.down_tracks, down_anchor, -r["pitch"])):
-        for pin in sorted(pins, key=lambda p: p.x):
-            if pin.net not in tracks:
-                tracks[pin.net] = kit.snap(anchor + step * len(tracks))
+    placed.anchor = {"up": gate_anchor if row.flip else strip_anchor,
+                     "down": -strip_anchor if row.flip else -gate_anchor}
     return placed
 
 
+def columns(kit, r, placed_rows, pairs, left, right):
+    """One metal2 column slot per net that spans more than one row side; mirror pairs get mirror slots."""
+    groups = {}
+    for p in placed_rows:
+        for side in ("up", "down"):
+            for pin in p.pins[side]:
+                groups.setdefault(pin.net, {}).setdefault((id(p), side), []).append(pin.x)
+    needed = {net: sum(x for xs in g.values() for x in xs) / sum(len(xs) for xs in g.values())
+              for net, g in groups.items() if len(g) > 1 or net in ("VDD", "VSS")}
+    pitch = kit.snap(r["track"] + r["metal2_space"] + 0.01)
+    slots = [kit.snap(k * pitch) for k in range(-int(-left // pitch), int(right // pitch) + 1)]
+    slots = [s for s in slots if left + 0.2 <= s <= right - 0.2]
+    taken, chosen = set(), {}
+    for net in sorted(needed, key=lambda n: (abs(needed[n]), n)):
+        if net in chosen:
+            continue
+        partner = pairs.get(net)
+        for slot in sorted(slots, key=lambda s: (abs(s - needed[net]), s)):
+            if slot in taken:
+                continue
+            if partner in needed and partner not in chosen:
+                if slot == 0.0 or -slot in taken or -slot not in slots:
+                    continue
+                chosen[partner] = -slot
+                taken.add(-slot)
+            chosen[net] = slot
+            taken.add(slot)
+            break
+        else:
+            raise SizeError(f"no room for the metal2 column of {net}")
+    return chosen
+
+
+def assign_tracks(kit, r, placed, column_x, gap, pairs):
+    """Pack each side's nets into track levels by the left-edge rule; level 0 lies on the row body.
+
+    A mirror pair on opposite halves shares a level. A pair whose spans overlap gets the span of both
+    on two neighbouring levels, so that each net of the pair sees the same wire.
+    """
+    pad = kit.snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
+    for side in ("up", "down"):
+        spans = {}
+        for pin in placed.pins[side]:
+            spans.setdefault(pin.net, []).append(pin.x)
+        interval = {}
+        for net, xs in spans.items():
+            if net in column_x:
+                xs = xs + [column_x[net]]
+            x0, x1 = min(xs) - pad, max(xs) + pad
+            if x1 - x0 < 2 * pad + 0.04:
+                x0, x1 = x0 - 0.02, x1 + 0.02
+            interval[net] = (kit.snap(x0), kit.snap(x1))
+
+        # items: one or two levels, each holding (net, x0, x1) pieces
+        items, done = [], set()
+        for net in sorted(interval, key=lambda n: (interval[n], n)):
+            if net in done:
+                continue
+            partner = pairs.get(net)
+            done.add(net)
+            if partner in interval and partner not in done:
+                done.add(partner)
+                (a0, a1), (b0, b1) = interval[net], interval[partner]
+                if a1 + gap <= b0 or b1 + gap <= a0:
+                    items.append([[(net, a0, a1), (partner, b0, b1)]])
+                else:
+                    u0, u1 = min(a0, b0), max(a1, b1)
+                    first, second = sorted((net, partner))
+                    items.append([[(first, u0, u1)], [(second, u0, u1)]])
+            else:
+                items.append([[(net,) + interval[net]]])
+
+        occupied = []
+
+        def fits(level, pieces):
+            while len(occupied) <= level:
+                occupied.append([])
+            return all(x1 + gap <= o0 or o1 + gap <= x0 for _, x0, x1 in pieces for o0, o1 in occupied[level])
+
+        for item in sorted(items, key=lambda it: min(x0 for piece in it for _, x0, _ in piece)):
+            level = 0
+            while not all(fits(level + k, pieces) for k, pieces in enumerate(item)):
+                level += 1
+            for k, pieces in enumerate(item):
+                for net, x0, x1 in pieces:
+                    occupied[level + k].append((x0, x1))
+                    placed.levels[side][net] = (level + k, x0, x1)
+
+
 def shifted(placed, dy):
-    out = Placed()
-    out.rects = [q.moved(0, dy) for q in placed.rects]
-    for source, target in ((placed.up, out.up), (placed.down, out.down),
-                           (placed.ring_up, out.ring_up), (placed.ring_down, out.ring_down)):
-        for pin in source:
-            target.append(type(pin)(pin.net, pin.x, pin.side, pin.y + dy))
-    out.up_tracks = {n: y + dy for n, y in placed.up_tracks.items()}
-    out.down_tracks = {n: y + dy for n, y in placed.down_tracks.items()}
+    out = Placed(rects=[q.moved(0, dy) for q in placed.rects], levels=placed.levels,
+                 anchor={side: y + dy for side, y in placed.anchor.items()})
+    out.pins = {side: [Pin(p.net, p.x, p.side, p.y + dy) for p in pins] for side, pins in placed.pins.items()}
     return out
 
 
-def li_reach(placed, r, side):
-    """Lowest or highest local interconnect of a row once its stubs reach their tracks."""
+def track_y(placed, r, side, net):
+    level = placed.levels[side][net][0]
+    return placed.anchor[side] + (level if side == "up" else -level) * r["pitch"]
+
+
+def reach(placed, r, side):
+    """Outermost local interconnect or track of a row side."""
     half = r["cut1_size"] / 2
     local = extent(placed.rects, {"local"}, "y")
+    ys = [track_y(placed, r, side, net) for net in placed.levels[side]]
     if side == "up":
-        ends = [y + half for y in placed.up_tracks.values()]
-        return max([local[1]] + ends)
-    ends = [y - half for y in placed.down_tracks.values()]
-    return min([local[0]] + ends)
+        return max([local[1]] + [y + half for y in ys]), max(ys, default=None)
+    return min([local[0]] + [y - half for y in ys]), min(ys, default=None)
 
 
-def stack(kit, r, rows, base, ring_net):
-    """Stack rows upward from y = base for the lowest down track; keep tracks, stubs and bodies apart."""
+def stack(kit, r, rows):
     body = {"ndiff", "pdiff", "poly"}
-    placed = []
-    for index, row in enumerate(rows):
-        p = place_row(kit, r, row, ring_up=ring_net if index == len(rows) - 1 else None,
-                      ring_down=ring_net if index == 0 else None)
-        if not placed:
-            lowest = min(list(p.down_tracks.values()) + [extent(p.rects, body, "y")[0]])
-            placed.append(shifted(p, base - lowest))
-            continue
+    placed = [rows[0]]
+    for p in rows[1:]:
         below = placed[-1]
-        top_track = max(below.up_tracks.values(), default=extent(below.rects, body, "y")[1])
-        low_track = min(p.down_tracks.values(), default=extent(p.rects, body, "y")[0])
-        dy = max(top_track + r["pitch"] - low_track,
-                 li_reach(below, r, "up") + r["local_space"] - li_reach(p, r, "down"),
+        below_local, below_track = reach(below, r, "up")
+        local, track = reach(p, r, "down")
+        below_track = below_track if below_track is not None else extent(below.rects, body, "y")[1]
+        track = track if track is not None else extent(p.rects, body, "y")[0]
+        dy = max(below_track + r["pitch"] - track,
+                 below_local + r["local_space"] - local,
                  extent(below.rects, body, "y")[1] + r["poly_space"] + 0.1 - extent(p.rects, body, "y")[0])
         placed.append(shifted(p, kit.snap(dy)))
     return placed
 
 
-def build(kit, name, regions, ports):
+def build(kit, name, regions, ports, pairs=None, track_space=None):
     """Lay out regions bottom to top, ring each one, and join each net's tracks with metal2 columns."""
-    r = rules(kit)
+    r = dict(rules(kit))
+    if track_space is not None:
+        r["pitch"] = kit.snap(r["track"] + max(track_space, r["metal1_space"]))
+    pairs = dict(pairs or {})
+    pairs.update({b: a for a, b in list(pairs.items())})
     snap = kit.snap
     layout = Layout(name)
     ring_width = snap(r["cut0_size"] + 2 * r["cut0_diff_enc_end"])
@@ -138,60 +224,64 @@ def build(kit, name, regions, ports):
     rail_height = snap(r["track"] + 0.08)
     local_margin = snap(r["local_space"] + (ring_width - r["local_width"]) / 2)
 
-    # rows of every region, each stacked from y = 0
-    stacks, tracks = [], []
+    # rows of every region, placed across, then tracks and stacking
+    placed_regions = []
     for region in regions:
-        stacks.append(stack(kit, r, region.rows, 0.0, region.ring_net))
-
-    all_rects = [q for rows in stacks for p in rows for q in p.rects]
+        rows = []
+        for index, row in enumerate(region.rows):
+            rows.append(place_row(kit, r, row, ring_up=region.ring_net if index == len(region.rows) - 1 else None,
+                                  ring_down=region.ring_net if index == 0 else None))
+        placed_regions.append(rows)
+    all_rects = [q for rows in placed_regions for p in rows for q in p.rects]
     xs = extent(all_rects, {"ndiff", "pdiff", "poly", "local"}, "x")
-    left, right = xs[0] - local_margin - 0.1, xs[1] + local_margin + 0.1
+    half_width = max(-xs[0], xs[1])
+    left, right = snap(-half_width - local_margin - 0.1), snap(half_width + local_margin + 0.1)
+    column_x = columns(kit, r, [p for rows in placed_regions for p in rows], pairs, left, right)
+    gap = max(r["metal1_space"], track_space or 0.0) + 0.02
+    for rows in placed_regions:
+        for p in rows:
+            assign_tracks(kit, r, p, column_x, gap, pairs)
+    stacks = [stack(kit, r, rows) for rows in placed_regions]
 
-    # rings and rails; the lowest region's rail is VSS at the bottom, the highest's VDD at the top
+    # rings, moved so that the wells keep their spacing
     rings = []
     for index, (region, rows) in enumerate(zip(regions, stacks)):
         rects = [q for p in rows for q in p.rects]
-        diff = extent(rects, {"ndiff", "pdiff"}, "y")
-        poly = extent(rects, {"poly"}, "y")
-        local_low = min(li_reach(p, r, "down") for p in rows)
-        local_high = max(li_reach(p, r, "up") for p in rows)
-        heights = [y for p in rows for y in list(p.down_tracks.values()) + list(p.up_tracks.values())]
-        low_track, high_track = min(heights + [diff[0]]), max(heights + [diff[1]])
-        bottom = min(diff[0] - r["diff_space"], poly[0] - r["poly_diff_space"], local_low - local_margin)
-        top = max(diff[1] + r["diff_space"], poly[1] + r["poly_diff_space"], local_high + local_margin)
+        diff, poly = extent(rects, {"ndiff", "pdiff"}, "y"), extent(rects, {"poly"}, "y")
+        low_local, low_track = reach(rows[0], r, "down")
+        high_local, high_track = reach(rows[-1], r, "up")
+        low_track = low_track if low_track is not None else diff[0]
+        high_track = high_track if high_track is not None else diff[1]
+        bottom = min(diff[0] - r["diff_space"], poly[0] - r["poly_diff_space"], low_local - local_margin)
+        top = max(diff[1] + r["diff_space"], poly[1] + r["poly_diff_space"], high_local + local_margin)
         rail_clear = rail_height / 2 + r["metal1_space"] + r["track"] / 2 + ring_width / 2
         if region.kind == "n" and index == 0:
             bottom = min(bottom, low_track - rail_clear - ring_width / 2)
         if region.kind == "p" and index == len(regions) - 1:
             top = max(top, high_track + rail_clear + ring_width / 2)
         rings.append([snap(bottom), snap(top)])
-
-    # move the upper regions up so that rings and wells keep their spacing
     well_gap = r["ptap_well_space"] + r["well_ntap_enc"]
     for index in range(1, len(regions)):
-        gap = well_gap if regions[index - 1].kind != regions[index].kind else r["diff_space"]
-        want = rings[index - 1][1] + ring_width + gap + ring_width
-        dy = snap(want - rings[index][0])
+        gap_between = well_gap if regions[index - 1].kind != regions[index].kind else r["diff_space"]
+        dy = snap(rings[index - 1][1] + ring_width + gap_between + ring_width - rings[index][0])
         for later in range(index, len(regions)):
             stacks[later] = [shifted(p, dy) for p in stacks[later]]
             rings[later] = [rings[later][0] + dy, rings[later][1] + dy]
 
-    rails = {}
+    # devices, rings, wells, ring stubs and rails
+    rails, tracks = {}, []
+    ring_local = r["cut0_diff_enc_end"] + r["local_width"] / 2
+    half_cut = r["cut0_size"] / 2
     for index, (region, rows, (bottom, top)) in enumerate(zip(regions, stacks, rings)):
         for p in rows:
             layout.rects.extend(p.rects)
+            for pin in p.pins["ring_down"]:
+                layout.add("local", snap(pin.x - half_cut), snap(bottom - ring_local), snap(pin.x + half_cut), pin.y)
+            for pin in p.pins["ring_up"]:
+                layout.add("local", snap(pin.x - half_cut), pin.y, snap(pin.x + half_cut), snap(top + ring_local))
         tap = "p" if region.kind == "n" else "n"
-        rects, outer = guardring(kit, kind=tap, box=(snap(left), bottom, snap(right), top),
-                                 width=ring_width, pitch=ring_pitch)
+        rects, outer = guardring(kit, kind=tap, box=(left, bottom, right, top), width=ring_width, pitch=ring_pitch)
         layout.rects.extend(rects)
-        ring_local = r["cut0_diff_enc_end"] + r["local_width"] / 2
-        for p in rows:
-            for pin in p.ring_down:
-                layout.add("local", snap(pin.x - r["cut0_size"] / 2), snap(bottom - ring_local),
-                           snap(pin.x + r["cut0_size"] / 2), pin.y)
-            for pin in p.ring_up:
-                layout.add("local", snap(pin.x - r["cut0_size"] / 2), pin.y,
-                           snap(pin.x + r["cut0_size"] / 2), snap(top + ring_local))
         if tap == "n":
             enclosure = r["well_ntap_enc"]
             layout.add("nwell", snap(outer[0] - enclosure), snap(outer[1] - enclosure),
@@ -200,8 +290,8 @@ def build(kit, name, regions, ports):
             rails["VSS"] = snap(outer[1] + ring_width / 2)
         if index == len(regions) - 1 and region.kind == "p":
             rails["VDD"] = snap(outer[3] - ring_width / 2)
+    x0, x1 = snap(left - ring_width), snap(right + ring_width)
     for net, y in rails.items():
-        x0, x1 = snap(left - ring_width), snap(right + ring_width)
         layout.add("metal1", x0, snap(y - rail_height / 2), x1, snap(y + rail_height / 2))
         cut, pitch = r["cut1_size"], snap(r["cut1_size"] + r["cut1_space"] + 0.01)
         x = x0 + 0.3
@@ -210,82 +300,40 @@ def build(kit, name, regions, ports):
             x += pitch
         tracks.append(Track(net, y, x0, x1))
 
-    # stubs from each pin to its track, with a cut1 where it lands
+    # stubs to the tracks, a cut1 where each lands, and the tracks
     half = r["cut1_size"] / 2
     for rows in stacks:
         for p in rows:
-            for pins, table, upward in ((p.up, p.up_tracks, True), (p.down, p.down_tracks, False)):
-                for pin in pins:
-                    y = table[pin.net]
-                    lo, hi = (pin.y, y + half) if upward else (y - half, pin.y)
+            for side in ("up", "down"):
+                for pin in p.pins[side]:
+                    y = snap(track_y(p, r, side, pin.net))
+                    lo, hi = (pin.y, y + half) if side == "up" else (y - half, pin.y)
                     if hi > lo:
                         layout.add("local", snap(pin.x - half), snap(lo), snap(pin.x + half), snap(hi))
                     layout.add("cut1", snap(pin.x - half), snap(y - half), snap(pin.x + half), snap(y + half))
-                    tracks.append(Track(pin.net, y, pin.x, pin.x))
+                for net, (level, t0, t1) in p.levels[side].items():
+                    y = snap(track_y(p, r, side, net))
+                    layout.add("metal1", t0, snap(y - r["track"] / 2), t1, snap(y + r["track"] / 2))
+                    tracks.append(Track(net, y, t0, t1))
 
-    # one metal1 track per net and height
-    merged = {}
-    for t in tracks:
-        key = (t.net, t.y)
-        if key in merged:
-            merged[key].x0 = min(merged[key].x0, t.x0)
-            merged[key].x1 = max(merged[key].x1, t.x1)
-        else:
-            merged[key] = Track(t.net, t.y, t.x0, t.x1)
-    heights = {}
-    for (net, y) in merged:
-        if y in heights and heights[y] != net:
-            raise SizeError(f"nets {net} and {heights[y]} were given the same track")
-        heights[y] = net
-
-    # metal2 columns, one slot per net, nearest the middle of its pins
-    columns = []
+    # metal2 columns with a via on every track of their net
     via_half = r["cut2_size"] / 2
     column_half = snap(via_half + r["metal1_cut2_enc"])
     via_end = snap(via_half + r["metal2_cut2_enc_end"])
-    slot_pitch = snap(2 * column_half + r["metal2_space"] + 0.01)
-    by_net = {}
-    for t in merged.values():
-        by_net.setdefault(t.net, []).append(t)
-    for net in sorted(by_net, key=lambda n: -(max(t.y for t in by_net[n]) - min(t.y for t in by_net[n]))):
-        group = by_net[net]
-        if len(group) < 2:
+    for net, x in column_x.items():
+        ys = sorted(t.y for t in tracks if t.net == net)
+        if len(ys) < 2:
             continue
-        y0, y1 = min(t.y for t in group) - via_end, max(t.y for t in group) + via_end
-        middle = sum((t.x0 + t.x1) / 2 for t in group if t.net not in rails or t.x1 - t.x0 < 1) / len(group)
-        candidates = []
-        x = left + 0.2
-        while x < right - 0.2:
-            candidates.append(snap(x))
-            x += 0.05
-        candidates.sort(key=lambda c: abs(c - middle))
-        for c in candidates:
-            if all(abs(c - cx) >= slot_pitch or y1 + r["metal2_space"] + 0.1 <= cy0 or cy1 + r["metal2_space"] + 0.1 <= y0
-                   for cx, cy0, cy1 in columns):
-                break
-        else:
-            raise SizeError(f"no room for the metal2 column of {net}")
-        columns.append((c, y0, y1))
-        layout.add("metal2", snap(c - column_half), snap(y0), snap(c + column_half), snap(y1))
-        for t in group:
-            t.x0, t.x1 = min(t.x0, c), max(t.x1, c)
-            layout.add("cut2", snap(c - via_half), snap(t.y - via_half), snap(c + via_half), snap(t.y + via_half))
+        layout.add("metal2", snap(x - column_half), snap(ys[0] - via_end), snap(x + column_half), snap(ys[-1] + via_end))
+        for y in ys:
+            layout.add("cut2", snap(x - via_half), snap(y - via_half), snap(x + via_half), snap(y + via_half))
 
-    pad = snap(via_half + r["metal1_cut2_enc_end"])
-    for t in merged.values():
-        x0, x1 = t.x0 - pad, t.x1 + pad
-        if x1 - x0 < 2 * pad + 0.1:
-            x0, x1 = x0 - 0.05, x1 + 0.05
-        if t.net in rails and t.y == rails[t.net]:
-            continue
-        layout.add("metal1", snap(x0), snap(t.y - r["track"] / 2), snap(x1), snap(t.y + r["track"] / 2))
-
-    # port labels on metal1, on the first track of each port net
+    # port labels on metal1, on the rail or the lowest track of each port net
     for net in ports:
-        if net not in by_net:
+        own = [t for t in tracks if t.net == net]
+        if not own:
             raise SizeError(f"port {net} has no track")
-        t = min(by_net[net], key=lambda t: (t.y != rails.get(net), t.y))
-        x = t.x0 if not (net in rails) else snap(left)
-        layout.label(net, "metal1", snap(x), snap(t.y - r["track"] / 2 + 0.02),
-                     snap(x + 0.2), snap(t.y + r["track"] / 2 - 0.02))
+        t = min(own, key=lambda t: (t.y != rails.get(net), t.y))
+        x = left if net in rails else t.x0
+        layout.label(net, "metal1", snap(x), snap(t.y - r["track"] / 2 + 0.02), snap(x + 0.2), snap(t.y + r["track"] / 2 - 0.02))
     return layout

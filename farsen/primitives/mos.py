@@ -146,3 +146,8 @@ def draw_island(kit, island, x0):
         out.rects.append(Rect("local", snap(cx - cut / 2), snap(cy - r["local_pad"]), snap(cx + cut / 2), snap(cy + r["local_pad"])))
         out.pins.append(Pin(island.gates[first], cx, "gate", snap(cy - r["local_pad"])))
     return out
+
+
+def mirrored(island):
+    """The same device drawn right to left, for the right half of a symmetric row."""
+    return Island(island.kind, island.w, island.l, island.strips[::-1], island.gates[::-1])

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the kit was reviewed before design work began, and its findings are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table.
+
+Of the items in the last column, only tests/test_kits.py and tests/test_energy.py have been run, and both pass on the work tree. No signoff run, extraction or bench on the drawn sa_latch stands behind either table.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - high
+     - A half-width input device gives several hundred millivolts of offset. The first offset search stopped well short of that and voided a run in which nothing flipped, so the planted fault would never have failed an offset row.
+     - The offset bench bisects over the range that *Farsen architecture*, section Benches, gives. When nothing flips, the range edge is printed as vos_mv, which is a true bound and fails the row. The fault's offset is compared with the fault-offset estimate.
+     - The half-width input fault with fails = spec:offset_3sigma, and a test of the fault-offset estimate. Neither is built. They are held by sky130:spec:offset_3sigma, unbuilt:sky130:fault_latch_w_half and unbuilt:analysis:estimates, and by the sg13g2 rows of the same names.
+   * - DR2
+     - high
+     - Seven corners and a long offset sample made CI run far past the specification's time on two cores.
+     - CI runs three corners (tt, ss_hot and ff_cold), and the other crossings are run once outside CI. The opposite-sign pre-sense is dropped once a recorded run shows how little memory a reset leaves. A whole two-core run is timed and recorded with each issue that adds a bench.
+     - The corner list of signoff/sky130.limits.toml holds the three corners. The two-core timing of .ci/run is not recorded yet. The reset-memory run belongs to the offset bench, held by sky130:spec:offset_sigma. The crossings are held by unbuilt:sky130:corner_crossings.
+   * - DR3
+     - high
+     - A pending row under a stretch row's signoff key covers nothing, since stretch rows make no signoff item, and signoff fails such a row. A row for a whole kit covers nothing either. A missing signoff/sg13g2.toml ends the first run in SIGNOFF ERROR.
+     - An unmet stretch row is listed under stretch:KIT:ROW, and a binding row under KIT:spec:ROW. signoff/sg13g2.toml exists from the first issue.
+     - signoff run of both kits in .ci/run, which must end in SIGNOFF OPEN or SIGNOFF PASS. signoff/sg13g2.toml and the keyed pending list are in the tree. That run has not been made for this table.
+   * - DR4
+     - high
+     - The first layer set had local interconnect but no cut from it to metal on SKY130, and SG13G2 has no local interconnect. Drawn as Metal1 on SG13G2, the xcpair crossover would short DOUT to DOUTB in every sa_latch, and li spacing breaks the Metal1 spacing rule there.
+     - Layers are named by level (cut0, local, cut1, metal1, cut2, metal2) and mapped per kit, with widths and spacings from each kit's table.
+     - tests/test_kits.py holds every kit table's layer map one-to-one, cut0 types included, and holds that every generator name points at a rule. It has been run on farsen/kits/sky130.toml, the only kit table present. LVS of sa_latch is held by unbuilt:sky130:sa_latch and unbuilt:sg13g2:sa_latch.
+   * - DR5
+     - high
+     - Eq. 27 of the article holds at the mirror's diode-connected node. At the high-gain output the simulated CMRR is about g_m r_o times Eq. 27, so a correct eq27.py would fail and a factor of 2 would go unseen.
+     - The cmrr figure is taken at DATAB, with r_dss as 1/g_ds of the SAE tail at the same operating point. The CMRR at DATA is a datasheet figure only.
+     - A test of eq27.py on a hand-calculated operating point, and the cmrr bench. Neither is built. They are held by unbuilt:analysis:eq27, unbuilt:sky130:sa_mirror and stretch:sky130:cmrr_eq27, and by the sg13g2 rows of the same names.
+   * - DR6
+     - high
+     - The sense amplifier's own supply draw counted toward the ripple depth, so a decoder too weak for the row passed it. Phases set at the decoder trigger let the dip arrive after the decision at ss_hot. Corner runs carry no mismatch, so a worst-case offset sample with ripple on top was never simulated.
+     - ripple_pct comes from a run with SAE held low. The decoder is timed so that the dip's minimum lands 100 ps before SAE, at SAE and 100 ps after SAE. The binding row ripple_ok_mismatch repeats the decisions in every mismatch sample.
+     - The ripple bench's decoder-only run and ripple_ok_mismatch. Neither is built. They are held by sky130:spec:ripple_depth, sky130:spec:ripple_ok and sky130:spec:ripple_ok_mismatch, and by the sg13g2 rows of the same names.
+   * - DR7
+     - medium
+     - Forty samples leave the sample sigma and mean uncertain enough that a design at exactly the sigma limit often fails offset_3sigma. Counting only the input pair also left out the latch devices, beta mismatch and the SG13G2 dl term, which push such a design past the limit.
+     - The offset is designed against a sigma of about 6.5 mV with every term counted, and the SG13G2 input length is at least 0.5 um.
+     - The offset estimate compared with offset_sigma. Neither is built. They are held by unbuilt:analysis:estimates and sky130:spec:offset_sigma, and by sg13g2:spec:offset_sigma.
+   * - DR8
+     - medium
+     - At 1.98 V the energy limit allows only about 38 fF of switched capacitance on SKY130, and latch and input devices sized for offset alone switch far more.
+     - Offset area goes into input length, and the latch devices, driver and load stay small. The energy estimate lists the capacitance of every switched net. Issue 4 case 3 corrects one reason given for input length, since the input pair's channel charge is drawn from VDD at reset and is counted by the estimate.
+     - farsen/analysis/energy.py and tests/test_energy.py, whose hand-calculated case has been run. The comparison with the energy bench on the extracted sa_latch has not been run. It is held by sky130:spec:energy and unbuilt:sky130:sa_latch.
+   * - DR9
+     - medium
+     - The input gate is a large part of a bitline's capacitance, so it kicks the bitline hard, and the first bitline-split estimate left that gate out.
+     - Kickback stays a stretch row, and its figure is printed with the best design reached. The bitline-split estimate counts the input gate in C_BL.
+     - The kickback bench, and the bitline-split estimate compared with column_read. Neither is built. They are held by stretch:sky130:kickback, unbuilt:analysis:estimates and sky130:spec:read_ok, and by the sg13g2 rows of the same names.
+
+Cases of the second review
+--------------------------
+
+The cases were found by reading the plan, and none of them has been simulated on a drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - state
+     - fix or rule
+     - covered by
+   * - 1
+     - Each kit fires SAE after one fixed delay, and the column rows run without mismatch. A delay that leaves a split of a few millivolts at ss_hot is read right by the nominal latch, while a latch with the offset that the offset rows allow misreads that cell every time. No row looks at the split at SAE.
+     - not built yet
+     - The rule is to be written into the column_read bench description. The bitline split is measured when SAE crosses half VDD, and read_ok is 1 only when that split is at least 50 mV with the right sign for both data values and both cells at every corner.
+     - The column_read bench, held by sky130:spec:read_ok and sg13g2:spec:read_ok.
+   * - 2
+     - The crossing runs outside CI use only each block's shortest bench, so no crossing writes a cell. At sf with low supply the access device is weak and the pull-up strong, which is the hardest write, and a cell that fails only there passes every row.
+     - not built yet
+     - At each crossing, every bench that has a binding row is run once, the column_read, column_march, offset and ripple benches included.
+     - The crossing study, held by unbuilt:sky130:corner_crossings and unbuilt:sg13g2:corner_crossings.
+   * - 3
+     - A deck that starts from an operating point with SAE low begins with every inner net already at VDD. Its reset draws almost nothing, and the recharge falls after the window, so a latch over the energy limit could pass. The plan also gave the input pair's channel charge to the bitlines, although reset draws it from VDD.
+     - held
+     - benches/energy.sp starts its window at the SAE fall that ends one complete sense and runs it through the reset and the next complete sense, up to the next SAE fall. The energy estimate counts the input channel charge as a row of its own.
+     - tests/test_energy.py checks the input channel row, and has been run. The energy bench on the extracted sa_latch is held by sky130:spec:energy.
