@@ -28,7 +28,7 @@ Xload_dout_blb dout_blb vload vss fo4_load
 Xload_doutb_blb doutb_blb vload vss fo4_load
 
 .control
-tran 1p 3.4n 0 1p
+tran 1p 4n 0 1p
 let supply = v(vload)[0]
 let half = supply / 2
 

@@ -215,12 +215,46 @@ def test_project_bench_helpers_read():
 def test_command_line(capsys):
     assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "100"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-2] == "ratio to simulated = 1.09"
-    assert lines[-1] == "e_est_fj = 108.6"
+    assert lines[-2:] == ["e_est_fj = 108.6", "estimate_ratio = 1.086"]
 
 
 def test_command_line_outside_the_band(capsys):
     assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "50"]) == 1
     output = capsys.readouterr()
-    assert "outside 0.67 to 1.5" in output.err
-    assert output.out.splitlines()[-1] == "e_est_fj = 108.6"
+    assert "outside 0.67 to 1.5" in output.out
+    assert output.out.splitlines()[-1] == "estimate_ratio = 2.173"
+
+
+def run_folder(tmp_path, log):
+    (tmp_path / "cells.spice").write_text(NETLIST.read_text())
+    (tmp_path / "run.log").write_text(log)
+    return tmp_path
+
+
+def test_bench_run_inside_the_band(tmp_path, capsys):
+    folder = run_folder(tmp_path, "start_bl = 1e-9\ne_sense_fj = 1.0e+02\ne_sa_fj = 7.0e+01\n")
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
+    assert capsys.readouterr().out.splitlines()[-2:] == ["estimate_ratio = 1.086", "estimate_ok = 1"]
+
+
+@pytest.mark.parametrize("simulated, ok", [("72.5", 1), ("72.3", 0), ("162.1", 1), ("162.3", 0)])
+def test_bench_run_just_past_the_band(tmp_path, capsys, simulated, ok):
+    folder = run_folder(tmp_path, f"e_sense_fj = {simulated}\n")
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == f"estimate_ok = {ok}"
+
+
+@pytest.mark.parametrize("log", ["", "e_sense_fj = 1e2\ne_sense_fj = 2e2\n", "e_sense_fj = lots\n"])
+def test_bench_run_without_one_figure_fails(tmp_path, log):
+    folder = run_folder(tmp_path, log)
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 1
+
+
+def test_bench_run_without_a_log_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST.read_text())
+    assert energy.main(["--run", str(tmp_path), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 1
+
+
+def test_missing_supply_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert energy.main([str(NETLIST), "--helpers", str(HELPERS)]) == 1

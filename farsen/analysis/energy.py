@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 from collections import defaultdict
@@ -425,6 +426,20 @@ def compare(estimate_fj, simulated_fj, band=BAND):
     return ratio
 
 
+def simulated_energy(log):
+    """The one e_sense_fj that an energy bench run printed."""
+    log = Path(log)
+    if not log.is_file():
+        raise EnergyError(f"{log}: no such file")
+    found = re.findall(r"^e_sense_fj\s*=\s*(\S+)\s*$", log.read_text(), re.M)
+    if len(found) != 1:
+        raise EnergyError(f"{log}: {len(found)} lines of e_sense_fj, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise EnergyError(f"{log}: e_sense_fj = {found[0]} is not a number") from None
+
+
 def table(result):
     lines = [f"{'net':<15}{'wiring fF':>10}{'gate fF':>9}{'junction fF':>12}{'total fF':>10}{'swing V':>9}{'energy fJ':>11}"]
     for row in result.rows:
@@ -440,28 +455,46 @@ def table(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m farsen.analysis.energy",
                                      description="Hand estimate of the energy of sa_latch per sense.")
-    parser.add_argument("netlist", type=Path, help="extracted sa_latch, as signoff extract writes it")
-    parser.add_argument("--vdd", type=float, required=True, help="supply in volts")
+    parser.add_argument("netlist", type=Path, nargs="?", help="extracted sa_latch, as signoff extract writes it")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
     parser.add_argument("--helpers", type=Path, default=HELPERS, help="bench helpers with sae_driver and fo4_load")
     parser.add_argument("--simulated", type=float, metavar="FJ", help="the energy bench's e_sense_fj, to compare with")
+    parser.add_argument("--run", type=Path, metavar="DIR",
+                        help="an energy bench run: its cells.spice and the e_sense_fj of its run.log")
     args = parser.parse_args(argv)
 
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
     try:
-        result = estimate(read_netlist(args.netlist), read_bench(args.helpers), args.vdd)
-    except EnergyError as error:
+        if vdd is None:
+            raise EnergyError("no supply: give --vdd or set SIGNOFF_VDD")
+        vdd = float(vdd)
+        netlist, simulated = args.netlist, args.simulated
+        if args.run is not None:
+            netlist = netlist or args.run / "cells.spice"
+            simulated = simulated_energy(args.run / "run.log")
+        if netlist is None:
+            raise EnergyError("no netlist: give one or --run")
+        result = estimate(read_netlist(netlist), read_bench(args.helpers), vdd)
+    except (EnergyError, ValueError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
     print(table(result))
-
-    failed = False
-    if args.simulated is not None:
-        try:
-            print(f"ratio to simulated = {compare(result.total_fj, args.simulated):.3g}")
-        except EnergyError as error:
-            print(f"energy: {error}", file=sys.stderr)
-            failed = True
     print(f"e_est_fj = {result.total_fj:.4g}")
-    return 1 if failed else 0
+
+    # the run's verdict is a figure, so that signoff judges it like any other
+    if simulated is not None:
+        try:
+            ratio = compare(result.total_fj, simulated)
+            ok = 1
+        except EnergyError as error:
+            print(f"energy: {error}")
+            ratio, ok = result.total_fj / simulated if simulated else float("nan"), 0
+        print(f"estimate_ratio = {ratio:.4g}")
+        if args.run is not None:
+            print(f"estimate_ok = {ok}")
+        elif not ok:
+            return 1
+    return 0
 
 
 if __name__ == "__main__":
