@@ -116,14 +116,15 @@ def columns(kit, r, placed_rows, pairs, left, right):
     return chosen
 
 
-def assign_tracks(kit, r, placed, column_x, gap, pairs):
+def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
     """Pack each side's nets into track levels by the left-edge rule; level 0 lies on the row body.
 
     A mirror pair on opposite halves shares a level. A pair whose spans overlap gets the span of both
-    on two neighbouring levels, so that each net of the pair sees the same wire.
+    on two neighbouring levels, so that each net of the pair sees the same wire, and turn says which net
+    of the pair takes the inner level, so that the sides of a floor plan can take turns.
     """
     pad = kit.snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
-    for side in ("up", "down"):
+    for index, side in enumerate(("up", "down")):
         spans = {}
         for pin in placed.pins[side]:
             spans.setdefault(pin.net, []).append(pin.x)
@@ -150,7 +151,7 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs):
                     items.append([[(net, a0, a1), (partner, b0, b1)]])
                 else:
                     u0, u1 = min(a0, b0), max(a1, b1)
-                    first, second = sorted((net, partner))
+                    first, second = sorted((net, partner), reverse=bool((turn + index) % 2))
                     items.append([[(first, u0, u1)], [(second, u0, u1)]])
             else:
                 items.append([[(net,) + interval[net]]])
@@ -238,9 +239,8 @@ def build(kit, name, regions, ports, pairs=None, track_space=None):
     left, right = snap(-half_width - local_margin - 0.1), snap(half_width + local_margin + 0.1)
     column_x = columns(kit, r, [p for rows in placed_regions for p in rows], pairs, left, right)
     gap = max(r["metal1_space"], track_space or 0.0) + 0.02
-    for rows in placed_regions:
-        for p in rows:
-            assign_tracks(kit, r, p, column_x, gap, pairs)
+    for turn, p in enumerate(p for rows in placed_regions for p in rows):
+        assign_tracks(kit, r, p, column_x, gap, pairs, turn)
     stacks = [stack(kit, r, rows) for rows in placed_regions]
 
     # rings, moved so that the wells keep their spacing
