@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the kit was reviewed before design work began, and its findings are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table.
+The plan of the kit was reviewed before design work began, and its findings are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table, and the findings of the project's own runs in a third.
 
-Of the items in the last column, only tests/test_kits.py and tests/test_energy.py have been run, and both pass on the work tree. No signoff run, extraction or bench on the drawn sa_latch stands behind either table.
+The runs named below are `make test` and `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` at commit beecd6c, and the timed run of .ci/run recorded in *Timing of CI*.
 
 Findings of the plan's review
 -----------------------------
@@ -26,17 +26,18 @@ Findings of the plan's review
      - high
      - Seven corners and a long offset sample made CI run far past the specification's time on two cores.
      - CI runs three corners (tt, ss_hot and ff_cold), and the other crossings are run once outside CI. The opposite-sign pre-sense is dropped once a recorded run shows how little memory a reset leaves. A whole two-core run is timed and recorded with each issue that adds a bench.
-     - The corner list of signoff/sky130.limits.toml holds the three corners. The two-core timing of .ci/run is not recorded yet. The reset-memory run belongs to the offset bench, held by sky130:spec:offset_sigma. The crossings are held by unbuilt:sky130:corner_crossings.
+     - The corner list of signoff/sky130.limits.toml holds the three corners. The two-core timing of .ci/run at commit beecd6c took 35 s and is recorded in *Timing of CI*. The reset-memory run belongs to the offset bench, held by sky130:spec:offset_sigma. The crossings are held by unbuilt:sky130:corner_crossings.
+
    * - DR3
      - high
      - A pending row under a stretch row's signoff key covers nothing, since stretch rows make no signoff item, and signoff fails such a row. A row for a whole kit covers nothing either. A missing signoff/sg13g2.toml ends the first run in SIGNOFF ERROR.
      - An unmet stretch row is listed under stretch:KIT:ROW, and a binding row under KIT:spec:ROW. signoff/sg13g2.toml exists from the first issue.
-     - signoff run of both kits in .ci/run, which must end in SIGNOFF OPEN or SIGNOFF PASS. signoff/sg13g2.toml and the keyed pending list are in the tree. That run has not been made for this table.
+     - signoff run of both kits in .ci/run, which must end in SIGNOFF OPEN or SIGNOFF PASS. At commit beecd6c both kits ended in SIGNOFF OPEN, and no pending row was reported as covering nothing.
    * - DR4
      - high
      - The first layer set had local interconnect but no cut from it to metal on SKY130, and SG13G2 has no local interconnect. Drawn as Metal1 on SG13G2, the xcpair crossover would short DOUT to DOUTB in every sa_latch, and li spacing breaks the Metal1 spacing rule there.
      - Layers are named by level (cut0, local, cut1, metal1, cut2, metal2) and mapped per kit, with widths and spacings from each kit's table.
-     - tests/test_kits.py holds every kit table's layer map one-to-one, cut0 types included, and holds that every generator name points at a rule. It has been run on farsen/kits/sky130.toml, the only kit table present. LVS of sa_latch is held by unbuilt:sky130:sa_latch and unbuilt:sg13g2:sa_latch.
+     - tests/test_kits.py holds every kit table's layer map one-to-one, cut0 types included, and holds that every generator name points at a rule. It runs in `make test` on farsen/kits/sky130.toml, the only kit table present. LVS of sa_latch passes on SKY130, with the cross-coupled pairs joined through metal1 tracks and metal2 columns. The SG13G2 map and LVS are held by unbuilt:sg13g2:sa_latch.
    * - DR5
      - high
      - Eq. 27 of the article holds at the mirror's diode-connected node. At the high-gain output the simulated CMRR is about g_m r_o times Eq. 27, so a correct eq27.py would fail and a factor of 2 would go unseen.
@@ -51,12 +52,12 @@ Findings of the plan's review
      - medium
      - Forty samples leave the sample sigma and mean uncertain enough that a design at exactly the sigma limit often fails offset_3sigma. Counting only the input pair also left out the latch devices, beta mismatch and the SG13G2 dl term, which push such a design past the limit.
      - The offset is designed against a sigma of about 6.5 mV with every term counted, and the SG13G2 input length is at least 0.5 um.
-     - The offset estimate compared with offset_sigma. Neither is built. They are held by unbuilt:analysis:estimates and sky130:spec:offset_sigma, and by sg13g2:spec:offset_sigma.
+     - The offset estimate compared with offset_sigma. Neither is built. They are held by unbuilt:analysis:estimates and sky130:spec:offset_sigma, and by sg13g2:spec:offset_sigma. A probe outside the repository found the present sizes far from the target, as the third table records.
    * - DR8
      - medium
      - At 1.98 V the energy limit allows only about 38 fF of switched capacitance on SKY130, and latch and input devices sized for offset alone switch far more.
      - Offset area goes into input length, and the latch devices, driver and load stay small. The energy estimate lists the capacitance of every switched net. Issue 4 case 3 corrects one reason given for input length, since the input pair's channel charge is drawn from VDD at reset and is counted by the estimate.
-     - farsen/analysis/energy.py and tests/test_energy.py, whose hand-calculated case has been run. The comparison with the energy bench on the extracted sa_latch has not been run. It is held by sky130:spec:energy and unbuilt:sky130:sa_latch.
+     - farsen/analysis/energy.py and tests/test_energy.py. The energy bench runs the estimate on its own extracted netlist after each run, and the row energy_estimate of signoff/sky130.toml holds the estimate within 0.67 to 1.5 times the bench at tt. At commit beecd6c the ratio was 1.22, and the energy row itself was missed, as the third table records.
    * - DR9
      - medium
      - The input gate is a large part of a bitline's capacitance, so it kicks the bitline hard, and the first bitline-split estimate left that gate out.
@@ -66,7 +67,7 @@ Findings of the plan's review
 Cases of the second review
 --------------------------
 
-The cases were found by reading the plan, and none of them has been simulated on a drawn cell.
+The cases were found by reading the plan. Case 3 was run on the drawn sa_latch. Cases 1 and 2 concern parts that are not built.
 
 .. list-table::
    :header-rows: 1
@@ -91,4 +92,38 @@ The cases were found by reading the plan, and none of them has been simulated on
      - A deck that starts from an operating point with SAE low begins with every inner net already at VDD. Its reset draws almost nothing, and the recharge falls after the window, so a latch over the energy limit could pass. The plan also gave the input pair's channel charge to the bitlines, although reset draws it from VDD.
      - held
      - benches/energy.sp starts its window at the SAE fall that ends one complete sense and runs it through the reset and the next complete sense, up to the next SAE fall. The energy estimate counts the input channel charge as a row of its own.
-     - tests/test_energy.py checks the input channel row, and has been run. The energy bench on the extracted sa_latch is held by sky130:spec:energy.
+     - The energy bench runs on the extracted sa_latch in every signoff run, and tests/test_energy.py checks the input channel row. The energy row is missed and held by sky130:spec:energy.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - P1
+     - high
+     - The first floor plans gave each net a track across the whole block without regard to symmetry. The extracted sa_latch took 626 ps to 694 ps at ss_hot against 285 ps on the schematic, and with only the wiring of dib removed it decided wrongly.
+     - The floor plan is mirror-symmetric, mirror pairs share track levels or take equal spans on neighbouring levels, and their metal2 columns lie at mirror positions. The sizes were then raised until the delay row was met.
+     - The delay row, met at every corner with 368.0 ps at ss_hot.
+   * - P2
+     - high
+     - The energy row cannot be met together with the delay row. The lowest energy reached, 198.2 fJ at ff_cold, missed the delay row by 253 ps, and the committed design takes 252.8 fJ. The input channel, the SAE net, the falling latch node and the output load each cost 35 fJ to 55 fJ at 1.98 V.
+     - None found. The delay row was chosen over the energy row, and the attempts are recorded in *Sizing of sa_latch on SKY130*, section Delay.
+     - sky130:spec:energy, with its best figure.
+   * - P3
+     - high
+     - A bisection probe outside the repository gave an offset sigma of 28.1 mV on the schematic and 41.9 mV on the extracted sa_latch at tt, against the limit of 8 mV. The reset PMOS and the input pair set most of it. Sizes that bring the sigma to 4.4 mV on the schematic and 5.6 mV on the extracted cell raise the energy at ff_cold to 566 fJ, the delay at tt to 404 ps and the area to 152 um2.
+     - None yet. The offset bench of the next issue is to measure it, and the choice between offset, delay and energy is to be made with its figures.
+     - sky130:spec:offset_sigma and sky130:spec:offset_3sigma.
+   * - P4
+     - medium
+     - The same probe gave a systematic offset of 8.5 mV at tt on the extracted sa_latch with no mismatch. Setting a single pair of mirror couplings equal moved it by up to 16 mV, so a coupling difference of 0.2 fF between di and lat and between dib and latb is enough to use most of the budget. The crossing of lat and latb puts the two nets on different track levels, where their neighbours differ.
+     - None yet. A crossing that gives each net of the pair the same neighbours is needed.
+     - sky130:spec:offset_3sigma.
+

@@ -59,3 +59,22 @@ The layout model names layers by level, so that both metal stacks fit one plan. 
 | nwell | nwell |
 
 A row of devices is drawn with its gate bars on one side and its diffusion strips reaching the other side in local interconnect. Each net of a row side gets its own metal1 track, and the tracks of one net are joined by a metal2 column. A row side that faces its guard ring joins its supply strips straight to the ring. NMOS regions lie in a p+ ring to VSS with the VSS rail along the bottom, and PMOS regions in an n+ ring in the n-well with the VDD rail along the top.
+
+## Results
+
+The figures below come from `signoff run signoff/sky130.toml` at commit beecd6c, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+
+| cell | DRC | LVS | extraction | area (um2) |
+|---|---|---|---|---|
+| prim_diffpair | pass | pass | pass | 30.7 |
+| prim_xcpair | pass | pass | pass | 15.6 |
+| prim_precharge | pass | pass | pass | 9.6 |
+| sa_latch | pass | pass | pass | 114.4 |
+
+| sa_latch row | limit | tt | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|
+| delay (ps) | at most 400 | 242.6 | 368.0 | 163.5 | met |
+| energy (fJ) | at most 150 | 211.6 | 174.6 | 252.8 | missed |
+| area (um2) | at most 150 | 114.4 | | | met |
+
+The planted faults (guard rings of sa_latch removed, and DOUT strapped to DOUTB) are both caught by LVS in the same run. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130* (doc/sizing.md). The review findings and their coverage are in doc/design_review.rst, and the timing of CI on two cores in doc/timing.md.
