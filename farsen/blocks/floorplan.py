@@ -37,10 +37,6 @@ class Placed:
     pins: dict = field(default_factory=lambda: {"up": [], "down": [], "ring_up": [], "ring_down": []})
     levels: dict = field(default_factory=lambda: {"up": {}, "down": {}})
     anchor: dict = field(default_factory=dict)
-    tracks: list = field(default_factory=list)
-
-    def track_heights(self, side=None):
-        return [t.y for t in self.tracks if side is None or t.side == side]
 
 
 def extent(rects, layers, axis):

@@ -1,0 +1,51 @@
+import pytest
+
+from farsen.blocks.cells import sa_latch
+from farsen.blocks.floorplan import Placed, assign_tracks, columns
+from farsen.primitives.mos import Pin, rules
+
+PAIRS = {"lat": "latb", "latb": "lat", "di": "dib", "dib": "di"}
+
+
+def placed_with(pins):
+    placed = Placed()
+    placed.pins["up"] = [Pin(net, x, "strip", 0.0) for net, x in pins]
+    return placed
+
+
+def test_devices_of_sa_latch_are_mirror_symmetric(kit):
+    layout = sa_latch(kit)
+    body = {(r.layer, r.x0, r.y0, r.x1, r.y1) for r in layout.rects if r.layer in ("ndiff", "pdiff", "poly")}
+    mirrored = {(layer, round(-x1, 4), y0, round(-x0, 4), y1) for layer, x0, y0, x1, y1 in body}
+    assert {(l, round(a, 4), b, round(c, 4), d) for l, a, b, c, d in body} == mirrored
+
+
+def test_pair_on_opposite_halves_shares_a_level(kit):
+    placed = placed_with([("di", -2.0), ("di", -1.0), ("dib", 1.0), ("dib", 2.0), ("tail", 0.0)])
+    assign_tracks(kit, rules(kit), placed, {}, 0.3, PAIRS, 0)
+    levels = placed.levels["up"]
+    assert levels["di"][0] == levels["dib"][0]
+    assert levels["di"][1:] == (-levels["dib"][2], -levels["dib"][1])
+
+
+@pytest.mark.parametrize("turn, inner", [(0, "lat"), (1, "latb")])
+def test_overlapping_pair_takes_equal_spans_on_neighbouring_levels(kit, turn, inner):
+    placed = placed_with([("lat", -2.0), ("lat", 1.0), ("latb", 2.0), ("latb", -1.0)])
+    assign_tracks(kit, rules(kit), placed, {}, 0.3, PAIRS, turn)
+    levels = placed.levels["up"]
+    assert levels["lat"][1:] == levels["latb"][1:]
+    assert {levels["lat"][0], levels["latb"][0]} == {0, 1}
+    assert levels[inner][0] == 0
+
+
+def test_left_edge_packs_disjoint_nets_on_one_level(kit):
+    placed = placed_with([("a", -3.0), ("a", -2.0), ("b", 2.0), ("b", 3.0), ("c", -2.5), ("c", 2.5)])
+    assign_tracks(kit, rules(kit), placed, {}, 0.3, {}, 0)
+    levels = placed.levels["up"]
+    assert levels["a"][0] == levels["b"][0] != levels["c"][0]
+
+
+def test_pair_columns_lie_at_mirror_slots(kit):
+    upper, lower = placed_with([("lat", -1.5), ("latb", 1.5)]), placed_with([("lat", 1.0), ("latb", -1.0)])
+    chosen = columns(kit, rules(kit), [upper, lower], PAIRS, -4.0, 4.0)
+    assert chosen["lat"] == -chosen["latb"] != 0.0

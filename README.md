@@ -77,4 +77,4 @@ The figures below come from `signoff run signoff/sky130.toml` at commit beecd6c,
 | energy (fJ) | at most 150 | 211.6 | 174.6 | 252.8 | missed |
 | area (um2) | at most 150 | 114.4 | | | met |
 
-The planted faults (guard rings of sa_latch removed, and DOUT strapped to DOUTB) are both caught by LVS in the same run. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130* (doc/sizing.md). The review findings and their coverage are in doc/design_review.rst, and the timing of CI on two cores in doc/timing.md.
+The planted faults (guard rings of sa_latch removed, and DOUT strapped to DOUTB) are both caught by LVS in the same run. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
