@@ -118,7 +118,7 @@ Findings of the project's own runs
      - sky130:spec:energy, with its best figure.
    * - P3
      - high
-     - A bisection probe outside the repository gave an offset sigma of 28.1 mV on the schematic and 41.9 mV on the extracted sa_latch at tt, against the limit of 8 mV. The reset PMOS and the input pair set most of it. Sizes that bring the sigma to 4.4 mV on the schematic and 5.6 mV on the extracted cell raise the energy at ff_cold to 566 fJ, the delay at tt to 404 ps and the area to 152 um2.
+     - A bisection probe outside the repository gave an offset sigma of 28.1 mV on the schematic and 41.9 mV on the extracted sa_latch at tt, against the limit of 8 mV. Larger reset PMOS, cross-coupled pairs and input pair each lowered it, and an ideal SAE edge did not. Sizes that bring the sigma to 4.4 mV on the schematic and 5.6 mV on the extracted cell raise the energy at ff_cold to 566 fJ, the delay at tt to 404 ps and the area to 152 um2.
      - None yet. The offset bench of the next issue is to measure it, and the choice between offset, delay and energy is to be made with its figures.
      - sky130:spec:offset_sigma and sky130:spec:offset_3sigma.
    * - P4

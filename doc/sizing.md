@@ -84,4 +84,4 @@ The offset rows have no bench yet. To see whether the sizes can meet them later,
 | the same with the input pair at 2.0/0.5 | schematic | 4.4 |
 | the same with the input pair at 2.0/0.5 | extracted | 5.6 |
 
-The reset PMOS and the input pair set most of the spread, and the extracted netlist adds a systematic offset of 8.5 mV at tt, with no mismatch, from the remaining asymmetry of the wiring. Meeting the offset rows would need the larger devices of the last rows. Laid out and extracted, those sizes took 566 fJ at ff_cold, 404 ps at tt and 152 um2. On SKY130 the offset, delay and energy rows cannot all be met by this circuit at these sizes, and the energy row is the one left open.
+Larger reset PMOS, cross-coupled pairs and input pair each lowered the spread. A run with an ideal SAE edge of 5 ps in place of the driver still gave 32.9 mV on the schematic, so the spread does not come from the SAE edge. The extracted netlist adds a systematic offset of 8.5 mV at tt, with no mismatch, from the remaining asymmetry of the wiring. Meeting the offset rows would need the larger devices of the last rows. Laid out and extracted, those sizes took 566 fJ at ff_cold, 404 ps at tt and 152 um2. No size tried meets the offset, delay and energy rows together on SKY130. The present sizes meet the delay row and leave the energy and offset rows open.
