@@ -44,13 +44,15 @@ def reset(kit, s, line, line_b, gate, supply):
 def prim_diffpair(kit):
     s = sizes(kit)
     islands = input_pair(kit, s, "INP", "INN", "DP", "DN", "TAIL")
-    return build(kit, "prim_diffpair", [Region("n", [Row(islands)])], ["INP", "INN", "DP", "DN", "TAIL", "VSS"])
+    return build(kit, "prim_diffpair", [Region("n", [Row(islands)])], ["INP", "INN", "DP", "DN", "TAIL", "VSS"],
+                 pairs={"INP": "INN", "DP": "DN"})
 
 
 def prim_xcpair(kit):
     s = sizes(kit)
-    islands = latch_pair(kit, s, "n", "A", "B", "SA", "SB")
-    return build(kit, "prim_xcpair", [Region("n", [Row(islands)])], ["A", "B", "SA", "SB", "VSS"])
+    device_a, device_b = latch_pair(kit, s, "n", "A", "B", "SA", "SB")
+    return build(kit, "prim_xcpair", [Region("n", [Row([device_a, mirrored(device_b)])])], ["A", "B", "SA", "SB", "VSS"],
+                 pairs={"A": "B", "SA": "SB"})
 
 
 def prim_precharge(kit):
