@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from farsen.analysis import energy
-from farsen.analysis.energy import EnergyError, compare, estimate, read_bench, read_netlist
+from farsen.analysis.energy import EnergyError, compare, estimate, read_bench, read_netlist, steady
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "sa_latch_extracted.spice"
@@ -232,19 +232,22 @@ def run_folder(tmp_path, log):
 
 
 def test_bench_run_inside_the_band(tmp_path, capsys):
-    folder = run_folder(tmp_path, "start_bl = 1e-9\ne_sense_fj = 1.0e+02\ne_sa_fj = 7.0e+01\n")
+    folder = run_folder(tmp_path, "start_bl = 1e-9\ne_sense_fj = 1.0e+02\ne_sa_fj = 7.0e+01\ne_next_fj = 100.1\n")
     assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
-    assert capsys.readouterr().out.splitlines()[-2:] == ["estimate_ratio = 1.086", "estimate_ok = 1"]
+    assert capsys.readouterr().out.splitlines()[-4:] == ["estimate_ratio = 1.086", "estimate_ok = 1",
+                                                         "cycle_change = 0.000999", "steady_ok = 1"]
 
 
 @pytest.mark.parametrize("simulated, ok", [("72.5", 1), ("72.3", 0), ("162.1", 1), ("162.3", 0)])
 def test_bench_run_just_past_the_band(tmp_path, capsys, simulated, ok):
-    folder = run_folder(tmp_path, f"e_sense_fj = {simulated}\n")
+    folder = run_folder(tmp_path, f"e_sense_fj = {simulated}\ne_next_fj = {simulated}\n")
     assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == f"estimate_ok = {ok}"
+    assert capsys.readouterr().out.splitlines()[-3] == f"estimate_ok = {ok}"
 
 
-@pytest.mark.parametrize("log", ["", "e_sense_fj = 1e2\ne_sense_fj = 2e2\n", "e_sense_fj = lots\n"])
+@pytest.mark.parametrize("log", ["", "e_sense_fj = 1e2\ne_sense_fj = 2e2\ne_next_fj = 1e2\n", "e_sense_fj = lots\ne_next_fj = 1e2\n",
+                                 "e_sense_fj = 1e2\n", "e_sense_fj = 1e2\ne_next_fj = 1e2\ne_next_fj = 1e2\n",
+                                 "e_sense_fj = 1e2\ne_next_fj = lots\n"])
 def test_bench_run_without_one_figure_fails(tmp_path, log):
     folder = run_folder(tmp_path, log)
     assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 1
@@ -258,3 +261,29 @@ def test_bench_run_without_a_log_fails(tmp_path):
 def test_missing_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert energy.main([str(NETLIST), "--helpers", str(HELPERS)]) == 1
+
+
+# the next cycle at 100 fJ: 2 % either side passes, a little more fails
+@pytest.mark.parametrize("cycle", [102.0, 98.0, 100.0])
+def test_steady_inside_the_tolerance(cycle):
+    assert steady(cycle, 100.0) == pytest.approx(abs(cycle - 100.0) / 100.0)
+
+
+@pytest.mark.parametrize("cycle", [102.1, 97.9])
+def test_steady_just_past_the_tolerance(cycle):
+    with pytest.raises(EnergyError, match="apart"):
+        steady(cycle, 100.0)
+
+
+@pytest.mark.parametrize("cycle, following", [(0.0, 100.0), (100.0, 0.0), (-100.0, -100.0), (float("nan"), 100.0)])
+def test_steady_needs_energies_above_zero(cycle, following):
+    with pytest.raises(EnergyError, match="above zero"):
+        steady(cycle, following)
+
+
+def test_bench_run_from_a_reset_start_is_not_steady(tmp_path, capsys):
+    # the draw from the operating point to the first SAE fall, against a whole cycle, as the extracted
+    # sa_latch gave them at tt (second review of the plan, case 3)
+    folder = run_folder(tmp_path, "e_sense_fj = 103.02\ne_next_fj = 211.6\n")
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
+    assert capsys.readouterr().out.splitlines()[-2:] == ["cycle_change = 0.5131", "steady_ok = 0"]

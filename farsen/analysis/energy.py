@@ -11,6 +11,8 @@ PORTS = ("BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS")
 INNER = ("tail", "di", "dib", "lat", "latb")
 HELPERS = Path(__file__).resolve().parents[2] / "benches" / "sky130" / "helpers.sp"
 BAND = (0.67, 1.5)
+# the energy bench's cycle and the next one may differ by this part of the next one
+STEADY = 0.02
 EPSILON_0 = 8.8541878128e-12
 
 # tt values in SI units from libs.tech/combined/continuous/models_fet.spice, the same in every
@@ -426,18 +428,37 @@ def compare(estimate_fj, simulated_fj, band=BAND):
     return ratio
 
 
-def simulated_energy(log):
-    """The one e_sense_fj that an energy bench run printed."""
+def bench_figure(log, name):
+    """The one value of a figure that an energy bench run printed."""
     log = Path(log)
     if not log.is_file():
         raise EnergyError(f"{log}: no such file")
-    found = re.findall(r"^e_sense_fj\s*=\s*(\S+)\s*$", log.read_text(), re.M)
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log.read_text(), re.M)
     if len(found) != 1:
-        raise EnergyError(f"{log}: {len(found)} lines of e_sense_fj, not one")
+        raise EnergyError(f"{log}: {len(found)} lines of {name}, not one")
     try:
         return float(found[0])
     except ValueError:
-        raise EnergyError(f"{log}: e_sense_fj = {found[0]} is not a number") from None
+        raise EnergyError(f"{log}: {name} = {found[0]} is not a number") from None
+
+
+def simulated_energy(log):
+    """The one e_sense_fj that an energy bench run printed."""
+    return bench_figure(log, "e_sense_fj")
+
+
+def steady(cycle_fj, next_fj, tolerance=STEADY):
+    """The change from the measured cycle to the next, as a part of the next.
+
+    A window that holds one whole reset and sense draws what the next cycle draws. A window
+    that starts in a reset with every inner net already at VDD draws far less."""
+    if not cycle_fj > 0 or not next_fj > 0:
+        raise EnergyError(f"the cycle energies {cycle_fj} fJ and {next_fj} fJ are not both above zero")
+    change = abs(cycle_fj - next_fj) / next_fj
+    if change > tolerance:
+        raise EnergyError(f"the measured cycle draws {cycle_fj:.4g} fJ and the next {next_fj:.4g} fJ, "
+                          f"{change:.3g} apart, more than {tolerance}")
+    return change
 
 
 def table(result):
@@ -460,7 +481,7 @@ def main(argv=None):
     parser.add_argument("--helpers", type=Path, default=HELPERS, help="bench helpers with sae_driver and fo4_load")
     parser.add_argument("--simulated", type=float, metavar="FJ", help="the energy bench's e_sense_fj, to compare with")
     parser.add_argument("--run", type=Path, metavar="DIR",
-                        help="an energy bench run: its cells.spice and the e_sense_fj of its run.log")
+                        help="an energy bench run: its cells.spice and the e_sense_fj and e_next_fj of its run.log")
     args = parser.parse_args(argv)
 
     vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
@@ -468,10 +489,11 @@ def main(argv=None):
         if vdd is None:
             raise EnergyError("no supply: give --vdd or set SIGNOFF_VDD")
         vdd = float(vdd)
-        netlist, simulated = args.netlist, args.simulated
+        netlist, simulated, following = args.netlist, args.simulated, None
         if args.run is not None:
             netlist = netlist or args.run / "cells.spice"
             simulated = simulated_energy(args.run / "run.log")
+            following = bench_figure(args.run / "run.log", "e_next_fj")
         if netlist is None:
             raise EnergyError("no netlist: give one or --run")
         result = estimate(read_netlist(netlist), read_bench(args.helpers), vdd)
@@ -494,6 +516,17 @@ def main(argv=None):
             print(f"estimate_ok = {ok}")
         elif not ok:
             return 1
+
+    # the bench's window must hold a whole cycle: its draw repeats in the next cycle
+    if following is not None:
+        try:
+            change = steady(simulated, following)
+            ok = 1
+        except EnergyError as error:
+            print(f"energy: {error}")
+            change, ok = abs(simulated - following) / following if following > 0 else float("nan"), 0
+        print(f"cycle_change = {change:.4g}")
+        print(f"steady_ok = {ok}")
     return 0
 
 
