@@ -3,7 +3,7 @@ Design review
 
 The plan of the kit was reviewed before design work began, and its findings are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table, and the findings of the project's own runs in a third.
 
-The runs named below are `make test` and `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` at commit beecd6c, and the timed run of .ci/run recorded in *Timing of CI*.
+The runs named below are `make test` and `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` at commit beecd6c, and the timed run of .ci/run recorded in *Timing of CI*, unless a row names another commit.
 
 Findings of the plan's review
 -----------------------------
@@ -67,7 +67,7 @@ Findings of the plan's review
 Cases of the second review
 --------------------------
 
-The cases were found by reading the plan. Case 3 was run on the drawn sa_latch. Cases 1 and 2 concern parts that are not built.
+The cases were found by reading the plan. Case 3 was run on the drawn sa_latch and held. Cases 1 and 2 concern parts that are not built, so their rules stand in the descriptions of the pending rows that hold those parts.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +90,9 @@ The cases were found by reading the plan. Case 3 was run on the drawn sa_latch. 
      - The crossing study, held by unbuilt:sky130:corner_crossings and unbuilt:sg13g2:corner_crossings.
    * - 3
      - A deck that starts from an operating point with SAE low begins with every inner net already at VDD. Its reset draws almost nothing, and the recharge falls after the window, so a latch over the energy limit could pass. The plan also gave the input pair's channel charge to the bitlines, although reset draws it from VDD.
-     - held
-     - benches/energy.sp starts its window at the SAE fall that ends one complete sense and runs it through the reset and the next complete sense, up to the next SAE fall. The energy estimate counts the input channel charge as a row of its own.
-     - The energy bench runs on the extracted sa_latch in every signoff run, and tests/test_energy.py checks the input channel row. The energy row is missed and held by sky130:spec:energy.
+     - held, fixed
+     - The case held on the extracted sa_latch. With the window run from the operating point to the first SAE fall, the bench printed 103.0 fJ at tt, 84.3 fJ at ss_hot and 125.2 fJ at ff_cold, all under the 150 fJ limit, against 211.6 fJ, 174.6 fJ and 252.8 fJ for a whole cycle. benches/energy.sp starts its window at the SAE fall that ends one complete sense and runs it through the reset and the next complete sense, up to the next SAE fall. It also integrates the cycle after that, and the project's own row energy_steady needs the two cycles within 2 % of each other, which a window that starts in reset cannot meet. The energy estimate counts the input channel charge as a row of its own.
+     - The row energy_steady of signoff/sky130.toml at every corner, and the planted fault energy_from_reset, which moves the window to start at the operating point and must fail energy_steady. Both ran in `signoff run signoff/sky130.toml` at commit 464c8f3: the two cycles agreed within 2 parts per million at every corner, and the fault was caught. The figures of the faulty window are those of that fault run. tests/test_energy.py holds the 2 % bound just inside and just past on both sides, and checks the input channel row. The energy row itself is missed and held by sky130:spec:energy.
 
 Findings of the project's own runs
 ----------------------------------

@@ -62,12 +62,12 @@ A row of devices is drawn with its gate bars on one side and its diffusion strip
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` at commit beecd6c, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` at commit 464c8f3, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | area (um2) |
 |---|---|---|---|---|
 | prim_diffpair | pass | pass | pass | 30.7 |
-| prim_xcpair | pass | pass | pass | 15.6 |
+| prim_xcpair | pass | pass | pass | 14.0 |
 | prim_precharge | pass | pass | pass | 9.6 |
 | sa_latch | pass | pass | pass | 114.4 |
 
@@ -77,4 +77,6 @@ The figures below come from `signoff run signoff/sky130.toml` at commit beecd6c,
 | energy (fJ) | at most 150 | 211.6 | 174.6 | 252.8 | missed |
 | area (um2) | at most 150 | 114.4 | | | met |
 
-The planted faults (guard rings of sa_latch removed, and DOUT strapped to DOUTB) are both caught by LVS in the same run. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
+The project adds two rows of its own to the specification's. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt, and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. Both are met in the same run.
+
+The planted faults are all caught in the same run: the guard rings of sa_latch removed and DOUT strapped to DOUTB, both by LVS, and an energy window that starts at the operating point, already in reset, by energy_steady. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.

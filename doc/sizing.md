@@ -20,7 +20,7 @@ The benches drive SAE through benches/sky130/helpers.sp. Its sae_driver is two i
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` at commit beecd6c, on the extracted sa_latch.
+The figures below come from `signoff run signoff/sky130.toml` at commit 464c8f3, on the extracted sa_latch. The sizes and the layout of sa_latch are those of commit beecd6c, which gave the same figures.
 
 | row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
@@ -53,6 +53,8 @@ The delay row is held at ss_hot. The sizes were raised from a slow starting poin
 Step 7 is the committed design. A driver with a second stage of n 0.84 and p 1.68 took step 6 to 354.3 ps at 260.9 fJ, and was not kept.
 
 ## Energy
+
+The energy bench counts the charge drawn from the latch's supply and from the SAE driver's supply, from the SAE fall that ends one complete sense, through the reset and the next sense, to the next SAE fall. It integrates the cycle after that as well, and the two agreed within 2 parts per million at every corner. A window from the operating point, where the deck starts in reset with every inner net at VDD, to the first SAE fall gives 103.0 fJ at tt and 125.2 fJ at ff_cold, under the limit, because the recharge of the inner nets falls outside it (the planted fault energy_from_reset, in the same run).
 
 The energy row is not met at any corner, and it stays on the pending list with the figure of the committed design. Step 1, the lowest energy reached, still drew 198.2 fJ at ff_cold and missed the delay row by 253 ps.
 
