@@ -517,7 +517,7 @@ def main(argv=None):
         elif not ok:
             return 1
 
-    # the bench's window must hold a whole cycle: its draw repeats in the next cycle
+    # a window of one whole cycle draws what the next cycle draws
     if following is not None:
         try:
             change = steady(simulated, following)
