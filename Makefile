@@ -42,6 +42,8 @@ ifneq ($(KIT),sg13g2)
 endif
 ifeq ($(CELLS_sg13g2),)
 	@echo "no sg13g2 cell is drawn yet, so the kit's KLayout LVS deck has nothing to run on"
+else
+	@echo "the run of the kit's KLayout LVS deck is not written yet"; exit 1
 endif
 
 clean:

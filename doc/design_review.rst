@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kit was reviewed before design work began, and its findings are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table, and the findings of the project's own runs in a third.
+The findings on the plan of the kit are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it, where one exists. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table, and the findings of the project's own runs in a third.
 
 The runs named below are `make test` and `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` at commit beecd6c, and the timed run of .ci/run recorded in *Timing of CI*, unless a row names another commit.
 

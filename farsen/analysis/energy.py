@@ -442,11 +442,6 @@ def bench_figure(log, name):
         raise EnergyError(f"{log}: {name} = {found[0]} is not a number") from None
 
 
-def simulated_energy(log):
-    """The one e_sense_fj that an energy bench run printed."""
-    return bench_figure(log, "e_sense_fj")
-
-
 def steady(cycle_fj, next_fj, tolerance=STEADY):
     """The change from the measured cycle to the next, as a part of the next.
 
@@ -492,7 +487,7 @@ def main(argv=None):
         netlist, simulated, following = args.netlist, args.simulated, None
         if args.run is not None:
             netlist = netlist or args.run / "cells.spice"
-            simulated = simulated_energy(args.run / "run.log")
+            simulated = bench_figure(args.run / "run.log", "e_sense_fj")
             following = bench_figure(args.run / "run.log", "e_next_fj")
         if netlist is None:
             raise EnergyError("no netlist: give one or --run")
