@@ -26,13 +26,22 @@ Xload_doutb_blb doutb_blb vdd vss fo4_load
 .control
 tran 1p 1.2n 0 1p
 let half = v(vdd)[0] / 2
+
+* a measure that finds no crossing leaves its value at -1, so a sign whose right output
+* never rises gives no figure at all rather than the other sign's
+let sense_bl = -1
+let sense_blb = -1
 meas tran sense_bl trig v(sae_bl) val=$&half rise=1 targ v(dout_bl) val=$&half rise=1
 meas tran sense_blb trig v(sae_blb) val=$&half rise=1 targ v(doutb_blb) val=$&half rise=1
-let t_sense_ps = sense_bl * 1e12
-if sense_blb > sense_bl
-  let t_sense_ps = sense_blb * 1e12
+if sense_bl > 0 & sense_blb > 0
+  let t_sense_ps = sense_bl * 1e12
+  if sense_blb > sense_bl
+    let t_sense_ps = sense_blb * 1e12
+  end
+  print t_sense_ps
+else
+  echo the delay is not printed because the right output did not rise in both signs
 end
-print t_sense_ps
 .endc
 
 .end

@@ -32,6 +32,14 @@ tran 1p 6n 0 1p
 let supply = v(vload)[0]
 let half = supply / 2
 
+* a measure that finds no crossing leaves its time at -1, and then no figure is printed
+let start_bl = -1
+let stop_bl = -1
+let next_bl = -1
+let start_blb = -1
+let stop_blb = -1
+let next_blb = -1
+
 * window from one SAE fall to the next, a whole reset and sense
 meas tran start_bl when v(sae_bl)=$&half fall=1
 meas tran stop_bl when v(sae_bl)=$&half fall=2
@@ -39,36 +47,42 @@ meas tran start_blb when v(sae_blb)=$&half fall=1
 meas tran stop_blb when v(sae_blb)=$&half fall=2
 meas tran next_bl when v(sae_bl)=$&half fall=3
 meas tran next_blb when v(sae_blb)=$&half fall=3
-meas tran sa_bl integ i(vsa_bl) from=$&start_bl to=$&stop_bl
-meas tran driver_bl integ i(vdriver_bl) from=$&start_bl to=$&stop_bl
-meas tran sa_blb integ i(vsa_blb) from=$&start_blb to=$&stop_blb
-meas tran driver_blb integ i(vdriver_blb) from=$&start_blb to=$&stop_blb
 
-* the next cycle, which must draw the same if the window holds a whole cycle
-meas tran next_sa_bl integ i(vsa_bl) from=$&stop_bl to=$&next_bl
-meas tran next_driver_bl integ i(vdriver_bl) from=$&stop_bl to=$&next_bl
-meas tran next_sa_blb integ i(vsa_blb) from=$&stop_blb to=$&next_blb
-meas tran next_driver_blb integ i(vdriver_blb) from=$&stop_blb to=$&next_blb
+if start_bl > 0 & stop_bl > 0 & next_bl > 0 & start_blb > 0 & stop_blb > 0 & next_blb > 0
+  * the charge drawn over the window
+  meas tran sa_bl integ i(vsa_bl) from=$&start_bl to=$&stop_bl
+  meas tran driver_bl integ i(vdriver_bl) from=$&start_bl to=$&stop_bl
+  meas tran sa_blb integ i(vsa_blb) from=$&start_blb to=$&stop_blb
+  meas tran driver_blb integ i(vdriver_blb) from=$&start_blb to=$&stop_blb
 
-* energy from charge drawn
-let e_sa_bl = -sa_bl * supply * 1e15
-let e_driver_bl = -driver_bl * supply * 1e15
-let e_sa_blb = -sa_blb * supply * 1e15
-let e_driver_blb = -driver_blb * supply * 1e15
+  * the next cycle, which must draw the same if the window holds a whole cycle
+  meas tran next_sa_bl integ i(vsa_bl) from=$&stop_bl to=$&next_bl
+  meas tran next_driver_bl integ i(vdriver_bl) from=$&stop_bl to=$&next_bl
+  meas tran next_sa_blb integ i(vsa_blb) from=$&stop_blb to=$&next_blb
+  meas tran next_driver_blb integ i(vdriver_blb) from=$&stop_blb to=$&next_blb
 
-let e_next_bl = -(next_sa_bl + next_driver_bl) * supply * 1e15
-let e_next_blb = -(next_sa_blb + next_driver_blb) * supply * 1e15
+  * energy from charge drawn
+  let e_sa_bl = -sa_bl * supply * 1e15
+  let e_driver_bl = -driver_bl * supply * 1e15
+  let e_sa_blb = -sa_blb * supply * 1e15
+  let e_driver_blb = -driver_blb * supply * 1e15
 
-let e_sa_fj = e_sa_bl
-let e_driver_fj = e_driver_bl
-let e_next_fj = e_next_bl
-if e_sa_blb + e_driver_blb > e_sa_bl + e_driver_bl
-  let e_sa_fj = e_sa_blb
-  let e_driver_fj = e_driver_blb
-  let e_next_fj = e_next_blb
+  let e_next_bl = -(next_sa_bl + next_driver_bl) * supply * 1e15
+  let e_next_blb = -(next_sa_blb + next_driver_blb) * supply * 1e15
+
+  let e_sa_fj = e_sa_bl
+  let e_driver_fj = e_driver_bl
+  let e_next_fj = e_next_bl
+  if e_sa_blb + e_driver_blb > e_sa_bl + e_driver_bl
+    let e_sa_fj = e_sa_blb
+    let e_driver_fj = e_driver_blb
+    let e_next_fj = e_next_blb
+  end
+  let e_sense_fj = e_sa_fj + e_driver_fj
+  print e_sense_fj e_sa_fj e_driver_fj e_next_fj
+else
+  echo the energy is not printed because SAE did not fall three times in both signs
 end
-let e_sense_fj = e_sa_fj + e_driver_fj
-print e_sense_fj e_sa_fj e_driver_fj e_next_fj
 .endc
 
 .end
