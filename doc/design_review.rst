@@ -131,4 +131,4 @@ Findings of the project's own runs
      - high
      - When the right output of one input sign never rose, the delay bench's measure of that sign found no crossing, and the deck still printed the other sign's delay. A latch that decides wrong in one sign, as the planted half-width input would at 100 mV, could meet the delay row. The energy bench had the same form for its SAE falls. This was found by reading the decks and shown by running them on the stand-ins of tests/cases/bench_standins.sp.
      - Each measure starts at -1, and a deck prints its figure only when every measure of both signs found its crossing. Otherwise it prints a line that says why, and the row has no figure.
-     - tests/test_benches.py runs both decks on the stand-ins. It holds the worse sign picked in both orders, the RC delay and the drawn charge against their hand values, a sign that never rises in each order and an SAE that never falls. The planted fault delay_one_sign watches the wrong output in one sign and must fail spec:delay. It was caught in `signoff run signoff/sky130.toml` on the tree of this change, and the figures of every row were unchanged.
+     - tests/test_benches.py runs both decks on the stand-ins. It holds the worse sign picked in both orders, the RC delay and the drawn charge against their hand values, a sign that never rises in each order and an SAE that never falls. The planted fault delay_one_sign watches the wrong output in one sign and must fail spec:delay. It was caught in `signoff run signoff/sky130.toml` within .ci/run on a clean clone of commit 3001b18, and the figures of every row were those of commit 464c8f3.

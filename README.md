@@ -79,4 +79,4 @@ The figures below come from `signoff run signoff/sky130.toml` at commit 464c8f3,
 
 The project adds two rows of its own to the specification's. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt, and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. Both are met in the same run.
 
-The planted faults are all caught in the same run: the guard rings of sa_latch removed and DOUT strapped to DOUTB, both by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign, by the delay row, which then has no figure. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
+The planted faults are all caught in the run of .ci/run at commit 3001b18, which gave the same figures: the guard rings of sa_latch removed and DOUT strapped to DOUTB, both by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign, by the delay row, which then has no figure. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
