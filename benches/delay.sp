@@ -4,27 +4,29 @@ sa_latch sense delay, 100 mV input, both signs
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* bitlines
+* timing of one 2.5 ns cycle: PRE_N low for 1.0 ns, the lowered bitline falls as PRE_N rises,
+* SAE rises 0.55 ns later and falls 0.25 ns before PRE_N
+Vprecharge precharge 0 pulse(0 {vdd} 1.0n 50p 50p 1.45n 2.5n)
+Venable enable 0 pulse(0 {vdd} 1.55n 50p 50p 0.6n 2.5n)
 Vhigh high 0 {vdd}
-Vlow low 0 {vdd - 0.1}
-
-* sense enable
-Venable enable 0 pulse(0 {vdd} 0.2n 50p 50p 1n 2n)
+Vlow low 0 pulse({vdd} {vdd - 0.1} 1.0n 50p 50p 1.4n 2.5n)
 
 * BL above BLB, DOUT rises
+Xprecharge_bl precharge pre_n_bl vdd vss pre_n_driver
 Xdriver_bl enable sae_bl vdd vss sae_driver
-Xlatch_bl high low sae_bl dout_bl doutb_bl vdd vss sa_latch
+Xlatch_bl high low sae_bl pre_n_bl dout_bl doutb_bl vdd vss sa_latch
 Xload_dout_bl dout_bl vdd vss fo4_load
 Xload_doutb_bl doutb_bl vdd vss fo4_load
 
 * BLB above BL, DOUTB rises
+Xprecharge_blb precharge pre_n_blb vdd vss pre_n_driver
 Xdriver_blb enable sae_blb vdd vss sae_driver
-Xlatch_blb low high sae_blb dout_blb doutb_blb vdd vss sa_latch
+Xlatch_blb low high sae_blb pre_n_blb dout_blb doutb_blb vdd vss sa_latch
 Xload_dout_blb dout_blb vdd vss fo4_load
 Xload_doutb_blb doutb_blb vdd vss fo4_load
 
 .control
-tran 1p 1.2n 0 1p
+tran 1p 2.5n 0 1p
 let half = v(vdd)[0] / 2
 
 * a measure that finds no crossing leaves its value at -1, so a sign whose right output

@@ -126,11 +126,17 @@ def draw_island(kit, island, x0):
             groups.append((start, i - 1))
             start = i
     bars = []
-    for first, last in groups:
+    for index, (first, last) in enumerate(groups):
         left, right = gate_x[first], gate_x[last] + l
         if right - left < r["pad"]:
-            middle = (left + right) / 2
-            left, right = middle - r["pad"] / 2, middle + r["pad"] / 2
+            # widen a short bar away from its neighbours, outward at an island end
+            if index == 0 and len(groups) > 1:
+                left = right - r["pad"]
+            elif index == len(groups) - 1 and len(groups) > 1:
+                right = left + r["pad"]
+            else:
+                middle = (left + right) / 2
+                left, right = middle - r["pad"] / 2, middle + r["pad"] / 2
         bars.append((snap(left), snap(right)))
     for a, b in zip(bars, bars[1:]):
         if b[0] - a[1] < r["poly_space"] - 1e-9:

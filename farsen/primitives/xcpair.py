@@ -1,19 +1,47 @@
-from farsen.primitives import need, whole
-from farsen.primitives.mos import Island, check_mos, mos_row
+from farsen.primitives import SizeError, need, whole
+from farsen.primitives.mos import Island, check_mos
+
+
+def groups(fingers):
+    """Sides of the two-finger groups from left to right: AB for one group a side, ABBA repeated beyond."""
+    if fingers == 2:
+        return ["a", "b"]
+    if fingers % 4:
+        raise SizeError(f"xcpair: fingers = {fingers} must be 2 or a multiple of 4, so that each side "
+                        "has the same drain strips")
+    return ["a", "b", "b", "a"] * (fingers // 4)
 
 
 def xcpair(kit, **params):
-    """Device A (drain a, gate b) and device B (drain b, gate a); one diffusion when the sources are one
-    net, unless split asks for the two halves of a mirrored floor plan."""
-    need(params, ["type", "w", "l", "fingers", "a", "b", "source_a", "source_b"], "xcpair")
+    """Device A (drain a, gate b) and device B (drain b, gate a) with dummies at each end.
+
+    With one source net the fingers share one diffusion in two-finger groups, each group around one
+    drain strip, so that a and b get the same diffusion. With two source nets, or split for the two
+    halves of a mirrored floor plan, each device gets a diffusion of its own with its own dummies.
+    """
+    need(params, ["type", "w", "l", "fingers", "dummies", "a", "b", "source_a", "source_b"], "xcpair")
     check_mos(kit, "xcpair", params["type"], params["w"], params["l"])
-    whole("xcpair", "fingers", params["fingers"])
-    kind, w, l, fingers = params["type"], params["w"], params["l"], params["fingers"]
-    a, b = params["a"], params["b"]
-    if params["source_a"] == params["source_b"] and fingers % 2 == 0 and not params.get("split", False):
+    whole("xcpair", "fingers", params["fingers"], least=2, multiple=2)
+    whole("xcpair", "dummies", params["dummies"], least=1)
+    kind, w, l, fingers, dummies = params["type"], params["w"], params["l"], params["fingers"], params["dummies"]
+    drain = {"a": params["a"], "b": params["b"]}
+    gate = {"a": params["b"], "b": params["a"]}
+
+    if params["source_a"] == params["source_b"] and not params.get("split", False):
         source = params["source_a"]
-        strips = [source] + [a if i % 2 == 0 else source for i in range(fingers)]
-        strips += [b if i % 2 == 0 else source for i in range(fingers)]
-        return [Island(kind, w, l, strips, [b] * fingers + [a] * fingers)]
-    return [mos_row(kit, type=kind, w=w, l=l, fingers=fingers, d=a, g=b, s=params["source_a"]),
-            mos_row(kit, type=kind, w=w, l=l, fingers=fingers, d=b, g=a, s=params["source_b"])]
+        strips, gates = [source] * (dummies + 1), [source] * dummies
+        for side in groups(fingers):
+            strips += [drain[side], source]
+            gates += [gate[side]] * 2
+        strips += [source] * dummies
+        gates += [source] * dummies
+        return [Island(kind, w, l, strips, gates)]
+
+    islands = []
+    for side in ("a", "b"):
+        source = params["source_" + side]
+        strips = [source] * (dummies + 1) + [drain[side] if i % 2 == 0 else source for i in range(fingers)]
+        strips += [source] * dummies
+        gates = [source] * dummies + [gate[side]] * fingers + [source] * dummies
+        islands.append(Island(kind, w, l, strips, gates))
+    return islands

@@ -1,33 +1,49 @@
-{% macro mos(name, drain, gate, source, bulk, device, size, w=none) -%}
-X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ w if w is not none else size.w }} l={{ size.l }}
+{% macro junction(width, share) -%}
+{% set ns = namespace(text="") %}
+{% for key, flag in (("d", "d" in share), ("s", "s" in share)) %}
+{% set area = width * strips.inner / 2 if flag else width * strips.end %}
+{% set perimeter = strips.inner + width if flag else 2 * (strips.end + width) %}
+{% set ns.text = ns.text ~ " a" ~ key ~ "=" ~ "%.4g" | format(area) ~ " p" ~ key ~ "=" ~ "%.4g" | format(perimeter) %}
+{% endfor %}
+{{- ns.text -}}
 {%- endmacro %}
 
-{% macro diffpair(name, size, device, drain_a, gate_a, drain_b, gate_b, source, bulk) %}
+{% macro mos(name, drain, gate, source, bulk, device, size, w=none, share="") -%}
+{% set width = w if w is not none else size.w %}
+X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ width }} l={{ size.l }}
+{{- junction(width, share) if strips else "" }}
+{%- endmacro %}
+
+{% macro dummies(name, size, device, source, bulk) %}
 {% for i in range(1, size.dummies + 1) %}
-{{ mos(name ~ "_dummy_left" ~ i, source, source, source, bulk, device, size) }}
-{% endfor %}
-{% for i in range(1, size.fingers + 1) %}
-{{ mos(name ~ "_a" ~ i, drain_a, gate_a, source, bulk, device, size) }}
-{% endfor %}
-{% for i in range(1, size.fingers + 1) %}
-{{ mos(name ~ "_b" ~ i, drain_b, gate_b, source, bulk, device, size) }}
-{% endfor %}
-{% for i in range(1, size.dummies + 1) %}
-{{ mos(name ~ "_dummy_right" ~ i, source, source, source, bulk, device, size) }}
+{{ mos(name ~ i, source, source, source, bulk, device, size, share="ds" if i < size.dummies else "d") }}
 {% endfor %}
 {% endmacro %}
 
-{% macro xcpair(name, size, device, node_a, node_b, source_a, source_b, bulk) %}
+{% macro diffpair(name, size, device, drain_a, gate_a, drain_b, gate_b, source, bulk) %}
+{{ dummies(name ~ "_dummy_left", size, device, source, bulk) -}}
 {% for i in range(1, size.fingers + 1) %}
-{{ mos(name ~ "_a" ~ i, node_a, node_b, source_a, bulk, device, size) }}
+{{ mos(name ~ "_a" ~ i, drain_a, gate_a, source, bulk, device, size, share="ds") }}
 {% endfor %}
 {% for i in range(1, size.fingers + 1) %}
-{{ mos(name ~ "_b" ~ i, node_b, node_a, source_b, bulk, device, size) }}
+{{ mos(name ~ "_b" ~ i, drain_b, gate_b, source, bulk, device, size, share="ds") }}
 {% endfor %}
+{{ dummies(name ~ "_dummy_right", size, device, source, bulk) -}}
+{% endmacro %}
+
+{% macro xcpair(name, size, device, node_a, node_b, source, bulk) %}
+{{ dummies(name ~ "_dummy_left", size, device, source, bulk) -}}
+{% for i in range(1, size.fingers + 1) %}
+{{ mos(name ~ "_a" ~ i, node_a, node_b, source, bulk, device, size, share="ds") }}
+{% endfor %}
+{% for i in range(1, size.fingers + 1) %}
+{{ mos(name ~ "_b" ~ i, node_b, node_a, source, bulk, device, size, share="ds") }}
+{% endfor %}
+{{ dummies(name ~ "_dummy_right", size, device, source, bulk) -}}
 {% endmacro %}
 
 {% macro precharge(name, size, device, line, line_bar, enable, supply) %}
-{{ mos(name ~ "_a", line, enable, supply, supply, device, size) }}
-{{ mos(name ~ "_b", line_bar, enable, supply, supply, device, size) }}
-{{ mos(name ~ "_equal", line, enable, line_bar, supply, device, size) }}
+{{ mos(name ~ "_a", line, enable, supply, supply, device, size, share="d") }}
+{{ mos(name ~ "_b", line_bar, enable, supply, supply, device, size, share="d") }}
+{{ mos(name ~ "_equal", line, enable, line_bar, supply, device, size, share="ds") }}
 {% endmacro %}

@@ -1,4 +1,4 @@
-{% import "parts.j2" as parts %}
+{% import "parts.j2" as parts with context %}
 .subckt prim_diffpair INP INN DP DN TAIL VSS
-{{ parts.diffpair("input", sizes.input, nmos, "DP", "INP", "DN", "INN", "TAIL", "VSS") -}}
+{{ parts.diffpair("input", sizes.pair, nmos, "DP", "INP", "DN", "INN", "TAIL", "VSS") -}}
 .ends prim_diffpair

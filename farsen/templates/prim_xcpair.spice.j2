@@ -1,4 +1,4 @@
-{% import "parts.j2" as parts %}
-.subckt prim_xcpair A B SA SB VSS
-{{ parts.xcpair("cross", sizes.latch_n, nmos, "A", "B", "SA", "SB", "VSS") -}}
+{% import "parts.j2" as parts with context %}
+.subckt prim_xcpair A B S VSS
+{{ parts.xcpair("cross", sizes.pair, nmos, "A", "B", "S", "VSS") -}}
 .ends prim_xcpair
