@@ -6,9 +6,8 @@ Vground vss 0 0
 
 * two cycles of the delay bench a trial: the first senses a large input of the opposite sign,
 * then PRE_N resets for 1.0 ns, and the second senses the trial input
-Vprecharge precharge 0 pulse(0 {vdd} 1.0n 50p 50p 1.45n 2.5n)
-
-* hold the second SAE high for 2 ns, because an input near the offset regenerates slowly
+* hold the second SAE and PRE_N high for 2 ns, because an input near the offset regenerates slowly
+Vprecharge precharge 0 pwl(0 0 1.0n 0 1.05n {vdd} 2.45n {vdd} 2.5n 0 3.5n 0 3.55n {vdd} 6.2n {vdd})
 Venable enable 0 pwl(0 0 1.55n 0 1.6n {vdd} 2.2n {vdd} 2.25n 0 4.05n 0 4.1n {vdd} 6.2n {vdd})
 Vfirst first 0 pulse(0 1 1.0n 50p 50p 1.4n 10n)
 Vsecond second 0 pulse(0 1 3.5n 50p 50p 1.4n 10n)

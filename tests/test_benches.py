@@ -1,7 +1,8 @@
-"""The worse-sign pick and the missing-figure cases of the delay and energy decks.
+"""The worse-sign pick, the offset search and the missing-figure cases of the bench decks.
 
 Each deck runs in ngspice on the stand-ins of tests/cases/bench_standins.sp, whose outputs rise through
-an RC and whose supply draw is a set current, so that every figure has a value worked by hand.
+an RC, whose supply draws are set currents and whose decision is a set offset, so that every figure
+has a value worked by hand.
 """
 import math
 import os
@@ -16,17 +17,33 @@ ROOT = Path(__file__).resolve().parents[1]
 STANDINS = Path(__file__).parent / "cases" / "bench_standins.sp"
 VDD = 1.8
 C_OUT = 100e-15
-# SAE lies above half VDD from the middle of its 50 ps rise to the middle of its 50 ps fall, 1 ns apart
-T_HIGH = 1.05e-9
+STANDIN_PARAMS = {"r_dout": 1e3, "r_doutb": 1e3, "i_dout": 10e-6, "i_doutb": 10e-6, "i_pre": 10e-6,
+                  "r_bitline": 1e6, "offset": 0.0, "memory": 0.0, "pre_n_reset": 0}
+
+# one 2.5 ns cycle, in which SAE lies above half VDD for 0.65 ns and PRE_N for 1.5 ns, each from the
+# middle of its 50 ps rise to the middle of its 50 ps fall
+CYCLE = 2.5e-9
+SAE_HIGH = 0.65e-9
+PRE_N_HIGH = 1.5e-9
+
+# the lowered bitline is 0.1 V down for 1.4 ns and ramps for 50 ps each way
+LOWERED = VDD - 0.1
+LOWERED_TIME = 1.4e-9
+RAMP = 50e-12
+
+# 14 bisection steps over plus and minus VDD/2
+RESOLUTION_MV = VDD / 2**14 * 1e3
+NOT_DECIDED = "the offset is not printed because a trial left neither output decided"
 
 
-def run_deck(tmp_path, deck, params, standins=None):
+def run_deck(tmp_path, deck, standins=None, **params):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    standins_path = tmp_path / "standins.sp"
-    standins_path.write_text(standins if standins is not None else STANDINS.read_text())
+    values = " ".join(f"{name}={value:g}" for name, value in {**STANDIN_PARAMS, **params}.items())
+    (tmp_path / "standins.sp").write_text(standins if standins is not None else STANDINS.read_text())
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     title, *body = (ROOT / "benches" / f"{deck}.sp").read_text().splitlines(keepends=True)
-    (tmp_path / "run.sp").write_text(title + f".param vdd={VDD} {params}\n.include standins.sp\n" + "".join(body))
+    (tmp_path / "run.sp").write_text(title + f".param vdd={VDD} {values}\n.include standins.sp\n" + "".join(body))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
                             env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert result.returncode == 0, result.stdout + result.stderr
@@ -37,46 +54,129 @@ def figures(log):
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)}
 
 
+def figure(log, name):
+    found = figures(log)
+    if name not in found:
+        pytest.fail(f"{name} is not printed\n{log}")
+    return found[name]
+
+
+def trials(log):
+    return [(int(trial), float(value), int(decision))
+            for trial, value, decision in re.findall(r"^trial (\d+) input (\S+) decision (\S+)\s*$", log, re.M)]
+
+
 def rc_delay_ps(ohms):
     return ohms * C_OUT * math.log(2) * 1e12
 
 
-def drawn_fj(amps):
-    return amps * T_HIGH * VDD * 1e15
+def supply_fj(amps, seconds):
+    return amps * seconds * VDD * 1e15
+
+
+def bitline_fj(ohms):
+    # v squared over R through one cycle, of the bitline held at VDD and of the lowered one
+    held = VDD**2 * CYCLE
+    ramps = 2 * RAMP * (VDD**2 + VDD * LOWERED + LOWERED**2) / 3
+    lowered = VDD**2 * (CYCLE - LOWERED_TIME - 2 * RAMP) + LOWERED**2 * LOWERED_TIME + ramps
+    return (held + lowered) / ohms * 1e15
 
 
 @pytest.mark.parametrize("r_dout, r_doutb", [(1e3, 2e3), (2e3, 1e3)])
 def test_delay_prints_the_slower_sign(tmp_path, r_dout, r_doutb):
-    log = run_deck(tmp_path, "delay", f"r_dout={r_dout:g} r_doutb={r_doutb:g} i_dout=10u i_doutb=10u")
-    assert figures(log)["t_sense_ps"] == pytest.approx(rc_delay_ps(2e3), abs=1.0)
+    log = run_deck(tmp_path, "delay", r_dout=r_dout, r_doutb=r_doutb)
+    assert figure(log, "t_sense_ps") == pytest.approx(rc_delay_ps(2e3), abs=1.0)
 
 
 def test_delay_against_the_hand_value(tmp_path):
     # equal signs, 1 kOhm into 100 fF: R C ln 2 from SAE at half VDD to the output at half VDD
-    log = run_deck(tmp_path, "delay", "r_dout=1k r_doutb=1k i_dout=10u i_doutb=10u")
-    assert figures(log)["t_sense_ps"] == pytest.approx(rc_delay_ps(1e3), abs=1.0)
+    log = run_deck(tmp_path, "delay", r_dout=1e3, r_doutb=1e3)
+    assert figure(log, "t_sense_ps") == pytest.approx(rc_delay_ps(1e3), abs=1.0)
+
+
+def test_delay_senses_while_pre_n_is_high(tmp_path):
+    log = run_deck(tmp_path, "delay", pre_n_reset=1)
+    assert figure(log, "t_sense_ps") == pytest.approx(rc_delay_ps(1e3), abs=1.0)
 
 
 @pytest.mark.parametrize("r_dout, r_doutb", [(1e3, 1e9), (1e9, 1e3)])
 def test_delay_with_one_sign_that_never_rises_prints_nothing(tmp_path, r_dout, r_doutb):
-    log = run_deck(tmp_path, "delay", f"r_dout={r_dout:g} r_doutb={r_doutb:g} i_dout=10u i_doutb=10u")
+    log = run_deck(tmp_path, "delay", r_dout=r_dout, r_doutb=r_doutb)
     assert "t_sense_ps" not in figures(log)
     assert "the delay is not printed" in log
 
 
 @pytest.mark.parametrize("i_dout, i_doutb", [(10e-6, 20e-6), (20e-6, 10e-6)])
 def test_energy_prints_the_sign_that_draws_more(tmp_path, i_dout, i_doutb):
-    log = run_deck(tmp_path, "energy", f"r_dout=1k r_doutb=1k i_dout={i_dout:g} i_doutb={i_doutb:g}")
-    found = figures(log)
-    assert found["e_sense_fj"] == pytest.approx(drawn_fj(20e-6), abs=0.2)
-    assert found["e_next_fj"] == pytest.approx(drawn_fj(20e-6), abs=0.2)
-    assert found["e_driver_fj"] == pytest.approx(0.0, abs=0.01)
+    log = run_deck(tmp_path, "energy", i_dout=i_dout, i_doutb=i_doutb)
+    sense = supply_fj(20e-6, SAE_HIGH) + supply_fj(STANDIN_PARAMS["i_pre"], PRE_N_HIGH)
+    sense += bitline_fj(STANDIN_PARAMS["r_bitline"])
+    assert figure(log, "e_sa_fj") == pytest.approx(supply_fj(20e-6, SAE_HIGH), abs=0.2)
+    assert figure(log, "e_sense_fj") == pytest.approx(sense, abs=0.2)
+    assert figure(log, "e_next_fj") == pytest.approx(sense, abs=0.2)
+    assert figure(log, "e_driver_fj") == pytest.approx(0.0, abs=0.01)
+
+
+def test_energy_counts_the_pre_n_share_without_the_bare_driver(tmp_path):
+    # the stand-in driver's own 50 uA would add 135 fJ if the driver with nothing attached were not taken off
+    log = run_deck(tmp_path, "energy", i_pre=20e-6)
+    assert figure(log, "e_pre_fj") == pytest.approx(supply_fj(20e-6, PRE_N_HIGH), abs=0.2)
+
+
+def test_energy_counts_what_both_bitline_sources_deliver(tmp_path):
+    log = run_deck(tmp_path, "energy", r_bitline=200e3)
+    assert figure(log, "e_bitline_fj") == pytest.approx(bitline_fj(200e3), abs=0.2)
+
+
+def test_energy_senses_while_pre_n_is_high(tmp_path):
+    log = run_deck(tmp_path, "energy", pre_n_reset=1)
+    assert figure(log, "e_sa_fj") == pytest.approx(supply_fj(STANDIN_PARAMS["i_dout"], SAE_HIGH), abs=0.2)
 
 
 def test_energy_without_sae_falls_prints_nothing(tmp_path):
     text = STANDINS.read_text()
-    assert "Bout OUT VSS V = v(IN)" in text
-    stuck = text.replace("Bout OUT VSS V = v(IN)", "Bout OUT VSS V = v(VDDD)")
-    log = run_deck(tmp_path, "energy", "r_dout=1k r_doutb=1k i_dout=10u i_doutb=20u", standins=stuck)
+    assert text.count("Bsae OUT VSS V = v(IN)") == 1
+    stuck = text.replace("Bsae OUT VSS V = v(IN)", "Bsae OUT VSS V = v(VDDD)")
+    log = run_deck(tmp_path, "energy", standins=stuck, i_doutb=20e-6)
     assert not {"e_sense_fj", "e_next_fj"} & set(figures(log))
     assert "the energy is not printed" in log
+
+
+@pytest.mark.parametrize("offset", [0.0312, -0.0477])
+def test_offset_finds_the_flip_within_the_resolution(tmp_path, offset):
+    log = run_deck(tmp_path, "offset", offset=offset)
+    assert figure(log, "vos_mv") == pytest.approx(offset * 1e3, abs=RESOLUTION_MV)
+
+
+def test_offset_runs_sixteen_trials_from_both_range_edges_inwards(tmp_path):
+    log = run_deck(tmp_path, "offset", offset=0.0312)
+    found = trials(log)
+    assert [trial for trial, _, _ in found] == list(range(16))
+    assert found[0][1:] == (pytest.approx(VDD / 2), 1)
+    assert found[1][1:] == (pytest.approx(-VDD / 2), -1)
+    assert found[-1][1] == pytest.approx(0.0312, abs=2 * RESOLUTION_MV * 1e-3)
+
+
+@pytest.mark.parametrize("offset, edge_mv", [(1.0, VDD / 2 * 1e3), (-1.0, -VDD / 2 * 1e3)])
+def test_offset_beyond_the_range_prints_the_range_edge(tmp_path, offset, edge_mv):
+    log = run_deck(tmp_path, "offset", offset=offset)
+    assert figure(log, "vos_mv") == pytest.approx(edge_mv, abs=1e-6)
+
+
+def test_offset_of_a_latch_that_never_decides_prints_nothing(tmp_path):
+    log = run_deck(tmp_path, "offset", r_dout=1e9, r_doutb=1e9)
+    assert "vos_mv" not in figures(log)
+    assert NOT_DECIDED in log
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_offset_senses_the_opposite_sign_before_each_trial(tmp_path, offset):
+    # the stand-in favours by 20 mV the sign of a full-range input sensed before, so the search finds the
+    # offset made 20 mV worse only when that input took the other sign
+    log = run_deck(tmp_path, "offset", offset=offset, memory=0.02)
+    assert figure(log, "vos_mv") == pytest.approx((offset + math.copysign(0.02, offset)) * 1e3, abs=RESOLUTION_MV)
+
+
+def test_offset_reads_the_decision_before_pre_n_resets_the_latch(tmp_path):
+    log = run_deck(tmp_path, "offset", offset=0.0312, pre_n_reset=1)
+    assert figure(log, "vos_mv") == pytest.approx(31.2, abs=RESOLUTION_MV)

@@ -6,25 +6,27 @@ import pytest
 
 from farsen.analysis import energy
 from farsen.analysis.energy import EnergyError, compare, estimate, read_bench, read_netlist, steady
+from farsen.analysis.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "sa_latch_extracted.spice"
 HELPERS = CASES / "energy_helpers.sp"
 
-# sa_latch_extracted.spice at 1.8 V, worked by hand net by net: total fF of each row
+# sa_latch_extracted.spice at 1.8 V, worked by hand net by net: total fF of each row, with the falling
+# qb less the channel that it gates in the nmos pair
 HAND_FF = {
-    "tail": 1.8754,
-    "di": 1.6613,
-    "dib": 1.7413,
-    "lat": 5.0767,
-    "latb": 4.9967,
-    "input channel": 4.1624,
-    "SAE": 6.2001,
-    "SAE driver": 4.1959,
-    "DOUT": 8.9697,
+    "q": 23.4509,
+    "qb": 12.6786,
+    "tail": 10.0234,
+    "SAE": 5.0376,
+    "SAE driver": 2.3276,
+    "PRE_N": 2.0054,
+    "DOUT": 9.1933,
 }
-HAND_FJ = 108.64
-HAND_OTHER_FJ = 108.16
+# channel of the two nmos pair devices that qb gates, 2 x 1.3 um x 0.5 um at 8.3248 fF/um2
+HAND_LEFT_OUT_FF = 10.8223
+HAND_FJ = 148.27
+HAND_OTHER_FJ = 148.01
 
 
 def write(tmp_path, text, name="sa_latch.spice"):
@@ -51,18 +53,29 @@ def test_hand_case():
     result = run(NETLIST)
     assert {row.net: row.load.total * 1e15 for row in result.rows} == pytest.approx(HAND_FF, abs=2e-4)
     assert result.total_fj == pytest.approx(HAND_FJ, abs=0.01)
-    assert result.falling == "lat"
+    assert result.falling == "qb"
     assert result.other_fj == pytest.approx(HAND_OTHER_FJ, abs=0.01)
+    assert result.left_out * 1e15 == pytest.approx(HAND_LEFT_OUT_FF, abs=2e-4)
 
 
-def test_input_channel_charge_is_counted():
-    row = run(NETLIST).row("input channel")
-    assert row.swing == pytest.approx(1.8 - energy.THRESHOLD["input"])
-    assert row.energy_fj(1.8) == pytest.approx(HAND_FF["input channel"] * row.swing * 1.8, abs=1e-3)
+def test_swings():
+    result = run(NETLIST)
+    assert result.row("qb").swing == pytest.approx(1.8)
+    assert result.row("q").swing == pytest.approx(energy.THRESHOLD["latch pmos"])
+    assert result.row("tail").swing == pytest.approx(1.8 - energy.THRESHOLD["latch nmos above the tail"])
+    assert result.row("PRE_N").swing == pytest.approx(1.8)
+
+
+# q and qb have the same devices in the hand case, so the held row keeps what the falling row leaves out
+def test_pair_channel_is_left_out_of_the_falling_node_only():
+    result = run(NETLIST)
+    falling, held = result.row("qb").load, result.row("q").load
+    assert (held.gate - falling.gate) * 1e15 == pytest.approx(HAND_LEFT_OUT_FF, abs=2e-4)
+    assert held.junction == pytest.approx(falling.junction)
 
 
 def test_dummy_channel_is_left_out(tmp_path):
-    dummy = "X3 tail tail tail VSS sky130_fd_pr__nfet_01v8 ad=0.15 pd=1.6 as=0 ps=0 w=0.5 l=0.5\n"
+    dummy = "X9 tail tail tail VSS sky130_fd_pr__nfet_01v8 ad=0.18 pd=1.6 as=0 ps=0 w=1.3 l=0.5\n"
     with_dummy, without = (run(path).row("tail").load for path in (NETLIST, edited(tmp_path, dummy, "")))
     assert with_dummy.gate == pytest.approx(without.gate)
     assert with_dummy.junction > without.junction
@@ -85,7 +98,7 @@ def test_compare_needs_a_simulated_energy(simulated):
         compare(100, simulated)
 
 
-@pytest.mark.parametrize("larger, output", [("lat", "DOUT"), ("latb", "DOUTB")])
+@pytest.mark.parametrize("larger, output", [("q", "DOUTB"), ("qb", "DOUT")])
 def test_larger_latch_side_falls(tmp_path, larger, output):
     result = run(added(tmp_path, f"Cw90 {larger} VSS 2e-15"))
     assert result.falling == larger
@@ -94,7 +107,7 @@ def test_larger_latch_side_falls(tmp_path, larger, output):
     assert result.total_fj > result.other_fj
 
 
-@pytest.mark.parametrize("larger, falling", [("DOUT", "lat"), ("DOUTB", "latb")])
+@pytest.mark.parametrize("larger, falling", [("DOUT", "qb"), ("DOUTB", "q")])
 def test_larger_output_sets_the_sign(tmp_path, larger, falling):
     result = run(added(tmp_path, f"Cw90 {larger} VSS 2e-15"))
     assert result.falling == falling
@@ -103,7 +116,7 @@ def test_larger_output_sets_the_sign(tmp_path, larger, falling):
 
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(EnergyError, match="no such file"):
+    with pytest.raises(NetlistError, match="no such file"):
         read_netlist(tmp_path / "sa_latch.spice")
 
 
@@ -113,45 +126,51 @@ def test_missing_netlist_on_the_command_line(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".ends sa_latch", "Q1 di BL tail bipolar\n.ends sa_latch", ":33: cannot read 'Q1"),
-    ("X0 tail SAE VSS VSS", "X0 tail SAE VSS", ":3: a device needs a name, four nodes and a model"),
-    ("X0 tail SAE VSS VSS sky130_fd_pr__nfet_01v8", "X0 tail SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt", ":3: X0 is a sky130_fd_pr__nfet_01v8_lvt"),
-    ("X0 tail SAE VSS VSS sky130_fd_pr__nfet_01v8 ad=0.15 ", "X0 tail SAE VSS VSS sky130_fd_pr__nfet_01v8 ", ":3: X0 has no ad"),
-    ("w=0.5 l=0.15\n", "w=0.5x l=0.15\n", ":3: cannot read the number '0.5x'"),
-    ("w=0.5 l=0.15\n", "w=0.5 l=0.15 nf=2\n", ":3: cannot read 'nf=2'"),
-    ("w=0.5 l=0.15\n", "w=0.5 l=0.15 w=0.6\n", ":3: X0 gives w twice"),
-    ("Cw0 BL di 2e-17", "Cw0 BL di", ":21: an element needs a name, two nodes and a value"),
-    ("Cw3 SAE VSS 1e-15", "Cw3 SAE VSS 1", ":24: Cw3 of 1 F is no wiring capacitance"),
-    (".ends sa_latch", ".ends sa_latch\nCw90 lat VSS 1e-16", ":34: 'Cw90 lat VSS 1e-16' lies outside any .subckt"),
+    (".ends sa_latch", "Q1 q BL tail bipolar\n.ends sa_latch", ":44: cannot read 'Q1"),
+    ("X2 tail SAE VSS VSS", "X2 tail SAE VSS", ":5: a device needs a name, four nodes and a model"),
+    ("X2 tail SAE VSS VSS sky130_fd_pr__nfet_01v8", "X2 tail SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt", ":5: X2 is a sky130_fd_pr__nfet_01v8_lvt"),
+    ("X2 tail SAE VSS VSS sky130_fd_pr__nfet_01v8 ad=0.07 ", "X2 tail SAE VSS VSS sky130_fd_pr__nfet_01v8 ", ":5: X2 has no ad"),
+    ("w=0.5 l=0.15\n", "w=0.5x l=0.15\n", ":5: cannot read the number '0.5x'"),
+    ("w=0.5 l=0.15\n", "w=0.5 l=0.15 nf=2\n", ":5: cannot read 'nf=2'"),
+    ("w=0.5 l=0.15\n", "w=0.5 l=0.15 w=0.6\n", ":5: X2 gives w twice"),
+    ("Cw0 BL q 6e-17", "Cw0 BL q", ":26: an element needs a name, two nodes and a value"),
+    ("Cw4 SAE VSS 1e-15", "Cw4 SAE VSS 1", ":30: Cw4 of 1 F is no wiring capacitance"),
+    (".ends sa_latch", ".ends sa_latch\nCw90 q VSS 1e-16", ":45: 'Cw90 q VSS 1e-16' lies outside any .subckt"),
     (".ends sa_latch", "", "has no .ends"),
-    (".ends sa_latch", ".include more.spice\n.ends sa_latch", ":33: cannot read '.include more.spice'"),
-    ("* sa_latch, extracted by Magic", ".option temp=27", ":1: the option 'temp=27' is not one this estimate reads"),
+    (".ends sa_latch", ".include more.spice\n.ends sa_latch", ":44: cannot read '.include more.spice'"),
+    ("* sa_latch, extracted by Magic", ".option temp=27", ":1: the option 'temp=27' is not one this reader takes"),
 ])
 def test_garbled_netlist(tmp_path, old, new, message):
-    with pytest.raises(EnergyError, match=re.escape(message)):
+    with pytest.raises(NetlistError, match=re.escape(message)):
         read_netlist(edited(tmp_path, old, new))
 
 
 @pytest.mark.parametrize("net", energy.INNER)
 def test_netlist_without_a_needed_net(tmp_path, net):
     text = re.sub(rf"(?<=\s){net}(?=\s)", "other", NETLIST.read_text())
-    with pytest.raises(EnergyError, match=f"sa_latch has no net {net},"):
+    with pytest.raises(NetlistError, match=f"sa_latch has no net {net},"):
         read_netlist(write(tmp_path, text))
 
 
 def test_netlist_without_a_port(tmp_path):
-    with pytest.raises(EnergyError, match="sa_latch has no port DOUTB"):
+    with pytest.raises(NetlistError, match="sa_latch has no port DOUTB"):
         read_netlist(edited(tmp_path, "DOUT DOUTB VDD", "DOUT VDD"))
 
 
 def test_netlist_of_another_cell(tmp_path):
-    with pytest.raises(EnergyError, match="holds sa_mirror, not sa_latch"):
+    with pytest.raises(NetlistError, match="holds sa_mirror, not sa_latch"):
         read_netlist(edited(tmp_path, ".subckt sa_latch", ".subckt sa_mirror"))
 
 
-def test_netlist_without_an_input_device(tmp_path):
-    path = edited(tmp_path, "X2 tail BLB dib", "X2 tail VSS dib")
-    with pytest.raises(EnergyError, match="no NMOS input device on BLB"):
+def test_netlist_without_a_pair_device(tmp_path):
+    path = write(tmp_path, NETLIST.read_text().replace("X7 qb q tail", "X7 qb VDD tail").replace("X8 tail q qb", "X8 tail VDD qb"))
+    with pytest.raises(EnergyError, match="no nmos pair device gated by q on the tail"):
+        run(path)
+
+
+def test_netlist_without_an_output_device(tmp_path):
+    path = write(tmp_path, NETLIST.read_text().replace("X21 DOUTB q", "X21 DOUTB qb").replace("X22 DOUTB q", "X22 DOUTB qb"))
+    with pytest.raises(EnergyError, match="no output device from q to DOUTB"):
         run(path)
 
 
@@ -174,8 +193,8 @@ def device_values(text, length, area):
     lambda text: device_values(text, lambda x: f"{x * 1e-6:g}", lambda x: f"{x * 1e-12:g}"),
     lambda text: device_values(text, lambda x: f"{x * 1e6:g}u", lambda x: f"{x * 1e12:g}p"),
     lambda text: ".option scale=0.01u\n" + device_values(text, lambda x: f"{x * 100:g}", lambda x: f"{x * 1e4:g}"),
-    lambda text: text.replace("X4 lat latb di", "X4 lat__a_12_40 latb di").replace(
-        ".ends", "Rw0 lat lat__a_12_40 14.2\n.ends"),
+    lambda text: text.replace("X5 q qb tail", "X5 q__a_12_40 qb tail").replace(
+        ".ends", "Rw0 q q__a_12_40 14.2\n.ends"),
 ])
 def test_units_and_forms_of_the_same_netlist(tmp_path, rewrite):
     result = run(write(tmp_path, rewrite(NETLIST.read_text())))
@@ -190,7 +209,7 @@ def test_supply_at_the_thresholds():
 
 
 def test_missing_bench_helpers(tmp_path):
-    with pytest.raises(EnergyError, match="no such file"):
+    with pytest.raises(NetlistError, match="no such file"):
         read_bench(tmp_path / "helpers.sp")
 
 
@@ -213,16 +232,16 @@ def test_project_bench_helpers_read():
 
 
 def test_command_line(capsys):
-    assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "100"]) == 0
+    assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "150"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-2:] == ["e_est_fj = 108.6", "estimate_ratio = 1.086"]
+    assert lines[-2:] == ["e_est_fj = 148.3", "estimate_ratio = 0.9885"]
 
 
 def test_command_line_outside_the_band(capsys):
     assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "50"]) == 1
     output = capsys.readouterr()
     assert "outside 0.67 to 1.5" in output.out
-    assert output.out.splitlines()[-1] == "estimate_ratio = 2.173"
+    assert output.out.splitlines()[-1] == "estimate_ratio = 2.965"
 
 
 def run_folder(tmp_path, log):
@@ -232,13 +251,14 @@ def run_folder(tmp_path, log):
 
 
 def test_bench_run_inside_the_band(tmp_path, capsys):
-    folder = run_folder(tmp_path, "start_bl = 1e-9\ne_sense_fj = 1.0e+02\ne_sa_fj = 7.0e+01\ne_next_fj = 100.1\n")
+    folder = run_folder(tmp_path, "start_bl = 1e-9\ne_sense_fj = 1.5e+02\ne_sa_fj = 7.0e+01\ne_pre_fj = 7.0\ne_next_fj = 150.15\n")
     assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
-    assert capsys.readouterr().out.splitlines()[-4:] == ["estimate_ratio = 1.086", "estimate_ok = 1",
+    assert capsys.readouterr().out.splitlines()[-4:] == ["estimate_ratio = 0.9885", "estimate_ok = 1",
                                                          "cycle_change = 0.000999", "steady_ok = 1"]
 
 
-@pytest.mark.parametrize("simulated, ok", [("72.5", 1), ("72.3", 0), ("162.1", 1), ("162.3", 0)])
+# the estimate of 148.27 fJ is 1.5 times 98.85 fJ and 0.67 times 221.3 fJ
+@pytest.mark.parametrize("simulated, ok", [("98.9", 1), ("98.8", 0), ("221.2", 1), ("221.4", 0)])
 def test_bench_run_just_past_the_band(tmp_path, capsys, simulated, ok):
     folder = run_folder(tmp_path, f"e_sense_fj = {simulated}\ne_next_fj = {simulated}\n")
     assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
@@ -283,7 +303,7 @@ def test_steady_needs_energies_above_zero(cycle, following):
 
 def test_bench_run_from_a_reset_start_is_not_steady(tmp_path, capsys):
     # the draw from the operating point to the first SAE fall, against a whole cycle, as the extracted
-    # sa_latch gave them at tt (second review of the plan, case 3)
-    folder = run_folder(tmp_path, "e_sense_fj = 103.02\ne_next_fj = 211.6\n")
+    # sa_latch gave them at tt with every window of the energy bench started at the operating point
+    folder = run_folder(tmp_path, "e_sense_fj = 105.51\ne_next_fj = 164.74\n")
     assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
-    assert capsys.readouterr().out.splitlines()[-2:] == ["cycle_change = 0.5131", "steady_ok = 0"]
+    assert capsys.readouterr().out.splitlines()[-2:] == ["cycle_change = 0.3595", "steady_ok = 0"]

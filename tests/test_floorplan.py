@@ -48,4 +48,13 @@ def test_left_edge_packs_disjoint_nets_on_one_level(kit):
 def test_pair_columns_lie_at_mirror_slots(kit):
     upper, lower = placed_with([("lat", -1.5), ("latb", 1.5)]), placed_with([("lat", 1.0), ("latb", -1.0)])
     chosen = columns(kit, rules(kit), [upper, lower], PAIRS, -4.0, 4.0)
-    assert chosen["lat"] == -chosen["latb"] != 0.0
+    assert chosen["lat"] == [-x for x in chosen["latb"]] != [0.0]
+
+
+def test_unpaired_nets_take_the_middle_or_two_mirror_slots(kit):
+    placed = placed_with([("a", -1.0), ("a", 1.0), ("b", -1.0), ("b", 1.0)])
+    other = placed_with([("a", 0.0), ("b", 0.0)])
+    chosen = columns(kit, rules(kit), [placed, other], {}, -4.0, 4.0)
+    slots = sorted([chosen["a"], chosen["b"]], key=len)
+    assert slots[0] == [0.0]
+    assert len(slots[1]) == 2 and slots[1][0] == -slots[1][1]

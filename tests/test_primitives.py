@@ -57,22 +57,43 @@ def test_diffpair_below_the_minimum(kit, name, value, text):
         diffpair(kit, **params)
 
 
-def test_xcpair_shares_one_diffusion_for_one_source(kit):
-    islands = xcpair(kit, type="p", w=0.42, l=0.15, fingers=2, a="X", b="Y", source_a="V", source_b="V")
-    assert len(islands) == 1
-    assert islands[0].gates == ["Y", "Y", "X", "X"]
+XC = dict(type="n", w=0.42, l=0.15, fingers=2, dummies=1, a="X", b="Y", source_a="S", source_b="S")
+
+
+def test_xcpair_of_two_fingers_gives_each_node_one_drain_strip(kit):
+    island, = xcpair(kit, **XC)
+    assert island.gates == ["S", "Y", "Y", "X", "X", "S"]
+    assert island.strips == ["S", "S", "X", "S", "Y", "S", "S"]
+
+
+def test_xcpair_of_four_fingers_is_drawn_aabbbbaa(kit):
+    island, = xcpair(kit, **XC | {"fingers": 4})
+    assert island.gates == ["S"] + ["Y"] * 2 + ["X"] * 4 + ["Y"] * 2 + ["S"]
+    assert island.strips.count("X") == island.strips.count("Y") == 2
 
 
 def test_xcpair_splits_for_two_sources(kit):
-    islands = xcpair(kit, type="n", w=0.42, l=0.15, fingers=2, a="X", b="Y", source_a="SX", source_b="SY")
-    assert [i.strips for i in islands] == [["SX", "X", "SX"], ["SY", "Y", "SY"]]
-    assert [i.gates for i in islands] == [["Y", "Y"], ["X", "X"]]
+    islands = xcpair(kit, **XC | {"source_a": "SX", "source_b": "SY"})
+    assert [i.strips for i in islands] == [["SX", "SX", "X", "SX", "SX"], ["SY", "SY", "Y", "SY", "SY"]]
+    assert [i.gates for i in islands] == [["SX", "Y", "Y", "SX"], ["SY", "X", "X", "SY"]]
 
 
-@pytest.mark.parametrize("name, value, rule", [("w", 0.415, "difftap.2"), ("l", 0.145, "poly.1a")])
-def test_xcpair_below_the_minimum(kit, name, value, rule):
-    params = dict(type="n", w=0.42, l=0.15, fingers=2, a="X", b="Y", source_a="S", source_b="S") | {name: value}
-    with pytest.raises(SizeError, match=rf"xcpair: {name} = {value} um is below {rule}"):
+@pytest.mark.parametrize("name, value, text", [
+    ("w", 0.415, "xcpair: w = 0.415 um is below difftap.2"),
+    ("l", 0.145, "xcpair: l = 0.145 um is below poly.1a"),
+    ("fingers", 6, "xcpair: fingers = 6 must be 2 or a multiple of 4"),
+    ("fingers", 3, "xcpair: fingers = 3 must be a multiple of 2"),
+    ("dummies", 0, "xcpair: dummies = 0 must be a whole number of at least 1"),
+])
+def test_xcpair_below_the_minimum(kit, name, value, text):
+    with pytest.raises(SizeError, match=text):
+        xcpair(kit, **XC | {name: value})
+
+
+def test_xcpair_needs_dummies(kit):
+    params = dict(XC)
+    del params["dummies"]
+    with pytest.raises(SizeError, match="parameter 'dummies' is missing"):
         xcpair(kit, **params)
 
 
@@ -114,5 +135,5 @@ def test_cells_lay_out(kit, name):
 
 def test_sa_latch_ports_are_labelled(kit):
     layout = CELLS["sa_latch"](kit)
-    assert sorted(label.text for label in layout.labels) == sorted(["BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS"])
+    assert sorted(label.text for label in layout.labels) == sorted(["BL", "BLB", "SAE", "PRE_N", "DOUT", "DOUTB", "VDD", "VSS"])
     assert all(label.layer == "metal1" for label in layout.labels)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from farsen import render
+from farsen import design, render
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,8 +20,28 @@ def test_first_line_names_the_generator(kit):
 def test_one_instance_a_finger_and_no_multiplier(kit):
     text = render.render("sky130", "sa_latch")
     devices = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(devices) == 4 + 2 * 4 + 2 + 2 * 2 + 2 * 2 + 6 + 4
+    sizes = design.load(kit, "sa_latch")
+    pairs = sum(2 * sizes[name].fingers + 2 * sizes[name].dummies for name in ("latch_n", "latch_p"))
+    assert len(devices) == 2 + sizes.tail.fingers + pairs + 3 + 4
     assert not any(" m=" in line or " nf=" in line for line in devices)
+
+
+def test_junctions_only_when_asked(kit):
+    plain = render.render("sky130", "sa_latch")
+    with_junctions = render.render("sky130", "sa_latch", junctions=True)
+    devices = [line for line in with_junctions.splitlines() if line.startswith("X")]
+    assert " ad=" not in plain
+    assert devices and all(all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")) for line in devices)
+
+
+def test_shared_strip_gives_half_the_junction(kit):
+    # a tail finger shares its drain strip with the next finger and has its source strip to itself
+    line = next(line for line in render.render("sky130", "sa_latch", junctions=True).splitlines()
+                if line.startswith("Xtail1 "))
+    values = dict(word.split("=") for word in line.split() if "=" in word)
+    w = float(values["w"])
+    assert float(values["ad"]) == pytest.approx(w * 0.28 / 2, rel=1e-3)
+    assert float(values["as"]) == pytest.approx(w * 0.285, rel=1e-3)
 
 
 def test_unknown_cell_is_refused(kit):
@@ -30,15 +50,34 @@ def test_unknown_cell_is_refused(kit):
 
 
 def test_missing_size_is_named():
-    sizes = render.Sizes("designs/sky130/sa_latch.toml", {"input": {"w": 1.0}})
-    with pytest.raises(render.RenderError, match="no size input.l"):
-        sizes.input.l
-    with pytest.raises(render.RenderError, match=r"no \[tail\] section"):
-        sizes.tail
+    sizes = design.Sizes("designs/sky130/sa_latch.toml", {"tail": {"w": 1.0}})
+    with pytest.raises(design.DesignError, match="no size tail.l"):
+        sizes.tail.l
+    with pytest.raises(design.DesignError, match=r"no \[latch_n\] section"):
+        sizes.latch_n
 
 
 @pytest.mark.parametrize("fingers", [0, 2.5, True])
 def test_fingers_must_be_whole(fingers):
-    sizes = render.Sizes("designs/sky130/sa_latch.toml", {"tail": {"fingers": fingers}})
-    with pytest.raises(render.RenderError, match="whole number"):
+    sizes = design.Sizes("designs/sky130/sa_latch.toml", {"tail": {"fingers": fingers}})
+    with pytest.raises(design.DesignError, match="whole number"):
         sizes.tail.fingers
+
+
+def test_missing_design_file_is_named(kit, tmp_path):
+    with pytest.raises(design.DesignError, match="designs/sky130/sa_latch.toml does not exist"):
+        design.load(kit, "sa_latch", root=tmp_path)
+
+
+def test_design_file_of_another_kit_is_refused(kit, tmp_path):
+    (tmp_path / "designs" / "sky130").mkdir(parents=True)
+    (tmp_path / "designs" / "sky130" / "sa_latch.toml").write_text('kit = "nokit"\n')
+    with pytest.raises(design.DesignError, match="is for kit nokit"):
+        design.load(kit, "sa_latch", root=tmp_path)
+
+
+def test_garbled_design_file_is_refused(kit, tmp_path):
+    (tmp_path / "designs" / "sky130").mkdir(parents=True)
+    (tmp_path / "designs" / "sky130" / "sa_latch.toml").write_text("[tail\nw = \n")
+    with pytest.raises(design.DesignError, match="cannot be read"):
+        design.load(kit, "sa_latch", root=tmp_path)

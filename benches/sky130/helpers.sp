@@ -9,10 +9,7 @@ Xsecond_p OUT middle VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * the column's PRE_N buffer, of which the benches count only the share that sa_latch adds
 .subckt pre_n_driver IN OUT VDDD VSS
-Xfirst_n middle IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xfirst_p middle IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-Xsecond_n OUT middle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-Xsecond_p OUT middle VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xbuffer IN OUT VDDD VSS sae_driver
 .ends pre_n_driver
 
 .subckt fo4_load IN VDDL VSS

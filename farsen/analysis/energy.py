@@ -2,123 +2,45 @@ import argparse
 import os
 import re
 import sys
-from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+from farsen.analysis.netlist import MODELS, Load, NetlistError, channel, loads, read_cell, read_subcircuits
+
 CELL = "sa_latch"
-PORTS = ("BL", "BLB", "SAE", "DOUT", "DOUTB", "VDD", "VSS")
-INNER = ("tail", "di", "dib", "lat", "latb")
+PORTS = ("BL", "BLB", "SAE", "PRE_N", "DOUT", "DOUTB", "VDD", "VSS")
+INNER = ("q", "qb", "tail")
 HELPERS = Path(__file__).resolve().parents[2] / "benches" / "sky130" / "helpers.sp"
 BAND = (0.67, 1.5)
 # the energy bench's cycle and the next one may differ by this part of the next one
 STEADY = 0.02
-EPSILON_0 = 8.8541878128e-12
 
-# tt values in SI units from libs.tech/combined/continuous/models_fet.spice, the same in every
-# bin of each model, with sw_nsd_pw_cj and sw_psd_nw_cj of parameters_fet_tt.spice and the
-# normalisation of models_global.spice
-MODELS = {
-    "sky130_fd_pr__nfet_01v8": {
-        "type": "n",
-        "toxe": 4.148e-9,
-        "epsrox": 3.9,
-        "cgso": 2.449068e-10,
-        "cf": 1.4067e-12,
-        "cj": 1.35e-3,
-        "cjsw": 3.67354204e-11,
-        "cjswg": 2.38232788e-10,
-    },
-    "sky130_fd_pr__pfet_01v8": {
-        "type": "p",
-        "toxe": 4.23e-9,
-        "epsrox": 3.9,
-        "cgso": 5.248925e-11,
-        "cf": 1.2e-11,
-        "cj": 7.408e-4,
-        "cjsw": 9.888892e-11 * 7.408e-4 / 7.3802e-4,
-        "cjswg": 2.39155046e-10 * 7.408e-4 / 7.3802e-4,
-    },
-}
-
-# BSIM vth from an ngspice op at tt and 1.8 V of the input device (w 0.5, l 0.5) with its source at VSS
-# and at the tail's 1.0 V, and of the latch pmos (w 0.42, l 0.15)
+# BSIM vth from an ngspice op at tt and 1.8 V, of the latch nmos (w 1.0, l 0.5) with its gate and
+# drain at VDD and its source at 1.0 V, and of the latch pmos (w 0.42, l 0.15) with its drain at half VDD
 THRESHOLD = {
-    "input": 0.62,
-    "input above the tail": 0.80,
-    "latch pmos": 0.69,
+    "latch nmos above the tail": 0.83,
+    "latch pmos": 0.70,
 }
 
-# swing of each switched net over one reset and one sense, in volts. Reset lifts the tail to a
-# threshold below VDD and every other inner net to VDD. The sense pulls the tail, di, dib and one
-# latch side to VSS, and the held side dips by about a pmos threshold before the pair restores it.
+# swing of each switched net over one reset and one sense, in volts. While SAE is low the tail is
+# pulled up through the nmos pair to a threshold below VDD. The sense pulls the tail and one latch
+# node to VSS, and the held node dips by about a pmos threshold before the pmos pair restores it.
 SWING = {
-    "tail": lambda vdd: vdd - THRESHOLD["input above the tail"],
-    "di": lambda vdd: vdd,
-    "dib": lambda vdd: vdd,
-    "input channel": lambda vdd: vdd - THRESHOLD["input"],
     "falling latch": lambda vdd: vdd,
     "held latch": lambda vdd: THRESHOLD["latch pmos"],
-    "rising output": lambda vdd: vdd,
+    "tail": lambda vdd: vdd - THRESHOLD["latch nmos above the tail"],
     "SAE": lambda vdd: vdd,
     "SAE driver": lambda vdd: vdd,
+    "PRE_N": lambda vdd: vdd,
+    "rising output": lambda vdd: vdd,
 }
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
-DEVICE_KEYS = {"w", "l", "ad", "as", "pd", "ps", "m"}
+# the latch node that falls and the output that then rises
+SIGNS = (("q", "qb", "DOUTB"), ("qb", "q", "DOUT"))
 
 
-class EnergyError(Exception):
+class EnergyError(NetlistError):
     pass
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    width: float
-    length: float
-    drain_area: float
-    source_area: float
-    drain_perimeter: float
-    source_perimeter: float
-    count: int = 1
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    devices: list = field(default_factory=list)
-    capacitors: list = field(default_factory=list)
-
-    def nets(self):
-        found = set(self.ports)
-        for device in self.devices:
-            found |= {device.drain, device.gate, device.source, device.body}
-        for a, b, _ in self.capacitors:
-            found |= {a, b}
-        return found
-
-
-@dataclass
-class Load:
-    wiring: float = 0.0
-    gate: float = 0.0
-    junction: float = 0.0
-
-    @property
-    def total(self):
-        return self.wiring + self.gate + self.junction
-
-    def __add__(self, other):
-        return Load(self.wiring + other.wiring, self.gate + other.gate, self.junction + other.junction)
 
 
 @dataclass
@@ -137,6 +59,7 @@ class Estimate:
     falling: str
     rows: list
     other_fj: float
+    left_out: float = 0.0
 
     @property
     def total_fj(self):
@@ -153,183 +76,14 @@ class Bench:
     output_load: Load
 
 
-def number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(text)
-    return float(match[1]) * SUFFIX.get((match[2] or "").lower(), 1.0)
-
-
-# read a value under 1e-3 (1e-6 for an area) as metres and any other as a count of the scale, since
-# Magic's bare sky130 numbers are um under the kit's scale of 1u while a suffixed value is metres
-def metres(value, scale):
-    return value if value < 1e-3 else value * scale
-
-
-def square_metres(value, scale):
-    return value if value < 1e-6 else value * scale * scale
-
-
-def net_of(node):
-    # with rc extraction a net's pieces are NET__PIECE
-    return node.split("__")[0].lower()
-
-
-def _cards(path):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise EnergyError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EnergyError(f"{path}: cannot be read ({error})") from None
-    cards = []
-    for line, raw in enumerate(text.splitlines(), 1):
-        card = re.split(r"\s\$", raw, maxsplit=1)[0].strip()
-        if not card or card.startswith("*"):
-            continue
-        if card.startswith("+"):
-            if not cards:
-                raise EnergyError(f"{path}:{line}: a continuation with no card before it")
-            cards[-1] = (cards[-1][0], f"{cards[-1][1]} {card[1:].strip()}")
-        else:
-            cards.append((line, card))
-    return cards
-
-
-def _scale(cards, path, strict):
-    scale = 1e-6
-    for line, card in cards:
-        words = card.split()
-        if words[0].lower() not in (".option", ".options"):
-            continue
-        for word in words[1:]:
-            key, _, value = word.partition("=")
-            if key.lower() == "scale" and value:
-                try:
-                    scale = number(value)
-                except ValueError:
-                    raise EnergyError(f"{path}:{line}: cannot read the scale in '{card}'") from None
-            elif strict:
-                raise EnergyError(f"{path}:{line}: the option '{word}' is not one this estimate reads")
-    return scale
-
-
-def _value(text, place, card):
-    try:
-        return number(text)
-    except ValueError:
-        raise EnergyError(f"{place}: cannot read the number '{text}' in '{card}'") from None
-
-
-def _device(words, place, card, scale, geometry):
-    positional = [word for word in words if "=" not in word]
-    if len(positional) != 6:
-        raise EnergyError(f"{place}: a device needs a name, four nodes and a model: '{card}'")
-    name, drain, gate, source, body, model = positional
-    if model not in MODELS:
-        raise EnergyError(f"{place}: {name} is a {model}, and the estimate holds constants only for {', '.join(MODELS)}")
-    values = {}
-    for word in words:
-        if "=" in word:
-            key, _, text = word.partition("=")
-            key = key.lower()
-            if key not in DEVICE_KEYS or not text:
-                raise EnergyError(f"{place}: cannot read '{word}' of {name}; the estimate reads {', '.join(sorted(DEVICE_KEYS))}")
-            if key in values:
-                raise EnergyError(f"{place}: {name} gives {key} twice")
-            values[key] = _value(text, place, card)
-    needed = ("w", "l", "ad", "as", "pd", "ps") if geometry else ("w", "l")
-    missing = [key for key in needed if key not in values]
-    if missing:
-        raise EnergyError(f"{place}: {name} has no {', '.join(missing)}")
-    if values["w"] <= 0 or values["l"] <= 0 or any(values.get(key, 0) < 0 for key in ("ad", "as", "pd", "ps")):
-        raise EnergyError(f"{place}: {name} has a size below zero or a zero width or length")
-    count = values.get("m", 1)
-    if count < 1 or count != int(count):
-        raise EnergyError(f"{place}: {name} has m={count:g}, which is not a whole count")
-    return Device(name, model, net_of(drain), net_of(gate), net_of(source), net_of(body),
-                  metres(values["w"], scale), metres(values["l"], scale),
-                  square_metres(values.get("ad", 0.0), scale), square_metres(values.get("as", 0.0), scale),
-                  metres(values.get("pd", 0.0), scale), metres(values.get("ps", 0.0), scale), int(count))
-
-
-def _two_terminal(words, place, card):
-    if len(words) != 4:
-        raise EnergyError(f"{place}: an element needs a name, two nodes and a value: '{card}'")
-    value = _value(words[3], place, card)
-    if value < 0:
-        raise EnergyError(f"{place}: {words[0]} is below zero")
-    return net_of(words[1]), net_of(words[2]), value
-
-
-def read_subcircuits(path, wanted=None, geometry=True):
-    """Subcircuits of a SPICE file by lower-case name. With wanted, only those are read and the
-    rest of the file is skipped; without it every card must be one that the estimate reads."""
-    path = Path(path)
-    cards = _cards(path)
-    scale = _scale(cards, path, strict=wanted is None)
-    found, current, kept = {}, None, False
-    for line, card in cards:
-        words = card.split()
-        head = words[0].lower()
-        place = f"{path}:{line}"
-        if head == ".subckt":
-            if current is not None:
-                raise EnergyError(f"{place}: a .subckt inside {current.name}")
-            if len(words) < 2:
-                raise EnergyError(f"{place}: a .subckt with no name")
-            current = Subcircuit(words[1], [net_of(word) for word in words[2:]])
-            kept = wanted is None or words[1].lower() in wanted
-            if kept and words[1].lower() in found:
-                raise EnergyError(f"{place}: a second .subckt {words[1]}")
-            if kept:
-                found[words[1].lower()] = current
-        elif head == ".ends":
-            if current is None:
-                raise EnergyError(f"{place}: .ends with no .subckt")
-            current = None
-        elif wanted is not None and not (current is not None and kept):
-            continue
-        elif head in (".option", ".options", ".global", ".end"):
-            continue
-        elif current is None:
-            raise EnergyError(f"{place}: '{card}' lies outside any .subckt")
-        elif head[0] == "x":
-            current.devices.append(_device(words, place, card, scale, geometry))
-        elif head[0] == "c":
-            a, b, farads = _two_terminal(words, place, card)
-            if farads >= 1e-9:
-                raise EnergyError(f"{place}: {words[0]} of {farads:g} F is no wiring capacitance; check its unit")
-            current.capacitors.append((a, b, farads))
-        elif head[0] == "r":
-            _two_terminal(words, place, card)
-        else:
-            raise EnergyError(f"{place}: cannot read '{card}'")
-    if current is not None:
-        raise EnergyError(f"{path}: .subckt {current.name} has no .ends")
-    return found
-
-
 def read_netlist(path):
     """The extracted sa_latch, as `signoff extract` writes it."""
-    found = read_subcircuits(path)
-    if len(found) != 1:
-        raise EnergyError(f"{path}: holds {len(found)} subcircuits, and an extracted netlist holds one")
-    (netlist,) = found.values()
-    if netlist.name.lower() != CELL:
-        raise EnergyError(f"{path}: holds {netlist.name}, not {CELL}")
-    missing = [port for port in PORTS if port.lower() not in netlist.ports]
-    if missing:
-        raise EnergyError(f"{path}: {CELL} has no port {', '.join(missing)}")
-    nets = netlist.nets()
-    missing = [net for net in INNER if net not in nets]
-    if missing:
-        raise EnergyError(f"{path}: {CELL} has no net {', '.join(missing)}, and the estimate needs {', '.join(INNER)}")
-    return netlist
+    return read_cell(path, CELL, PORTS, INNER)
 
 
 def read_bench(path=HELPERS):
-    """The SAE driver and the output load of the benches, which add to SAE and to the rising output."""
+    """The SAE driver and the output load of the benches, which add to SAE and to the rising output.
+    The PRE_N driver is left out, as the bench takes off its draw with nothing attached."""
     found = read_subcircuits(path, wanted={"sae_driver", "fo4_load"}, geometry=False)
     for name, ports in (("sae_driver", ("in", "out")), ("fo4_load", ("in",))):
         if name not in found:
@@ -348,69 +102,43 @@ def read_bench(path=HELPERS):
     return Bench(driver_inner, driver_loads["out"], loads(found["fo4_load"])["in"])
 
 
-def channel(device):
-    model = MODELS[device.model]
-    return EPSILON_0 * model["epsrox"] / model["toxe"] * device.width * device.length * device.count
-
-
-def loads(subcircuit):
-    """Capacitance on each net in farads, with junctions at zero bias and gates at the full oxide capacitance."""
-    found = defaultdict(Load)
-    for a, b, farads in subcircuit.capacitors:
-        if a != b:
-            found[a].wiring += farads
-            found[b].wiring += farads
-    for device in subcircuit.devices:
-        model = MODELS[device.model]
-        # leave out the channel of a device whose gate is tied to its source or drain, as a dummy's
-        # is, since it never turns on
-        if device.gate not in (device.drain, device.source):
-            found[device.gate].gate += channel(device)
-        overlap = (model["cgso"] + model["cf"]) * device.width * device.count
-        for side in (device.drain, device.source):
-            if side != device.gate:
-                found[device.gate].gate += overlap
-                found[side].gate += overlap
-
-        # the model's perimeter holds the gate edge, which has a sidewall value of its own
-        for side, area, perimeter in ((device.drain, device.drain_area, device.drain_perimeter),
-                                      (device.source, device.source_area, device.source_perimeter)):
-            found[side].junction += device.count * (model["cj"] * area
-                                                    + model["cjsw"] * max(perimeter - device.width, 0.0)
-                                                    + model["cjswg"] * device.width)
-    return found
+def pair_channel(netlist, node):
+    """Channel of the nmos pair devices that the node gates, between the other node and the tail."""
+    devices = [device for device in netlist.devices if device.gate == node and MODELS[device.model]["type"] == "n"
+               and "tail" in (device.drain, device.source) and node not in (device.drain, device.source)]
+    if not devices:
+        raise EnergyError(f"{netlist.name} has no nmos pair device gated by {node} on the tail")
+    return sum(channel(device) for device in devices)
 
 
 def estimate(netlist, bench, vdd):
-    """Energy of one reset and one sense in the sign that costs more, as the charge drawn from VDD times VDD."""
+    """Energy of one reset and one sense in the sign that costs more, as the charge drawn times VDD.
+
+    The falling node is recharged from its bitline through the isolation gate after SAE falls, and the
+    precharge devices finish it from VDD. The bench counts both sources, so the row takes the full swing."""
     if not vdd > max(THRESHOLD.values()):
         raise EnergyError(f"a supply of {vdd} V does not lift the nets above the thresholds of {max(THRESHOLD.values())} V")
     found = loads(netlist)
     swing = {name: rule(vdd) for name, rule in SWING.items()}
 
-    # input channel charge comes from VDD, as reset pulls the channel up
-    inputs = Load()
-    for line in ("bl", "blb"):
-        devices = [device for device in netlist.devices if device.gate == line and MODELS[device.model]["type"] == "n"
-                   and line not in (device.drain, device.source)]
-        if not devices:
-            raise EnergyError(f"{netlist.name} has no NMOS input device on {line.upper()}")
-        inputs = inputs + Load(gate=sum(channel(device) for device in devices))
-
     common = [
         Row("tail", found["tail"], swing["tail"]),
-        Row("di", found["di"], swing["di"]),
-        Row("dib", found["dib"], swing["dib"]),
-        Row("input channel", inputs, swing["input channel"]),
         Row("SAE", found["sae"] + bench.driver_output, swing["SAE"]),
         Row("SAE driver", bench.driver_inner, swing["SAE driver"]),
+        Row("PRE_N", found["pre_n"], swing["PRE_N"]),
     ]
     signs = []
-    for falling, held, output in (("lat", "latb", "DOUT"), ("latb", "lat", "DOUTB")):
-        latch = sorted([Row(falling, found[falling], swing["falling latch"]), Row(held, found[held], swing["held latch"])],
-                       key=lambda row: row.net)
-        rows = common[:3] + latch + common[3:] + [Row(output, found[output.lower()] + bench.output_load, swing["rising output"])]
-        signs.append(Estimate(vdd, falling, rows, 0.0))
+    for falling, held, output in SIGNS:
+        if not any(device.gate == falling and output.lower() in (device.drain, device.source) for device in netlist.devices):
+            raise EnergyError(f"{netlist.name} has no output device from {falling} to {output}")
+
+        # leave out the channel of the pair devices that the falling node gates, since their source on
+        # the tail rests a threshold below the gate and then falls with it, so the channel never inverts
+        left_out = pair_channel(netlist, falling)
+        latch = sorted([Row(falling, found[falling] + Load(gate=-left_out), swing["falling latch"]),
+                        Row(held, found[held], swing["held latch"])], key=lambda row: row.net)
+        rows = latch + common + [Row(output, found[output.lower()] + bench.output_load, swing["rising output"])]
+        signs.append(Estimate(vdd, falling, rows, 0.0, left_out))
     worst, other = sorted(signs, key=lambda sign: sign.total_fj, reverse=True)
     worst.other_fj = other.total_fj
     return worst
@@ -465,6 +193,7 @@ def table(result):
     total = sum(row.load.total for row in result.rows)
     lines.append(f"{'total':<15}{'':>31}{total * 1e15:>10.2f}{'':>9}{result.total_fj:>11.2f}")
     lines.append(f"worse sign: {result.falling} falls (the other sign takes {result.other_fj:.2f} fJ)")
+    lines.append(f"left out of {result.falling}: the channel of the nmos pair that it gates, {result.left_out * 1e15:.2f} fF")
     return "\n".join(lines)
 
 
@@ -492,7 +221,7 @@ def main(argv=None):
         if netlist is None:
             raise EnergyError("no netlist: give one or --run")
         result = estimate(read_netlist(netlist), read_bench(args.helpers), vdd)
-    except (EnergyError, ValueError) as error:
+    except (NetlistError, ValueError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
     print(table(result))

@@ -1,7 +1,7 @@
 from farsen import design
 from farsen.blocks.floorplan import Region, Row, build
 from farsen.primitives.diffpair import diffpair
-from farsen.primitives.mos import mirrored, mos_row
+from farsen.primitives.mos import Island, mirrored, mos_row
 from farsen.primitives.precharge import precharge
 from farsen.primitives.xcpair import xcpair
 
@@ -46,29 +46,35 @@ def sa_latch(kit):
     def isolate(line, node):
         return mos_row(kit, type="p", w=isolation.w, l=isolation.l, fingers=1, d=node, g="SAE", s=line)
 
-    # q side on the left, qb side mirrored on the right
+    # the gates of each half name the far half of their net, which the link in the well gap joins,
+    # so that the wiring of q and of qb are mirror images
+    far = {"q": "q~far", "qb": "qb~far"}
+
+    def crossed(islands):
+        return [Island(i.kind, i.w, i.l, i.strips, [far.get(g, g) for g in i.gates]) for i in islands]
+
     n_rows = [
-        Row(islands=[
-            output("n", "DOUTB", "q", "VSS"),
-            mos_row(kit, type="n", w=tail.w, l=tail.l, fingers=tail.fingers, d="tail", g="SAE", s="VSS"),
-            mirrored(output("n", "DOUT", "qb", "VSS")),
-        ]),
-        Row(islands=pair(kit, s.latch_n, "n", "q", "qb", "tail")),
+        Row(islands=[mos_row(kit, type="n", w=tail.w, l=tail.l, fingers=tail.fingers, d="tail", g="SAE", s="VSS")]),
+        Row(flip=True, islands=crossed([
+            output("n", "DOUT", "qb", "VSS"),
+            *pair(kit, s.latch_n, "n", "q", "qb", "tail"),
+            mirrored(output("n", "DOUTB", "q", "VSS")),
+        ])),
     ]
     p_rows = [
-        Row(flip=True, islands=pair(kit, s.latch_p, "p", "q", "qb", "VDD")),
-        Row(islands=[
-            output("p", "DOUTB", "q", "VDD"),
+        Row(islands=crossed([
+            output("p", "DOUT", "qb", "VDD"),
             isolate("BL", "q"),
-            *reset(kit, s.precharge, "q", "qb", "PRE_N", "VDD"),
+            *pair(kit, s.latch_p, "p", "q", "qb", "VDD"),
             mirrored(isolate("BLB", "qb")),
-            mirrored(output("p", "DOUT", "qb", "VDD")),
-        ]),
+            mirrored(output("p", "DOUTB", "q", "VDD")),
+        ])),
+        Row(flip=True, islands=reset(kit, s.precharge, "q", "qb", "PRE_N", "VDD")),
     ]
     return build(kit, "sa_latch", [Region("n", n_rows), Region("p", p_rows)],
                  ["BL", "BLB", "SAE", "PRE_N", "DOUT", "DOUTB", "VDD", "VSS"],
-                 pairs={"q": "qb", "DOUT": "DOUTB", "BL": "BLB"}, track_space=0.25)
-
+                 pairs={"q": "qb", "q~far": "qb~far", "DOUT": "DOUTB", "BL": "BLB"}, track_space=None,
+                 links=[("q", "q~far")])
 
 CELLS = {"prim_diffpair": prim_diffpair, "prim_xcpair": prim_xcpair,
          "prim_precharge": prim_precharge, "sa_latch": sa_latch}

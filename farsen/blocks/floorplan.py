@@ -80,7 +80,11 @@ def place_row(kit, r, row, ring_up=None, ring_down=None):
 
 
 def columns(kit, r, placed_rows, pairs, left, right):
-    """One metal2 column slot per net that spans more than one row side; mirror pairs get mirror slots."""
+    """Metal2 column slots of each net that spans more than one row side, as a list of x.
+
+    A mirror pair takes mirror slots. Any other net takes the middle slot if it is free, and
+    otherwise two mirror slots, so that the floor plan stays symmetric.
+    """
     groups = {}
     for p in placed_rows:
         for side in ("up", "down"):
@@ -96,18 +100,24 @@ def columns(kit, r, placed_rows, pairs, left, right):
         if net in chosen:
             continue
         partner = pairs.get(net)
-        for slot in sorted(slots, key=lambda s: (abs(s - needed[net]), s)):
-            if slot in taken:
-                continue
-            if partner in needed and partner not in chosen:
-                if slot == 0.0 or -slot in taken or -slot not in slots:
+        if partner in needed:
+            for slot in sorted(slots, key=lambda s: (abs(s - needed[net]), s)):
+                if slot == 0.0 or slot in taken or -slot in taken or -slot not in slots:
                     continue
-                chosen[partner] = -slot
-                taken.add(-slot)
-            chosen[net] = slot
-            taken.add(slot)
-            break
+                chosen[net], chosen[partner] = [slot], [-slot]
+                taken |= {slot, -slot}
+                break
+        elif 0.0 in slots and 0.0 not in taken:
+            chosen[net] = [0.0]
+            taken.add(0.0)
         else:
+            for slot in sorted((s for s in slots if s > 0), key=lambda s: (abs(s - abs(needed[net])), s)):
+                if slot in taken or -slot in taken or -slot not in slots:
+                    continue
+                chosen[net] = [-slot, slot]
+                taken |= {slot, -slot}
+                break
+        if net not in chosen:
             raise SizeError(f"no room for the metal2 column of {net}")
     return chosen
 
@@ -119,18 +129,20 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
     on two neighbouring levels, so that each net of the pair sees the same wire, and turn says which net
     of the pair takes the inner level, so that the sides of a floor plan can take turns.
     """
-    pad = kit.snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
+    via_pad = kit.snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
+    cut_pad = kit.snap(r["cut1_size"] / 2 + r["metal1_cut1_enc_end"])
+    pair_gap = r["metal1_space"] - 1e-9
     for index, side in enumerate(("up", "down")):
         spans = {}
         for pin in placed.pins[side]:
             spans.setdefault(pin.net, []).append(pin.x)
         interval = {}
         for net, xs in spans.items():
-            if net in column_x:
-                xs = xs + [column_x[net]]
-            x0, x1 = min(xs) - pad, max(xs) + pad
-            if x1 - x0 < 2 * pad + 0.04:
-                x0, x1 = x0 - 0.02, x1 + 0.02
+            ends = [(x - cut_pad, x + cut_pad) for x in xs] + [(x - via_pad, x + via_pad) for x in column_x.get(net, [])]
+            x0, x1 = min(a for a, _ in ends), max(b for _, b in ends)
+            if x1 - x0 < 2 * via_pad + 0.04:
+                middle = (x0 + x1) / 2
+                x0, x1 = middle - via_pad - 0.02, middle + via_pad + 0.02
             interval[net] = (kit.snap(x0), kit.snap(x1))
 
         # items: one or two levels, each holding (net, x0, x1) pieces
@@ -143,7 +155,8 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
             if partner in interval and partner not in done:
                 done.add(partner)
                 (a0, a1), (b0, b1) = interval[net], interval[partner]
-                if a1 + gap <= b0 or b1 + gap <= a0:
+                # a mirror pair meets at the middle, where its own two ends only need the metal1 spacing
+                if a1 + pair_gap <= b0 or b1 + pair_gap <= a0:
                     items.append([[(net, a0, a1), (partner, b0, b1)]])
                 else:
                     u0, u1 = min(a0, b0), max(a1, b1)
@@ -207,8 +220,14 @@ def stack(kit, r, rows):
     return placed
 
 
-def build(kit, name, regions, ports, pairs=None, track_space=None):
-    """Lay out regions bottom to top, ring each one, and join each net's tracks with metal2 columns."""
+def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
+    """Lay out regions bottom to top, ring each one, and join each net's tracks with metal2 columns.
+
+    links joins the two halves of a crossed net, as (net, far half), in the gap between an NMOS region
+    and the PMOS region above it. The link of each net and the link of its mirror partner lie on two
+    levels between a VSS shield on the NMOS ring and a VDD shield on the PMOS ring, so that both see
+    the same neighbours.
+    """
     r = dict(rules(kit))
     if track_space is not None:
         r["pitch"] = kit.snap(r["track"] + max(track_space, r["metal1_space"]))
@@ -257,8 +276,18 @@ def build(kit, name, regions, ports, pairs=None, track_space=None):
             top = max(top, high_track + rail_clear + ring_width / 2)
         rings.append([snap(bottom), snap(top)])
     well_gap = r["ptap_well_space"] + r["well_ntap_enc"]
+    space = max(r["metal1_space"], track_space or 0.0)
+    link_boundary = None
+    if links:
+        link_boundary = next((i for i in range(1, len(regions))
+                              if (regions[i - 1].kind, regions[i].kind) == ("n", "p")), None)
+        if link_boundary is None:
+            raise SizeError("links need an NMOS region below a PMOS region")
     for index in range(1, len(regions)):
         gap_between = well_gap if regions[index - 1].kind != regions[index].kind else r["diff_space"]
+        if index == link_boundary:
+            shields_apart = rail_height + 2 * space + r["track"] + r["pitch"]
+            gap_between = max(gap_between, shields_apart - ring_width)
         dy = snap(rings[index - 1][1] + ring_width + gap_between + ring_width - rings[index][0])
         for later in range(index, len(regions)):
             stacks[later] = [shifted(p, dy) for p in stacks[later]]
@@ -287,7 +316,22 @@ def build(kit, name, regions, ports, pairs=None, track_space=None):
         if index == len(regions) - 1 and region.kind == "p":
             rails["VDD"] = snap(outer[3] - ring_width / 2)
     x0, x1 = snap(left - ring_width), snap(right + ring_width)
-    for net, y in rails.items():
+    lines = list(rails.items())
+    links_drawn = []
+    if link_boundary is not None:
+        shield_low = snap(rings[link_boundary - 1][1] + ring_width / 2)
+        shield_high = snap(rings[link_boundary][0] - ring_width / 2)
+        lines += [("VSS", shield_low), ("VDD", shield_high)]
+        pad = snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
+        level = snap(shield_low + rail_height / 2 + space + r["track"] / 2)
+        for net, far in links:
+            for a, b in ((net, far), (pairs[net], pairs[far])):
+                xs = column_x[a] + column_x[b]
+                links_drawn.append((a, b, level, snap(min(xs) - pad), snap(max(xs) + pad)))
+                level = snap(level + r["pitch"])
+        if level - r["pitch"] + r["track"] / 2 + space > shield_high - rail_height / 2 + 1e-9:
+            raise SizeError("the links do not fit between the shields")
+    for net, y in lines:
         layout.add("metal1", x0, snap(y - rail_height / 2), x1, snap(y + rail_height / 2))
         cut, pitch = r["cut1_size"], snap(r["cut1_size"] + r["cut1_space"] + 0.01)
         x = x0 + 0.3
@@ -312,17 +356,23 @@ def build(kit, name, regions, ports, pairs=None, track_space=None):
                     layout.add("metal1", t0, snap(y - r["track"] / 2), t1, snap(y + r["track"] / 2))
                     tracks.append(Track(net, y, t0, t1))
 
+    # links between the halves of crossed nets
+    for a, b, y, t0, t1 in links_drawn:
+        layout.add("metal1", t0, snap(y - r["track"] / 2), t1, snap(y + r["track"] / 2))
+        tracks += [Track(a, y, t0, t1), Track(b, y, t0, t1)]
+
     # metal2 columns with a via on every track of their net
     via_half = r["cut2_size"] / 2
     column_half = snap(via_half + r["metal1_cut2_enc"])
     via_end = snap(via_half + r["metal2_cut2_enc_end"])
-    for net, x in column_x.items():
+    for net, slots in column_x.items():
         ys = sorted(t.y for t in tracks if t.net == net)
         if len(ys) < 2:
             continue
-        layout.add("metal2", snap(x - column_half), snap(ys[0] - via_end), snap(x + column_half), snap(ys[-1] + via_end))
-        for y in ys:
-            layout.add("cut2", snap(x - via_half), snap(y - via_half), snap(x + via_half), snap(y + via_half))
+        for x in slots:
+            layout.add("metal2", snap(x - column_half), snap(ys[0] - via_end), snap(x + column_half), snap(ys[-1] + via_end))
+            for y in ys:
+                layout.add("cut2", snap(x - via_half), snap(y - via_half), snap(x + via_half), snap(y + via_half))
 
     # port labels on metal1, on the rail or the lowest track of each port net
     for net in ports:

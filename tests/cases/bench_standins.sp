@@ -3,21 +3,50 @@
 
 * SAE follows the enable pulse with no delay and draws nothing from the driver supply
 .subckt sae_driver IN OUT VDDD VSS
-Bout OUT VSS V = v(IN)
+Bsae OUT VSS V = v(IN)
 .ends sae_driver
+
+* PRE_N follows its input with no delay and draws what PRE_N sources from the driver supply.
+* The driver's own 50 uA while its input is high is the part that a driver with nothing attached
+* also draws, so the energy deck's subtraction leaves only the latch's share.
+.subckt pre_n_driver IN OUT VDDD VSS
+Bpre_n drive VSS V = v(IN)
+Vsense drive OUT 0
+Bsupply VDDD VSS I = i(Vsense) + 50u * u(v(IN) - v(VDDD) / 2)
+.ends pre_n_driver
 
 .subckt fo4_load IN VDDL VSS
 Rload IN VSS 1e9
 .ends fo4_load
 
-* while SAE lies above half VDD, DOUT rises through r_dout when BL is above BLB and DOUTB through
-* r_doutb when BLB is above BL, and the latch draws i_dout or i_doutb from VDD
-.subckt sa_latch BL BLB SAE DOUT DOUTB VDD VSS
-Bup up VSS V = v(VDD) * u(v(BL) - v(BLB)) * u(v(SAE) - v(VDD) / 2)
-Bupb upb VSS V = v(VDD) * u(v(BLB) - v(BL)) * u(v(SAE) - v(VDD) / 2)
+* while SAE is low the decision follows u(v(BL) - v(BLB) - offset + memory * previous / (VDD / 2)), and
+* while SAE is high it holds, as in an isolated latch. previous is the input held at the last sense, 0 before
+* the first, so that after a full-range input the latch favours that input's sign by memory.
+* While SAE lies above half VDD, DOUT rises through r_dout or DOUTB through r_doutb, and the latch
+* draws i_dout or i_doutb from VDD. With pre_n_reset at 1 both outputs are also held low while PRE_N
+* is low, as in a latch whose precharge overpowers the enabled latch.
+* PRE_N draws i_pre while it lies above half VDD, and each bitline has r_bitline to VSS.
+.subckt sa_latch BL BLB SAE PRE_N DOUT DOUTB VDD VSS
+Bsample input VSS I = -1e-4 * (v(BL) - v(BLB) - v(input)) * u(v(VDD) / 2 - v(SAE))
+Cinput input VSS 1f
+Rinput input VSS 1e12
+Bdecide decision VSS I = -1e-4 * (u(v(input) - offset + memory * v(previous) * 2 / v(VDD)) - v(decision)) * u(v(VDD) / 2 - v(SAE))
+Cdecision decision VSS 1f
+Rdecision decision VSS 1e12
+Bremember previous VSS I = -1e-4 * (v(input) - v(previous)) * u(v(SAE) - v(VDD) / 2)
+Cprevious previous VSS 1f
+Rprevious previous VSS 1e12
+
+Benable enable VSS V = u(v(SAE) - v(VDD) / 2) * (1 - pre_n_reset * u(v(VDD) / 2 - v(PRE_N)))
+Bup up VSS V = v(VDD) * u(v(decision) - 0.5) * v(enable)
+Bupb upb VSS V = v(VDD) * u(0.5 - v(decision)) * v(enable)
 Rdout up DOUT {r_dout}
 Rdoutb upb DOUTB {r_doutb}
 Cdout DOUT VSS 100f
 Cdoutb DOUTB VSS 100f
-Bdraw VDD VSS I = (i_dout * u(v(BL) - v(BLB)) + i_doutb * u(v(BLB) - v(BL))) * u(v(SAE) - v(VDD) / 2)
+Bdraw VDD VSS I = (i_dout * u(v(decision) - 0.5) + i_doutb * u(0.5 - v(decision))) * v(enable)
+
+Bprecharge PRE_N VSS I = i_pre * u(v(PRE_N) - v(VDD) / 2)
+Rbl BL VSS {r_bitline}
+Rblb BLB VSS {r_bitline}
 .ends sa_latch
