@@ -2,8 +2,8 @@ KIT ?= sky130
 KITS := sky130 sg13g2
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS_sky130 := prim_diffpair prim_xcpair prim_precharge sa_latch
-CELLS_sg13g2 :=
+# draw a kit's cells only once designs/KIT holds their sizes
+SIZES := $(wildcard designs/$(KIT)/*.toml)
 
 .PHONY: all setup layout schematics signoff test klayout-lvs clean
 
@@ -18,13 +18,13 @@ $(PYTHON): pyproject.toml
 setup: $(PYTHON)
 
 schematics: setup
-ifneq ($(CELLS_$(KIT)),)
+ifneq ($(SIZES),)
 	$(PYTHON) -m farsen.render $(KIT) all --out build/$(KIT)/cells
 endif
 
 layout: schematics
-ifneq ($(CELLS_$(KIT)),)
-	$(PYTHON) -m farsen.layout $(KIT) $(CELLS_$(KIT))
+ifneq ($(SIZES),)
+	$(PYTHON) -m farsen.layout $(KIT) all
 else
 	@echo "no $(KIT) cell is drawn yet"
 endif
@@ -35,12 +35,12 @@ signoff:
 test: setup
 	$(PYTHON) -m pytest -q
 
-# the kit's own LVS deck, in place of the check that signoff does not make on SG13G2
+# check SG13G2 with the kit's own LVS deck, as signoff makes no LVS check there
 klayout-lvs:
 ifneq ($(KIT),sg13g2)
 	$(error klayout-lvs serves KIT=sg13g2 only)
 endif
-ifeq ($(CELLS_sg13g2),)
+ifeq ($(SIZES),)
 	@echo "no sg13g2 cell is drawn yet, so the kit's KLayout LVS deck has nothing to run on"
 else
 	@echo "the run of the kit's KLayout LVS deck is not written yet"; exit 1

@@ -62,3 +62,36 @@ def test_map_entries_name_rules(table, tmp_path):
     kit = load_kit(table.stem, pdk_root=str(tmp_path))
     for key, rule in data["map"].items():
         assert kit.rule(key) == data["rules"][rule]["value"] > 0
+
+
+@pytest.mark.parametrize("table", TABLES, ids=lambda path: path.stem)
+def test_rules_have_value_and_about(table):
+    for name, entry in tomllib.loads(table.read_text())["rules"].items():
+        assert entry.get("value", 0) > 0, f"{table.name}: rule {name} has no value"
+        assert isinstance(entry.get("about"), str) and entry["about"].strip(), f"{table.name}: rule {name} has no about"
+
+
+@pytest.mark.parametrize("table", TABLES, ids=lambda path: path.stem)
+def test_margins_have_value_and_about(table, tmp_path):
+    data = tomllib.loads(table.read_text())
+    margins = data.get("margins", {})
+    kit = load_kit(table.stem, pdk_root=str(tmp_path))
+    for name, entry in margins.items():
+        value = entry.get("value")
+        assert isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0, \
+            f"{table.name}: margin {name} has no value"
+        assert isinstance(entry.get("about"), str) and entry["about"].strip(), f"{table.name}: margin {name} has no about"
+        assert kit.margin(name) == entry["value"]
+
+
+@pytest.mark.parametrize("table", TABLES, ids=lambda path: path.stem)
+def test_margins_are_no_rule_names(table):
+    data = tomllib.loads(table.read_text())
+    shared = set(data.get("margins", {})) & (set(data["map"]) | set(data["rules"]))
+    assert not shared, f"{table.name}: margins named like rules: {sorted(shared)}"
+
+
+def test_unknown_margin(tmp_path):
+    kit = load_kit(known_kits()[0], pdk_root=str(tmp_path))
+    with pytest.raises(KitError, match="has no margin nomargin"):
+        kit.margin("nomargin")

@@ -92,9 +92,10 @@ def columns(kit, r, placed_rows, pairs, left, right):
                 groups.setdefault(pin.net, {}).setdefault((id(p), side), []).append(pin.x)
     needed = {net: sum(x for xs in g.values() for x in xs) / sum(len(xs) for xs in g.values())
               for net, g in groups.items() if len(g) > 1 or net in ("VDD", "VSS")}
-    pitch = kit.snap(r["track"] + r["metal2_space"] + 0.01)
+    pitch = kit.snap(r["track"] + r["metal2_space"] + kit.margin("column_slack"))
+    keep = kit.margin("column_ring")
     slots = [kit.snap(k * pitch) for k in range(-int(-left // pitch), int(right // pitch) + 1)]
-    slots = [s for s in slots if left + 0.2 <= s <= right - 0.2]
+    slots = [s for s in slots if left + keep <= s <= right - keep]
     taken, chosen = set(), {}
     for net in sorted(needed, key=lambda n: (abs(needed[n]), n)):
         if net in chosen:
@@ -132,6 +133,7 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
     via_pad = kit.snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
     cut_pad = kit.snap(r["cut1_size"] / 2 + r["metal1_cut1_enc_end"])
     pair_gap = r["metal1_space"] - 1e-9
+    end = kit.margin("track_end")
     for index, side in enumerate(("up", "down")):
         spans = {}
         for pin in placed.pins[side]:
@@ -140,12 +142,12 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
         for net, xs in spans.items():
             ends = [(x - cut_pad, x + cut_pad) for x in xs] + [(x - via_pad, x + via_pad) for x in column_x.get(net, [])]
             x0, x1 = min(a for a, _ in ends), max(b for _, b in ends)
-            if x1 - x0 < 2 * via_pad + 0.04:
+            if x1 - x0 < 2 * (via_pad + end):
                 middle = (x0 + x1) / 2
-                x0, x1 = middle - via_pad - 0.02, middle + via_pad + 0.02
+                x0, x1 = middle - via_pad - end, middle + via_pad + end
             interval[net] = (kit.snap(x0), kit.snap(x1))
 
-        # items: one or two levels, each holding (net, x0, x1) pieces
+        # items of one or two levels
         items, done = [], set()
         for net in sorted(interval, key=lambda n: (interval[n], n)):
             if net in done:
@@ -155,7 +157,7 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
             if partner in interval and partner not in done:
                 done.add(partner)
                 (a0, a1), (b0, b1) = interval[net], interval[partner]
-                # a mirror pair meets at the middle, where its own two ends only need the metal1 spacing
+                # share a level when the ends clear the bare metal1 spacing, as a mirror pair meets only in the middle
                 if a1 + pair_gap <= b0 or b1 + pair_gap <= a0:
                     items.append([[(net, a0, a1), (partner, b0, b1)]])
                 else:
@@ -206,6 +208,7 @@ def reach(placed, r, side):
 
 def stack(kit, r, rows):
     body = {"ndiff", "pdiff", "poly"}
+    row_space = kit.margin("row_space")
     placed = [rows[0]]
     for p in rows[1:]:
         below = placed[-1]
@@ -215,7 +218,7 @@ def stack(kit, r, rows):
         track = track if track is not None else extent(p.rects, body, "y")[0]
         dy = max(below_track + r["pitch"] - track,
                  below_local + r["local_space"] - local,
-                 extent(below.rects, body, "y")[1] + r["poly_space"] + 0.1 - extent(p.rects, body, "y")[0])
+                 extent(below.rects, body, "y")[1] + r["poly_space"] + row_space - extent(p.rects, body, "y")[0])
         placed.append(shifted(p, kit.snap(dy)))
     return placed
 
@@ -237,10 +240,10 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
     layout = Layout(name)
     ring_width = snap(r["cut0_size"] + 2 * r["cut0_diff_enc_end"])
     ring_pitch = snap(r["cut0_size"] + r["cut0_space"])
-    rail_height = snap(r["track"] + 0.08)
+    rail_height = snap(r["track"] + kit.margin("rail_extra"))
     local_margin = snap(r["local_space"] + (ring_width - r["local_width"]) / 2)
 
-    # rows of every region, placed across, then tracks and stacking
+    # rows, tracks and stacks
     placed_regions = []
     for region in regions:
         rows = []
@@ -251,14 +254,15 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
     all_rects = [q for rows in placed_regions for p in rows for q in p.rects]
     xs = extent(all_rects, {"ndiff", "pdiff", "poly", "local"}, "x")
     half_width = max(-xs[0], xs[1])
-    left, right = snap(-half_width - local_margin - 0.1), snap(half_width + local_margin + 0.1)
+    ring_keep = kit.margin("device_ring")
+    left, right = snap(-half_width - local_margin - ring_keep), snap(half_width + local_margin + ring_keep)
     column_x = columns(kit, r, [p for rows in placed_regions for p in rows], pairs, left, right)
-    gap = max(r["metal1_space"], track_space or 0.0) + 0.02
+    gap = max(r["metal1_space"], track_space or 0.0) + kit.margin("track_slack")
     for turn, p in enumerate(p for rows in placed_regions for p in rows):
         assign_tracks(kit, r, p, column_x, gap, pairs, turn)
     stacks = [stack(kit, r, rows) for rows in placed_regions]
 
-    # rings, moved so that the wells keep their spacing
+    # rings and well spacing
     rings = []
     for index, (region, rows) in enumerate(zip(regions, stacks)):
         rects = [q for p in rows for q in p.rects]
@@ -293,7 +297,7 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
             stacks[later] = [shifted(p, dy) for p in stacks[later]]
             rings[later] = [rings[later][0] + dy, rings[later][1] + dy]
 
-    # devices, rings, wells, ring stubs and rails
+    # devices, rings, wells and rails
     rails, tracks = {}, []
     ring_local = r["cut0_diff_enc_end"] + r["local_width"] / 2
     half_cut = r["cut0_size"] / 2
@@ -316,6 +320,7 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
         if index == len(regions) - 1 and region.kind == "p":
             rails["VDD"] = snap(outer[3] - ring_width / 2)
     x0, x1 = snap(left - ring_width), snap(right + ring_width)
+    contact_slack, contact_end = kit.margin("rail_contact_slack"), kit.margin("rail_contact_end")
     lines = list(rails.items())
     links_drawn = []
     if link_boundary is not None:
@@ -333,14 +338,14 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
             raise SizeError("the links do not fit between the shields")
     for net, y in lines:
         layout.add("metal1", x0, snap(y - rail_height / 2), x1, snap(y + rail_height / 2))
-        cut, pitch = r["cut1_size"], snap(r["cut1_size"] + r["cut1_space"] + 0.01)
-        x = x0 + 0.3
-        while x + cut < x1 - 0.3:
+        cut, pitch = r["cut1_size"], snap(r["cut1_size"] + r["cut1_space"] + contact_slack)
+        x = x0 + contact_end
+        while x + cut < x1 - contact_end:
             layout.add("cut1", snap(x), snap(y - cut / 2), snap(x + cut), snap(y + cut / 2))
             x += pitch
         tracks.append(Track(net, y, x0, x1))
 
-    # stubs to the tracks, a cut1 where each lands, and the tracks
+    # stubs, landing cuts and tracks
     half = r["cut1_size"] / 2
     for rows in stacks:
         for p in rows:
@@ -356,12 +361,12 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
                     layout.add("metal1", t0, snap(y - r["track"] / 2), t1, snap(y + r["track"] / 2))
                     tracks.append(Track(net, y, t0, t1))
 
-    # links between the halves of crossed nets
+    # links of crossed nets
     for a, b, y, t0, t1 in links_drawn:
         layout.add("metal1", t0, snap(y - r["track"] / 2), t1, snap(y + r["track"] / 2))
         tracks += [Track(a, y, t0, t1), Track(b, y, t0, t1)]
 
-    # metal2 columns with a via on every track of their net
+    # metal2 columns and their vias
     via_half = r["cut2_size"] / 2
     column_half = snap(via_half + r["metal1_cut2_enc"])
     via_end = snap(via_half + r["metal2_cut2_enc_end"])
@@ -374,12 +379,14 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
             for y in ys:
                 layout.add("cut2", snap(x - via_half), snap(y - via_half), snap(x + via_half), snap(y + via_half))
 
-    # port labels on metal1, on the rail or the lowest track of each port net
+    # port labels on metal1
+    inset, length = kit.margin("label_inset"), kit.margin("label_length")
     for net in ports:
         own = [t for t in tracks if t.net == net]
         if not own:
             raise SizeError(f"port {net} has no track")
         t = min(own, key=lambda t: (t.y != rails.get(net), t.y))
         x = left if net in rails else t.x0
-        layout.label(net, "metal1", snap(x), snap(t.y - r["track"] / 2 + 0.02), snap(x + 0.2), snap(t.y + r["track"] / 2 - 0.02))
+        layout.label(net, "metal1", snap(x), snap(t.y - r["track"] / 2 + inset),
+                     snap(x + length), snap(t.y + r["track"] / 2 - inset))
     return layout

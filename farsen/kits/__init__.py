@@ -32,6 +32,13 @@ class Kit:
     def rule_name(self, key):
         return self.data["map"].get(key, key)
 
+    def margin(self, key):
+        """A project margin in um, by its name in [margins]."""
+        try:
+            return self.data["margins"][key]["value"]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no margin {key}") from None
+
     @property
     def layers(self):
         return self.data["layers"]

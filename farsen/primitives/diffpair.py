@@ -11,7 +11,7 @@ def diffpair(kit, **params):
     tail, group = params["tail"], params["fingers"] // 2
     strips, gates = [tail], []
 
-    # dummies have gate, drain and source on the tail
+    # dummies tied to the tail
     gates += [tail] * params["dummies"]
     strips += [tail] * params["dummies"]
     for side in ("a", "b", "b", "a"):

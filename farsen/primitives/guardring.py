@@ -27,14 +27,14 @@ def guardring(kit, **params):
     sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
     rects = [Rect(tap, snap(a), snap(b), snap(c), snap(d)) for a, b, c, d in sides]
 
-    # local ring on the tap centre line
+    # local ring on the taps
     m = (width - local) / 2
     lx0, ly0, lx1, ly1 = ox0 + m, oy0 + m, ox1 - m, oy1 - m
     for a, b, c, d in [(lx0, ly0, lx1, ly0 + local), (lx0, ly1 - local, lx1, ly1),
                        (lx0, ly0, lx0 + local, ly1), (lx1 - local, ly0, lx1, ly1)]:
         rects.append(Rect("local", snap(a), snap(b), snap(c), snap(d)))
 
-    # contacts along each side, clear of the corners
+    # contacts clear of the corners
     keep = kit.rule("cut0_tap_enc_end")
     cx0, cy0 = ox0 + width / 2, oy0 + width / 2
     cx1, cy1 = ox1 - width / 2, oy1 - width / 2

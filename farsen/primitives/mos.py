@@ -59,7 +59,7 @@ def rules(kit):
     r["bar"] = kit.snap(cut + 2 * r["cut0_poly_enc"])
     r["pad"] = kit.snap(cut + 2 * r["cut0_poly_enc_end"])
     r["local_pad"] = kit.snap(cut / 2 + r["local_cut0_enc_end"])
-    # bar distance from the diffusion: keeps the poly contact's local pad clear of the strips
+    # set the bar gap so that the poly contact's local pad clears the strips
     lowest_strip_local = r["cut0_diff_enc_end"] - r["local_cut0_enc_end"]
     pad_over_bar = r["local_pad"] - r["bar"] / 2
     r["bar_gap"] = kit.snap(max(r["polycut_diff_space"] - r["cut0_poly_enc"], r["poly_diff_space"],
@@ -116,7 +116,7 @@ def draw_island(kit, island, x0):
         out.rects.append(Rect("local", snap(cx - cut / 2), bottom, snap(cx + cut / 2), top))
         out.pins.append(Pin(net, cx, "strip", top))
 
-    # gates and bars, one bar a run of equal gate nets
+    # gates and their bars
     bar_top = -r["bar_gap"]
     bar_bottom = snap(bar_top - r["bar"])
     gate_x = [xs[i][1] for i in range(len(island.gates))]

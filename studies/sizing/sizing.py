@@ -227,8 +227,8 @@ def energy(out, text, corner):
     return {"energy": total, **{name: figures[name] for name in SOURCES}, "notes": notes}
 
 
-def run_case(kit, name, case, base_text):
-    """Every figure of one case; a figure that could not be had holds its reason as a string."""
+def prepare(kit, name, case, base_text):
+    """The case's design file, schematic and scratch configuration, and its gate area."""
     folder = SCRATCH / name
     result = {"changes": changes_of(case), "notes": []}
     try:
@@ -241,13 +241,16 @@ def run_case(kit, name, case, base_text):
         return result | {"error": str(error)}
     schematic = folder / f"{CELL}.spice"
     (ROOT / schematic).write_text(netlist)
-    result["area"] = gate_area(netlist)
-    config = folder / "sizing.toml"
-    (ROOT / config).write_text(scratch_config(name, schematic))
+    (ROOT / folder / "sizing.toml").write_text(scratch_config(name, schematic))
+    return result | {"area": gate_area(netlist)}
 
+
+def measure(name, result):
+    """Every figure of one case; a bench that gave no figure leaves its reason in place of it."""
+    folder = SCRATCH / name
     for bench, corner in RUNS:
         out = folder / bench
-        code, text = simulate(config, bench, corner, out)
+        code, text = simulate(folder / "sizing.toml", bench, corner, out)
         try:
             if bench == "offset":
                 result |= offset(out, text)
@@ -302,7 +305,7 @@ def table(command, state, moved, results, base):
         f"Made by `{command}` at commit {commit}.",
         f"Tracked files changed in the tree at run time: {', '.join(changed) if changed else 'none'}.",
         f"Untracked files at run time: {', '.join(untracked) if untracked else 'none'}.",
-        *(["The tracked files changed while the cases ran, so the cases may not share one set of benches."] if moved else []),
+        *(["The tree changed while the cases ran, so the cases may not share one set of benches and models."] if moved else []),
         "",
         f"Each case is {DESIGN} as committed at {commit} with the changed sizes, rendered with junctions and simulated on that schematic "
         f"by `signoff sim --schematic` through a scratch configuration under {SCRATCH}/CASE/ that includes {CONFIG}. "
@@ -348,7 +351,7 @@ def main(argv=None):
     # take the sizes from the commit, since the design file in the tree may hold another session's edits
     state = tree_state()
     kit = load_kit(KIT)
-    base_text = git("show", f"HEAD:{DESIGN}")
+    base_text = git("show", f"{state[0]}:{DESIGN}")
     base = tomllib.loads(base_text)
     cases = tomllib.loads((ROOT / args.cases).read_text())
     unknown = [name for name in args.only or [] if name not in cases]
@@ -358,15 +361,20 @@ def main(argv=None):
     if bad:
         sys.exit(f"sizing: case names hold only lower-case letters, digits and _, not {', '.join(bad)}")
 
+    # render every case before the first simulation, so that all schematics come from one state of farsen
     results = {}
     for name, case in cases.items():
         if args.only and name not in args.only:
             continue
         try:
-            results[name] = run_case(kit, name, case, base_text)
+            results[name] = prepare(kit, name, case, base_text)
         except CaseError as error:
             results[name] = {"changes": [], "notes": [], "error": str(error)}
-    moved = tree_state()[3] != state[3]
+
+    for name, result in results.items():
+        if "error" not in result:
+            measure(name, result)
+    moved = tree_state() != state
     (ROOT / args.table).write_text(table(command, state, moved, results, base))
 
 
