@@ -58,3 +58,25 @@ def test_unpaired_nets_take_the_middle_or_two_mirror_slots(kit):
     slots = sorted([chosen["a"], chosen["b"]], key=len)
     assert slots[0] == [0.0]
     assert len(slots[1]) == 2 and slots[1][0] == -slots[1][1]
+
+
+def test_crossed_halves_of_q_and_qb_are_joined_by_mirror_links(kit):
+    layout = sa_latch(kit)
+    widest = max(r.width for r in layout.rects if r.layer == "metal1")
+    rails = sorted((r for r in layout.rects if r.layer == "metal1" and r.width == widest), key=lambda r: r.y0)
+    shields = rails[1:-1]
+    assert len(shields) == 2
+    between = [r for r in layout.rects if r.layer == "metal1" and shields[0].y1 < r.y0 and r.y1 < shields[1].y0]
+    assert len(between) == 2
+    low, high = sorted(between, key=lambda r: r.y0)
+    assert (round(low.x0, 4), round(low.x1, 4)) == (round(-high.x1, 4), round(-high.x0, 4))
+    assert low.y0 - shields[0].y1 == pytest.approx(shields[1].y0 - high.y1)
+
+
+def test_links_need_an_nmos_region_below_a_pmos_region(kit):
+    from farsen.blocks.floorplan import Region, Row, build
+    from farsen.primitives.mos import mos_row
+    from farsen.primitives import SizeError
+    row = Row([mos_row(kit, type="p", w=0.42, l=0.15, fingers=2, d="A", g="G", s="VDD")])
+    with pytest.raises(SizeError, match="links need an NMOS region below a PMOS region"):
+        build(kit, "nolinks", [Region("p", [row])], ["A"], pairs={"A": "B"}, links=[("A", "B")])

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import hashlib
 import re
 import shlex
 import subprocess
@@ -23,14 +24,15 @@ SCRATCH = Path("build") / "sizing"
 CASES = Path("studies") / "sizing" / "cases.toml"
 TABLE = Path("studies") / "sizing" / "table.md"
 
-# bench, corner, and the figures of each run
+# bench and corner of each run
 RUNS = (("offset", "tt"), ("delay", "ss_hot"), ("energy", "ff_cold"))
 SOURCES = ("e_sa_fj", "e_driver_fj", "e_pre_fj", "e_bitline_fj")
 ENERGY_FIGURES = ("e_sense_fj", *SOURCES, "e_next_fj")
 
-# the device kind of each size, for the kit's least width and length
-KINDS = {"isolation": "p", "latch_n": "n", "latch_p": "p", "tail": "n", "precharge": "p"}
-WIDTHS = {"wn": "n", "wp": "p"}
+# set by --extracted: the rows are then judged on the layout drawn for each case
+NETLIST = "schematic"
+
+WIDTHS = ("w", "wn", "wp")
 CROSSED = ("latch_n", "latch_p")
 
 # the energy bench's cycle may differ from the next cycle by this part of the next, as in energy_steady
@@ -94,13 +96,13 @@ def check_sizes(kit, values):
         if not isinstance(sizes, dict):
             continue
         for key, value in sizes.items():
-            if key == "w" and section in KINDS or key in WIDTHS:
+            if key in WIDTHS:
                 at_least(kit, section, key, value, "mos_width_min")
             elif key == "l":
                 at_least(kit, section, key, value, "gate_length_min")
             elif key == "fingers" and section in CROSSED:
                 groups(value)
-            if key in ("w", "l", "wn", "wp") and abs(kit.snap(value) - value) > 1e-9:
+            if key in (*WIDTHS, "l") and abs(kit.snap(value) - value) > 1e-9:
                 raise SizeError(f"{section}: {key} = {value} um is off the {kit.grid} um grid")
 
 
@@ -128,9 +130,13 @@ def scratch_config(case, schematic):
     )
 
 
-def simulate(config, bench, corner, out):
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+def simulate(config, bench, corner, out, tree=None):
+    """One bench at one corner, on the case's schematic, or with tree on the layout drawn in that copy."""
+    if tree is None:
+        command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner, "--out", str(out)]
+    else:
+        command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(ROOT / out)]
+    result = subprocess.run(command, cwd=ROOT if tree is None else ROOT / tree, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (out.parent / f"{bench}.log").write_text(shlex.join(command) + "\n" + text)
     return result.returncode, text
@@ -168,8 +174,8 @@ def printed(log):
 def on_schematic(rows, name, text):
     if name not in rows:
         raise Failed(reason(text, name))
-    if any(netlist != "schematic" for _, _, netlist in rows[name]):
-        raise Failed(f"row {name} was not judged on the schematic")
+    if any((netlist == "schematic") != (NETLIST == "schematic") for _, _, netlist in rows[name]):
+        raise Failed(f"row {name} was not judged on the {NETLIST} netlist")
     return rows[name]
 
 
@@ -201,8 +207,8 @@ def energy(out, text, corner):
     notes = []
     if "energy" in rows:
         (total, _, netlist), = rows["energy"]
-        if netlist != "schematic":
-            raise Failed("row energy was not judged on the schematic")
+        if (netlist == "schematic") != (NETLIST == "schematic"):
+            raise Failed(f"row energy was not judged on the {NETLIST} netlist")
         if abs(figures.get("e_sense_fj", float("nan")) - total) > 1e-6 * abs(total):
             raise Failed(f"the run's printout does not hold the row's value {total}")
     else:
@@ -227,8 +233,12 @@ def energy(out, text, corner):
     return {"energy": total, **{name: figures[name] for name in SOURCES}, "notes": notes}
 
 
-def prepare(kit, name, case, base_text):
-    """The case's design file, schematic and scratch configuration, and its gate area."""
+def prepare(kit, name, case, base_text, commit):
+    """The case's design file, schematic and scratch configuration, and its gate area.
+
+    With --extracted the case also gets a copy of the project at the commit, with its design file,
+    its rendered schematics and its layout drawn there, so that signoff extracts that layout.
+    """
     folder = SCRATCH / name
     result = {"changes": changes_of(case), "notes": []}
     try:
@@ -242,7 +252,21 @@ def prepare(kit, name, case, base_text):
     schematic = folder / f"{CELL}.spice"
     (ROOT / schematic).write_text(netlist)
     (ROOT / folder / "sizing.toml").write_text(scratch_config(name, schematic))
-    return result | {"area": gate_area(netlist)}
+    result["area"] = gate_area(netlist)
+    if NETLIST == "schematic":
+        return result
+
+    tree = folder / "tree"
+    subprocess.run(["rm", "-rf", str(ROOT / tree)], check=True)
+    (ROOT / tree).mkdir(parents=True)
+    archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=True).stdout
+    subprocess.run(["tar", "-x", "-C", str(ROOT / tree)], input=archive, check=True)
+    (ROOT / tree / DESIGN).write_text(text)
+    for step in (["-m", "farsen.render", KIT, "all"], ["-m", "farsen.layout", KIT, "all"]):
+        made = subprocess.run([sys.executable, *step], cwd=ROOT / tree, capture_output=True, text=True)
+        if made.returncode != 0:
+            return result | {"error": f"{' '.join(step[1:])} failed: {(made.stdout + made.stderr).strip()}"}
+    return result | {"tree": tree}
 
 
 def measure(name, result):
@@ -250,7 +274,7 @@ def measure(name, result):
     folder = SCRATCH / name
     for bench, corner in RUNS:
         out = folder / bench
-        code, text = simulate(folder / "sizing.toml", bench, corner, out)
+        code, text = simulate(folder / "sizing.toml", bench, corner, out, result.get("tree"))
         try:
             if bench == "offset":
                 result |= offset(out, text)
@@ -281,7 +305,7 @@ def escape(text):
 def described(changes, base):
     if not changes:
         return "none"
-    return ", ".join(f"{section}.{key} {base[section][key]} → {value}" for section, key, value in changes)
+    return ", ".join(f"{section}.{key} {base.get(section, {}).get(key, 'unset')} → {value}" for section, key, value in changes)
 
 
 def git(*args):
@@ -289,14 +313,25 @@ def git(*args):
 
 
 def tree_state():
-    """The commit, the tracked files that differ from it, the untracked files, and the difference itself."""
-    status = git("status", "--porcelain")
+    """The commit, the tracked files that differ from it, the untracked files, and a digest of each."""
+    status = git("status", "--porcelain", "--untracked-files=all")
     changed = [line[3:] for line in status.splitlines() if not line.startswith("??")]
     untracked = [line[3:] for line in status.splitlines() if line.startswith("??")]
-    return git("rev-parse", "--short", "HEAD").strip(), changed, untracked, git("diff", "HEAD")
+    digests = {}
+    for name in changed + untracked:
+        file = ROOT / name
+        digests[name] = hashlib.sha256(file.read_bytes()).hexdigest() if file.is_file() else None
+    return git("rev-parse", "--short", "HEAD").strip(), changed, untracked, digests
 
 
-def table(command, state, moved, results, base):
+def moved(before, after):
+    """What changed in the tree while the cases ran."""
+    found = [f"the commit, to {after[0]}"] if after[0] != before[0] else []
+    names = sorted(before[3].keys() | after[3].keys())
+    return found + [name for name in names if before[3].get(name, "") != after[3].get(name, "")]
+
+
+def table(command, state, changes, results, base):
     commit, changed, untracked, _ = state
     samples = {result.get("samples") for result in results.values() if "samples" in result}
     lines = [
@@ -305,12 +340,17 @@ def table(command, state, moved, results, base):
         f"Made by `{command}` at commit {commit}.",
         f"Tracked files changed in the tree at run time: {', '.join(changed) if changed else 'none'}.",
         f"Untracked files at run time: {', '.join(untracked) if untracked else 'none'}.",
-        *(["The tree changed while the cases ran, so the cases may not share one set of benches and models."] if moved else []),
+        f"Changed in the tree while the cases ran: {', '.join(changes) if changes else 'nothing'}.",
         "",
-        f"Each case is {DESIGN} as committed at {commit} with the changed sizes, rendered with junctions and simulated on that schematic "
-        f"by `signoff sim --schematic` through a scratch configuration under {SCRATCH}/CASE/ that includes {CONFIG}. "
+        (f"Each case is {DESIGN} as committed at {commit} with the changed sizes, rendered with junctions and simulated on that schematic "
+         f"by `signoff sim --schematic` through a scratch configuration under {SCRATCH}/CASE/ that includes {CONFIG}. "
+         if NETLIST == "schematic" else
+         f"Each case is {DESIGN} as committed at {commit} with the changed sizes, drawn in a copy of the project at that commit "
+         f"under {SCRATCH}/CASE/tree and simulated by `signoff sim` there on the netlist that signoff extracts from that layout. ")
+        +
         f"Offset is the sigma and mean of vos_mv over the {' or '.join(sorted(samples)) or 'specified'} "
-        "fixed-seed samples at tt. Delay is t_sense_ps at ss_hot, and energy is e_sense_fj at ff_cold with its four sources. "
+        "fixed-seed samples at tt. Delay is t_sense_ps at ss_hot. Energy is e_sense_fj at ff_cold as the signoff row energy "
+        "holds it, with its four sources from the same run's printout, and each energy run is checked for a steady cycle. "
         "Gate area is the sum of W x L over every device of the rendered schematic, dummies included.",
         "",
         "| case | changed sizes | sigma (mV) | mean (mV) | ss_hot delay (ps) | ff_cold energy (fJ) "
@@ -336,6 +376,8 @@ def table(command, state, moved, results, base):
     if notes:
         lines += ["", "Notes on the runs.", ""]
         lines += [f"- {note[0].upper() + note[1:]}, in {', '.join(names)}." for note, names in notes.items()]
+    elif any("energy" in result for result in results.values()):
+        lines += ["", "No run needed a note: every energy row was measured by signoff and every energy cycle was steady."]
     return "\n".join(lines) + "\n"
 
 
@@ -345,7 +387,11 @@ def main(argv=None):
     parser.add_argument("--cases", type=Path, default=CASES, help=f"the cases (default {CASES})")
     parser.add_argument("--table", type=Path, default=TABLE, help=f"the table written (default {TABLE})")
     parser.add_argument("--only", action="append", help="run this case alone; may be given again")
+    parser.add_argument("--extracted", action="store_true",
+                        help="draw each case's layout in a copy of the project and simulate the extracted netlist")
     args = parser.parse_args(argv)
+    global NETLIST
+    NETLIST = "extracted" if args.extracted else "schematic"
     command = shlex.join(["python3", "studies/sizing/sizing.py", *(sys.argv[1:] if argv is None else argv)])
 
     # take the sizes from the commit, since the design file in the tree may hold another session's edits
@@ -367,15 +413,15 @@ def main(argv=None):
         if args.only and name not in args.only:
             continue
         try:
-            results[name] = prepare(kit, name, case, base_text)
+            results[name] = prepare(kit, name, case, base_text, state[0])
         except CaseError as error:
             results[name] = {"changes": [], "notes": [], "error": str(error)}
 
     for name, result in results.items():
         if "error" not in result:
             measure(name, result)
-    moved = tree_state() != state
-    (ROOT / args.table).write_text(table(command, state, moved, results, base))
+    changes = moved(state, tree_state())
+    (ROOT / args.table).write_text(table(command, state, changes, results, base))
 
 
 if __name__ == "__main__":
