@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings on the plan of the kit are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it, where one exists. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table, and the findings of the project's own runs in a third.
+The findings on the plan of the kit are given in *Design review of the Farsen plan*. This table carries each finding into the project with the test or run that covers it, where one exists. A finding whose part is not built yet names the row of signoff/pending that holds it. The cases of issue 4, *Cases from a second review of the plan*, follow in a second table, the findings of the review of the change to an isolated latch in a third, and the findings of the project's own runs in a fourth.
 
 The runs named below are `make test` and `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` at commit beecd6c, and the timed run of .ci/run recorded in *Timing of CI*, unless a row names another commit.
 
@@ -93,6 +93,46 @@ The cases were found by reading the plan. Case 3 was run on the drawn sa_latch a
      - held, fixed
      - The case held on the extracted sa_latch. With the window run from the operating point to the first SAE fall, the bench printed 103.0 fJ at tt, 84.3 fJ at ss_hot and 125.2 fJ at ff_cold, all under the 150 fJ limit, against 211.6 fJ, 174.6 fJ and 252.8 fJ for a whole cycle. benches/energy.sp starts its window at the SAE fall that ends one complete sense and runs it through the reset and the next complete sense, up to the next SAE fall. It also integrates the cycle after that, and the project's own row energy_steady needs the two cycles within 2 % of each other, which a window that starts in reset cannot meet. The energy estimate counts the input channel charge as a row of its own.
      - The row energy_steady of signoff/sky130.toml at every corner, and the planted fault energy_from_reset, which moves the window to start at the operating point and must fail energy_steady. Both ran in `signoff run signoff/sky130.toml` at commit 464c8f3: the two cycles agreed within 2 parts per million at every corner, and the fault was caught. The figures of the faulty window are those of that fault run. tests/test_energy.py holds the 2 % bound just inside and just past on both sides, and checks the input channel row. The energy row itself is missed and held by sky130:spec:energy.
+
+Findings of the review of the change to an isolated latch
+---------------------------------------------------------
+
+The findings are given in *Design review of the Farsen plan*, section Review of the change to an isolated latch. The runs named here are `signoff run signoff/sky130.toml` and `make test` at commit RUNCOMMIT, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR10
+     - high
+     - q and qb fall together before they regenerate, so a difference between their capacitances becomes offset, about 50 mV for 1 fF. A two-finger pair drawn ABBA gives q two drain strips and qb one.
+     - The NMOS and PMOS pairs are drawn as xcpair islands in two-finger groups around one drain strip each, so that q and qb get one shared drain strip each (AABB with a dummy at each end). The floor plan is mirror-symmetric. The gates of each half are routed as the far half of their net, and the two halves of q and of qb are joined by two links on neighbouring levels between a VSS shield on the NMOS ring and a VDD shield on the PMOS ring, so that both links see the same neighbours.
+     - The project row q_balance holds the extracted capacitance of q and qb within 0.05 fF. It gave BALANCE fF. tests/test_balance.py holds the check just inside and just past the bound in both orders and on missing and garbled input. tests/test_floorplan.py holds the links as mirror images between the shields. The mean of offset_3sigma on the extracted sa_latch was MEAN mV.
+   * - DR11
+     - high
+     - The studies had no junction capacitance, so their energy and delay were optimistic.
+     - The sizing script renders every case with the junction area and perimeter of the strips that the layout draws, halved where two fingers share a strip. It also draws and extracts each case in a copy of the project for the energy attempts.
+     - studies/sizing/sizing.py with its tables in studies/sizing, reproduced in *Sizing of sa_latch on SKY130*. The energy row is missed and held by sky130:spec:energy with its best figure and the recorded attempts.
+   * - DR12
+     - high
+     - The first estimate of the half-width fault's offset ignored the drain capacitance that halves with the current factor, and was wrong by more than an order of magnitude.
+     - The fault-offset estimate is to count both terms, and the fault table is to state the fault's margin at each corner.
+     - Not built in this issue. Held by unbuilt:sky130:fault_latch_w_half and unbuilt:analysis:estimates.
+   * - DR13
+     - high
+     - After SAE falls the low node recovers slowly through the isolation gate and favours the previous data, and a `reset` between offset trials hides that memory.
+     - A precharge group on PRE_N resets q and qb from VDD. PRE_N falls 0.25 ns after SAE and stays low for 1.0 ns, the stated precharge time. Every offset trial first senses the full-range input of the opposite sign, then precharges, then senses the trial input, within one transient with no `reset`.
+     - benches/offset.sp, with tests/test_benches.py on stand-ins whose decision depends on the input sensed before (the search finds the offset made worse only when that input took the other sign). offset_sigma and offset_3sigma on the extracted sa_latch at tt. The split at q and qb in column_read is held by sky130:spec:read_ok.
+   * - DR14
+     - medium
+     - The offset samples with the opposite-sign sense take most of the time of CI.
+     - Samples run at tt only, as the locked rows set them, and the whole of .ci/run is timed on two cores with each issue that adds a bench.
+     - *Timing of CI*, the run at commit TIMINGCOMMIT.
 
 Findings of the project's own runs
 ----------------------------------
