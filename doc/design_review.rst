@@ -97,7 +97,7 @@ The cases were found by reading the plan. Case 3 was run on the drawn sa_latch a
 Findings of the review of the change to an isolated latch
 ---------------------------------------------------------
 
-The findings are given in *Design review of the Farsen plan*, section Review of the change to an isolated latch. The runs named here are `signoff run signoff/sky130.toml` and `make test` at commit RUNCOMMIT, unless a row names another run.
+The findings are given in *Design review of the Farsen plan*, section Review of the change to an isolated latch. The runs named here are `signoff run signoff/sky130.toml` and `make test` at commit 5b226af, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ The findings are given in *Design review of the Farsen plan*, section Review of 
      - high
      - q and qb fall together before they regenerate, so a difference between their capacitances becomes offset, about 50 mV for 1 fF. A two-finger pair drawn ABBA gives q two drain strips and qb one.
      - The NMOS and PMOS pairs are drawn as xcpair islands in two-finger groups around one drain strip each, so that q and qb get one shared drain strip each (AABB with a dummy at each end). The floor plan is mirror-symmetric. The gates of each half are routed as the far half of their net, and the two halves of q and of qb are joined by two links on neighbouring levels between a VSS shield on the NMOS ring and a VDD shield on the PMOS ring, so that both links see the same neighbours.
-     - The project row q_balance holds the extracted capacitance of q and qb within 0.05 fF. It gave BALANCE fF. tests/test_balance.py holds the check just inside and just past the bound in both orders and on missing and garbled input. tests/test_floorplan.py holds the links as mirror images between the shields. The mean of offset_3sigma on the extracted sa_latch was MEAN mV.
+     - The project row q_balance holds the extracted capacitance of q and qb within 0.05 fF. It gave 0.00033 fF. tests/test_balance.py holds the check just inside and just past the bound in both orders and on missing and garbled input. tests/test_floorplan.py holds the links as mirror images between the shields. The mean of offset_3sigma on the extracted sa_latch was -0.21 mV, with a sigma of 5.94 mV.
    * - DR11
      - high
      - The studies had no junction capacitance, so their energy and delay were optimistic.
@@ -159,16 +159,36 @@ Findings of the project's own runs
    * - P3
      - high
      - A bisection probe outside the repository gave an offset sigma of 28.1 mV on the schematic and 41.9 mV on the extracted sa_latch at tt, against the limit of 8 mV. Larger reset PMOS, cross-coupled pairs and input pair each lowered it, and an ideal SAE edge did not. Sizes that bring the sigma to 4.4 mV on the schematic and 5.6 mV on the extracted cell raise the energy at ff_cold to 566 fJ, the delay at tt to 404 ps and the area to 152 um2.
-     - None yet. The offset bench of the next issue is to measure it, and the choice between offset, delay and energy is to be made with its figures.
-     - sky130:spec:offset_sigma and sky130:spec:offset_3sigma.
+     - sa_latch was changed to an isolated cross-coupled latch, whose NMOS pair is its input (*Latch sizing studies*).
+     - offset_sigma and offset_3sigma, met on the extracted isolated latch at commit 5b226af with a sigma of 5.94 mV.
    * - P4
      - medium
      - The same probe gave a systematic offset of 8.5 mV at tt on the extracted sa_latch with no mismatch. Setting a single pair of mirror couplings equal moved it by up to 16 mV, so a coupling difference of 0.2 fF between di and lat and between dib and latb is enough to use most of the budget. The crossing of lat and latb puts the two nets on different track levels, where their neighbours differ.
-     - None yet. A crossing that gives each net of the pair the same neighbours is needed.
-     - sky130:spec:offset_3sigma.
+     - The isolated latch joins the halves of q and qb by mirror links between two shields, so that each net of the pair has the same neighbours (DR10 above).
+     - q_balance and offset_3sigma at commit 5b226af, with a mean offset of -0.21 mV.
 
    * - P5
      - high
      - When the right output of one input sign never rose, the delay bench's measure of that sign found no crossing, and the deck still printed the other sign's delay. A latch that decides wrong in one sign, as the planted half-width input would at 100 mV, could meet the delay row. The energy bench had the same form for its SAE falls. This was found by reading the decks and shown by running them on the stand-ins of tests/cases/bench_standins.sp.
      - Each measure starts at -1, and a deck prints its figure only when every measure of both signs found its crossing. Otherwise it prints a line that says why, and the row has no figure.
      - tests/test_benches.py runs both decks on the stand-ins. It holds the worse sign picked in both orders, the RC delay and the drawn charge against their hand values, a sign that never rises in each order and an SAE that never falls. The planted fault delay_one_sign watches the wrong output in one sign and must fail spec:delay. It was caught in `signoff run signoff/sky130.toml` within .ci/run on a clean clone of commit 3001b18, and the figures of every row were those of commit 464c8f3.
+   * - P6
+     - high
+     - The offset bench held the second SAE high for 2 ns, but its PRE_N kept the 2.5 ns period and fell again 1 ns into that hold, so the decision was read after the latch had been reset with SAE still high. This was found by running the deck on a stand-in that PRE_N resets.
+     - PRE_N and SAE of the offset bench are piecewise-linear sources that stay high to the end of the second sense.
+     - tests/test_benches.py, test_offset_reads_the_decision_before_pre_n_resets_the_latch, which fails on the first form of the deck.
+   * - P7
+     - high
+     - The first floor plan of the isolated latch packed the tracks of q and qb on neighbouring levels wherever their spans overlapped, and the extracted capacitance of q and qb differed by 0.23 fF to 0.53 fF, about 11 mV to 26 mV of offset.
+     - The crossed halves and their links between shields, as in DR10.
+     - q_balance, 0.00033 fF at commit 5b226af.
+   * - P8
+     - high
+     - The wiring of the drawn isolated latch slows it far more than the schematic with junctions shows. With the tail at 2 x 0.5 um the drawn latch took 433.5 ps at ss_hot (extracted case small_tail) against 289.2 ps on the schematic (case tail_narrowest), past the 400 ps limit. A probe by hand with the wiring capacitors of q and qb taken out of the extracted deck took about 90 ps off, and is not kept as a result.
+     - The tail was widened to 2 x 1.3 um and the output inverter to n 0.64 and p 1.26 um, which cost energy and not offset.
+     - The delay row, 348.2 ps at ss_hot at commit 5b226af, and the attempts of *Sizing of sa_latch on SKY130*, section Energy.
+   * - P9
+     - medium
+     - The extracted wiring raises the offset of a narrower NMOS pair far more than the schematic shows. A pair of 1.0 um gave 6.49 mV on the schematic with junctions and 8.39 mV extracted, against 5.42 mV and 5.94 mV for 1.3 um.
+     - The pair keeps 1.3 um, and offset is judged on the extracted netlist.
+     - studies/sizing/extracted.md, case narrow_pair, and offset_sigma on the extracted sa_latch.

@@ -1,6 +1,6 @@
 # Farsen
 
-Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the StrongARM latch sa_latch on SKY130.
+Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the isolated cross-coupled latch sa_latch on SKY130.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ The machine needs Python 3.11, Magic 8.3, netgen, ngspice, KLayout, GNU patch an
 
 | make target | what it does |
 |---|---|
-| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws build/KIT/CELL.mag and .gds with Magic |
+| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws every cell of the kit into build/KIT/CELL.mag and .gds with Magic |
 | `make signoff KIT=sky130` | `signoff run signoff/KIT.toml` |
 | `make klayout-lvs KIT=sg13g2` | the kit's KLayout LVS deck on every SG13G2 cell (no SG13G2 cell is drawn yet) |
 
@@ -29,11 +29,12 @@ A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templ
 
 | path | contents |
 |---|---|
-| farsen/kits | kit tables: device names, layer map and every rule value a generator uses, with the kit's rule names |
+| farsen/kits | kit tables: device names, layer map, every rule value a generator uses with the kit's rule names, and the floor plan's own margins |
 | farsen/geometry.py | the shape list: rectangles on abstract layers, labels, ports, instances and bounding box |
 | farsen/primitives | mos_row, diffpair, xcpair, precharge and guardring |
 | farsen/blocks | the floor plan (rows, tracks, metal2 columns, rings and rails) and the cells |
-| farsen/analysis | hand estimates compared with simulation |
+| farsen/analysis | hand estimates compared with simulation, and the balance check of q and qb |
+| studies/sizing | the sizing script of sa_latch, its cases and its tables |
 | designs/KIT | sizes of each cell |
 | cells/KIT | rendered schematics, generated and committed |
 | benches | ngspice decks, and benches/KIT/helpers.sp with the kit devices of the benches |
@@ -62,21 +63,23 @@ A row of devices is drawn with its gate bars on one side and its diffusion strip
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` at commit 464c8f3, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` at commit 5b226af, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | area (um2) |
 |---|---|---|---|---|
 | prim_diffpair | pass | pass | pass | 30.7 |
-| prim_xcpair | pass | pass | pass | 14.0 |
+| prim_xcpair | pass | pass | pass | 16.7 |
 | prim_precharge | pass | pass | pass | 9.6 |
-| sa_latch | pass | pass | pass | 114.4 |
+| sa_latch | pass | pass | pass | 106.3 |
 
 | sa_latch row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
-| delay (ps) | at most 400 | 242.6 | 368.0 | 163.5 | met |
-| energy (fJ) | at most 150 | 211.6 | 174.6 | 252.8 | missed |
-| area (um2) | at most 150 | 114.4 | | | met |
+| offset_sigma (mV) | at most 8 | 5.94 | | | met |
+| offset_3sigma (mV) | within 24 of zero | -18.04 and +17.61 | | | met |
+| delay (ps) | at most 400 | 240.8 | 348.2 | 164.6 | met |
+| energy (fJ) | at most 150 | 186.7 | 150.8 | 226.2 | missed |
+| area (um2) | at most 150 | 106.3 | | | met |
 
-The project adds two rows of its own to the specification's. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt, and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. Both are met in the same run.
+The project adds three rows of its own to the specification's, all met in the same run. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00033 fF), because a difference becomes offset. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt (1.041), and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense.
 
-The planted faults are all caught in the run of .ci/run at commit 3001b18, which gave the same figures: the guard rings of sa_latch removed and DOUT strapped to DOUTB, both by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign, by the delay row, which then has no figure. The sizing, the energy analysis and the trade between the delay, energy and offset rows are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
+The planted faults were all caught in the same run: the guard rings of sa_latch removed and DOUT joined to DOUTB, both by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign, by the delay row, which then has no figure. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
