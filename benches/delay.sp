@@ -4,7 +4,7 @@ sa_latch sense delay, 100 mV input, both signs
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* timing of one 2.5 ns cycle: PRE_N low for 1.0 ns, the lowered bitline falls as PRE_N rises,
+* one 2.5 ns cycle with PRE_N low for 1.0 ns, the lowered bitline falling as PRE_N rises,
 * SAE rises 0.55 ns later and falls 0.25 ns before PRE_N
 Vprecharge precharge 0 pulse(0 {vdd} 1.0n 50p 50p 1.45n 2.5n)
 Venable enable 0 pulse(0 {vdd} 1.55n 50p 50p 0.6n 2.5n)

@@ -47,6 +47,13 @@ let p_low_bl = -v(low_bl) * i(vlow_bl)
 let p_high_blb = -v(high_blb) * i(vhigh_blb)
 let p_low_blb = -v(low_blb) * i(vlow_blb)
 
+* count only what a bitline source delivers, because the latch nodes push charge back into the
+* lowered bitline as they follow it, and a column does not get that energy back
+let p_high_bl = (p_high_bl + abs(p_high_bl)) / 2
+let p_low_bl = (p_low_bl + abs(p_low_bl)) / 2
+let p_high_blb = (p_high_blb + abs(p_high_blb)) / 2
+let p_low_blb = (p_low_blb + abs(p_low_blb)) / 2
+
 * a measure that finds no crossing leaves its time at -1, and then no figure is printed
 let start_bl = -1
 let stop_bl = -1

@@ -4,10 +4,10 @@ sa_latch input offset by bisection, one mismatch sample a run
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* two cycles of the delay bench a trial: the first senses a large input of the opposite sign,
+* two cycles of the delay bench a trial, the first sensing a large input of the opposite sign,
 * then PRE_N resets for 1.0 ns, and the second senses the trial input
 * hold the second SAE and PRE_N high for 2 ns, because an input near the offset regenerates slowly
-Vprecharge precharge 0 pwl(0 0 1.0n 0 1.05n {vdd} 2.45n {vdd} 2.5n 0 3.5n 0 3.55n {vdd} 6.2n {vdd})
+Vprecharge precharge 0 pwl(0 0 1.0n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0 3.5n 0 3.55n {vdd} 6.2n {vdd})
 Venable enable 0 pwl(0 0 1.55n 0 1.6n {vdd} 2.2n {vdd} 2.25n 0 4.05n 0 4.1n {vdd} 6.2n {vdd})
 Vfirst first 0 pulse(0 1 1.0n 50p 50p 1.4n 10n)
 Vsecond second 0 pulse(0 1 3.5n 50p 50p 1.4n 10n)
@@ -42,7 +42,7 @@ set trial = 0
 set failed = 0
 set edge = 0
 
-* the decision is read at the end of the second SAE pulse; DOUT high means BL was read above BLB
+* read at the end of the second sense, DOUT high for BL above BLB
 while $trial < $trials
   if $trial = 0
     let input = $hi
@@ -83,7 +83,7 @@ while $trial < $trials
     break
   end
 
-  * the range edges first: a latch that reads the edge wrong has an offset beyond the range
+  * range edges first, since a latch that reads an edge wrong has an offset beyond the range
   if $trial = 0
     if $decision < 0
       set edge = $hi

@@ -81,7 +81,7 @@ The cases were found by reading the plan. Case 3 was run on the drawn sa_latch a
    * - 1
      - Each kit fires SAE after one fixed delay, and the column rows run without mismatch. A delay that leaves a split of a few millivolts at ss_hot is read right by the nominal latch, while a latch with the offset that the offset rows allow misreads that cell every time. No row looks at the split at SAE.
      - not built yet
-     - The rule is to be written into the column_read bench description. The bitline split is measured when SAE crosses half VDD, and read_ok is 1 only when that split is at least 50 mV with the right sign for both data values and both cells at every corner.
+     - The rule is to be written into the column_read bench description. The split between q and qb inside sa_latch is measured when SAE crosses half VDD, and read_ok is 1 only when that split is at least 50 mV with the right sign for both data values and both cells at every corner.
      - The column_read bench, held by sky130:spec:read_ok and sg13g2:spec:read_ok.
    * - 2
      - The crossing runs outside CI use only each block's shortest bench, so no crossing writes a cell. At sf with low supply the access device is weak and the pull-up strong, which is the hardest write, and a cell that fails only there passes every row.

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,8 +12,9 @@ CASES = Path(__file__).parent / "cases"
 HAND = CASES / "balance_hand.spice"
 EVEN = CASES / "balance_even.spice"
 
-# the max of the row q_balance in signoff/sky130.toml
-LIMIT_FF = 0.05
+ROWS = {row["name"]: row for row in tomllib.loads((Path(__file__).parents[1] / "signoff" / "sky130.toml").read_text())["spec"]}
+LIMIT_FF = ROWS["q_balance"]["max"]
+COUPLING_LIMIT_FF = ROWS["q_coupling"]["max"]
 
 # balance_hand.spice worked by hand in fF and um, with the tt constants of pfet_01v8 (cj 0.7408,
 # cjsw 0.099261, cjswg 0.240056) and nfet_01v8 (cj 1.35, cjsw 0.036735, cjswg 0.238233)
@@ -53,7 +55,8 @@ def test_hand_case_on_the_command_line(capsys):
     assert balance.main([str(HAND)]) == 0
     output = capsys.readouterr().out
     assert figures(output) == pytest.approx({"q_ff": HAND_Q_FF, "qb_ff": HAND_QB_FF,
-                                             "imbalance_ff": HAND_Q_FF - HAND_QB_FF}, abs=1e-5)
+                                             "imbalance_ff": HAND_Q_FF - HAND_QB_FF,
+                                             "coupling_imbalance_ff": 1.0}, abs=1e-5)
     assert "gate capacitance is left out" in output
 
 
@@ -132,3 +135,31 @@ def test_garbled_netlist(tmp_path, capsys, old, new, message):
 def test_empty_file(tmp_path, capsys):
     assert balance.main([str(write(tmp_path, ""))]) == 1
     assert "holds 0 subcircuits" in capsys.readouterr().err
+
+
+def test_hand_case_worst_coupling_is_the_tail():
+    # q couples 1.0 fF to the tail and qb none, more than the 0.2 fF of VDD and the 0.4 fF of SAE
+    worst, net = Balance(read_netlist(HAND)).coupling_imbalance()
+    assert net == "tail"
+    assert worst * 1e15 == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("q_port, qb_port", [("DOUT", "DOUTB"), ("BL", "BLB"), ("DOUTB", "DOUT")])
+def test_coupling_to_a_port_is_held_against_its_mirror(tmp_path, q_port, qb_port):
+    lines = f"Cw8 q {q_port} 3e-16\nCw9 qb {qb_port} 3e-16"
+    worst, net = Balance(read_netlist(with_line(tmp_path, EVEN, lines))).coupling_imbalance()
+    assert worst * 1e15 == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("q_ff, qb_ff", [(0.30, 0.30 - COUPLING_LIMIT_FF - 0.001), (0.30 - COUPLING_LIMIT_FF - 0.001, 0.30)])
+def test_coupling_just_past_the_limit_in_either_order(tmp_path, capsys, q_ff, qb_ff):
+    lines = f"Cw8 q DOUT {q_ff}f\nCw9 qb DOUTB {qb_ff}f"
+    assert balance.main([str(with_line(tmp_path, EVEN, lines))]) == 0
+    assert figures(capsys.readouterr().out)["coupling_imbalance_ff"] > COUPLING_LIMIT_FF
+
+
+@pytest.mark.parametrize("q_ff, qb_ff", [(0.30, 0.30 - COUPLING_LIMIT_FF + 0.001), (0.30 - COUPLING_LIMIT_FF + 0.001, 0.30)])
+def test_coupling_just_inside_the_limit_in_either_order(tmp_path, capsys, q_ff, qb_ff):
+    lines = f"Cw8 q DOUT {q_ff}f\nCw9 qb DOUTB {qb_ff}f"
+    assert balance.main([str(with_line(tmp_path, EVEN, lines))]) == 0
+    assert figures(capsys.readouterr().out)["coupling_imbalance_ff"] < COUPLING_LIMIT_FF

@@ -18,7 +18,7 @@ STANDINS = Path(__file__).parent / "cases" / "bench_standins.sp"
 VDD = 1.8
 C_OUT = 100e-15
 STANDIN_PARAMS = {"r_dout": 1e3, "r_doutb": 1e3, "i_dout": 10e-6, "i_doutb": 10e-6, "i_pre": 10e-6,
-                  "r_bitline": 1e6, "offset": 0.0, "memory": 0.0, "pre_n_reset": 0}
+                  "r_bitline": 1e6, "offset": 0.0, "memory": 0.0, "pre_n_reset": 0, "i_push": 0.0}
 
 # one 2.5 ns cycle, in which SAE lies above half VDD for 0.65 ns and PRE_N for 1.5 ns, each from the
 # middle of its 50 ps rise to the middle of its 50 ps fall
@@ -89,7 +89,7 @@ def test_delay_prints_the_slower_sign(tmp_path, r_dout, r_doutb):
 
 
 def test_delay_against_the_hand_value(tmp_path):
-    # equal signs, 1 kOhm into 100 fF: R C ln 2 from SAE at half VDD to the output at half VDD
+    # equal signs with 1 kOhm into 100 fF give R C ln 2 from SAE at half VDD to the output at half VDD
     log = run_deck(tmp_path, "delay", r_dout=1e3, r_doutb=1e3)
     assert figure(log, "t_sense_ps") == pytest.approx(rc_delay_ps(1e3), abs=1.0)
 
@@ -126,6 +126,12 @@ def test_energy_counts_the_pre_n_share_without_the_bare_driver(tmp_path):
 def test_energy_counts_what_both_bitline_sources_deliver(tmp_path):
     log = run_deck(tmp_path, "energy", r_bitline=200e3)
     assert figure(log, "e_bitline_fj") == pytest.approx(bitline_fj(200e3), abs=0.2)
+
+
+def test_energy_counts_nothing_for_charge_pushed_back_into_a_bitline(tmp_path):
+    # 20 uA into BL for 0.65 ns would take 23.4 fJ off the figure if the returned energy were subtracted
+    log = run_deck(tmp_path, "energy", r_bitline=1e12, i_push=20e-6)
+    assert figure(log, "e_bitline_fj") == pytest.approx(0.0, abs=0.05)
 
 
 def test_energy_senses_while_pre_n_is_high(tmp_path):

@@ -12,8 +12,8 @@ CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "sa_latch_extracted.spice"
 HELPERS = CASES / "energy_helpers.sp"
 
-# sa_latch_extracted.spice at 1.8 V, worked by hand net by net: total fF of each row, with the falling
-# qb less the channel that it gates in the nmos pair
+# sa_latch_extracted.spice at 1.8 V, worked by hand net by net as the total fF of each row, with the
+# falling qb less the channel that it gates in the nmos pair
 HAND_FF = {
     "q": 23.4509,
     "qb": 12.6786,
@@ -283,7 +283,7 @@ def test_missing_supply_fails(monkeypatch):
     assert energy.main([str(NETLIST), "--helpers", str(HELPERS)]) == 1
 
 
-# the next cycle at 100 fJ: 2 % either side passes, a little more fails
+# the next cycle at 100 fJ, where 2 % either side passes and a little more fails
 @pytest.mark.parametrize("cycle", [102.0, 98.0, 100.0])
 def test_steady_inside_the_tolerance(cycle):
     assert steady(cycle, 100.0) == pytest.approx(abs(cycle - 100.0) / 100.0)

@@ -7,6 +7,8 @@ from farsen.analysis.netlist import NetlistError, junction, read_cell
 
 CELL = "sa_latch"
 NODES = ("q", "qb")
+# the net that q's coupling to a port is held against on qb, by the mirror of the floor plan
+MIRROR = {"bl": "blb", "blb": "bl", "dout": "doutb", "doutb": "dout"}
 
 
 class Balance:
@@ -34,6 +36,17 @@ class Balance:
     @property
     def imbalance(self):
         return abs(self.total("q") - self.total("qb"))
+
+    def coupling_imbalance(self):
+        """The greatest difference between q's coupling to a net and qb's coupling to its mirror, and that net."""
+        worst, name = 0.0, None
+        for net in sorted(self.coupling):
+            if net == "each other":
+                continue
+            difference = abs(self.coupling[net]["q"] - self.coupling.get(MIRROR.get(net, net), {}).get("qb", 0.0))
+            if name is None or difference > worst:
+                worst, name = difference, net
+        return worst, name
 
 
 def read_netlist(path):
@@ -69,6 +82,10 @@ def main(argv=None):
     print(f"q_ff = {balance.total('q') * 1e15:.6g}")
     print(f"qb_ff = {balance.total('qb') * 1e15:.6g}")
     print(f"imbalance_ff = {balance.imbalance * 1e15:.6g}")
+    worst, net = balance.coupling_imbalance()
+    if net is not None:
+        print(f"worst coupling: q to {net} against qb to {MIRROR.get(net, net)}")
+    print(f"coupling_imbalance_ff = {worst * 1e15:.6g}")
     return 0
 
 

@@ -15,7 +15,7 @@ BAND = (0.67, 1.5)
 # the energy bench's cycle and the next one may differ by this part of the next one
 STEADY = 0.02
 
-# BSIM vth from an ngspice op at tt and 1.8 V, of the latch nmos (w 1.0, l 0.5) with its gate and
+# BSIM vth from an ngspice op at tt and 1.8 V, of the latch nmos (w 1.3, l 0.5) with its gate and
 # drain at VDD and its source at 1.0 V, and of the latch pmos (w 0.42, l 0.15) with its drain at half VDD
 THRESHOLD = {
     "latch nmos above the tail": 0.83,

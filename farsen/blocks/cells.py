@@ -8,7 +8,7 @@ from farsen.primitives.xcpair import xcpair
 
 def pair(kit, size, kind, a, b, source):
     return xcpair(kit, type=kind, w=size.w, l=size.l, fingers=size.fingers, dummies=size.dummies,
-                  a=a, b=b, source_a=source, source_b=source)
+                  a=a, b=b, source_a=source, source_b=source, tie=size.get("tie"))
 
 
 def reset(kit, size, line, line_b, gate, supply):

@@ -228,8 +228,8 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
 
     links joins the two halves of a crossed net, as (net, far half), in the gap between an NMOS region
     and the PMOS region above it. The link of each net and the link of its mirror partner lie on two
-    levels between a VSS shield on the NMOS ring and a VDD shield on the PMOS ring, so that both see
-    the same neighbours.
+    levels between two VSS shields, one on the NMOS ring and one over the PMOS ring, so that both
+    see the same neighbours.
     """
     r = dict(rules(kit))
     if track_space is not None:
@@ -321,12 +321,14 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
             rails["VDD"] = snap(outer[3] - ring_width / 2)
     x0, x1 = snap(left - ring_width), snap(right + ring_width)
     contact_slack, contact_end = kit.margin("rail_contact_slack"), kit.margin("rail_contact_end")
-    lines = list(rails.items())
+    lines = [(net, y, True) for net, y in rails.items()]
     links_drawn = []
     if link_boundary is not None:
         shield_low = snap(rings[link_boundary - 1][1] + ring_width / 2)
         shield_high = snap(rings[link_boundary][0] - ring_width / 2)
-        lines += [("VSS", shield_low), ("VDD", shield_high)]
+        # put both shields on VSS, so that q and qb couple alike to each supply, and leave the upper
+        # one without contacts on the n+ ring, as it takes VSS from the VSS columns
+        lines += [("VSS", shield_low, True), ("VSS", shield_high, False)]
         pad = snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
         level = snap(shield_low + rail_height / 2 + space + r["track"] / 2)
         for net, far in links:
@@ -336,11 +338,11 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
                 level = snap(level + r["pitch"])
         if level - r["pitch"] + r["track"] / 2 + space > shield_high - rail_height / 2 + 1e-9:
             raise SizeError("the links do not fit between the shields")
-    for net, y in lines:
+    for net, y, contacts in lines:
         layout.add("metal1", x0, snap(y - rail_height / 2), x1, snap(y + rail_height / 2))
         cut, pitch = r["cut1_size"], snap(r["cut1_size"] + r["cut1_space"] + contact_slack)
         x = x0 + contact_end
-        while x + cut < x1 - contact_end:
+        while contacts and x + cut < x1 - contact_end:
             layout.add("cut1", snap(x), snap(y - cut / 2), snap(x + cut), snap(y + cut / 2))
             x += pitch
         tracks.append(Track(net, y, x0, x1))

@@ -18,6 +18,7 @@ def xcpair(kit, **params):
     With one source net the fingers share one diffusion in two-finger groups, each group around one
     drain strip, so that a and b get the same diffusion. With two source nets, or split for the two
     halves of a mirrored floor plan, each device gets a diffusion of its own with its own dummies.
+    The dummies' gates and outer strips go to tie, which is the source unless given.
     """
     need(params, ["type", "w", "l", "fingers", "dummies", "a", "b", "source_a", "source_b"], "xcpair")
     check_mos(kit, "xcpair", params["type"], params["w"], params["l"])
@@ -29,19 +30,21 @@ def xcpair(kit, **params):
 
     if params["source_a"] == params["source_b"] and not params.get("split", False):
         source = params["source_a"]
-        strips, gates = [source] * (dummies + 1), [source] * dummies
+        tie = params.get("tie") or source
+        strips, gates = [tie] * dummies + [source], [tie] * dummies
         for side in groups(fingers):
             strips += [drain[side], source]
             gates += [gate[side]] * 2
-        strips += [source] * dummies
-        gates += [source] * dummies
+        strips += [tie] * dummies
+        gates += [tie] * dummies
         return [Island(kind, w, l, strips, gates)]
 
     islands = []
     for side in ("a", "b"):
         source = params["source_" + side]
-        strips = [source] * (dummies + 1) + [drain[side] if i % 2 == 0 else source for i in range(fingers)]
-        strips += [source] * dummies
-        gates = [source] * dummies + [gate[side]] * fingers + [source] * dummies
+        tie = params.get("tie") or source
+        strips = [tie] * dummies + [source] + [drain[side] if i % 2 == 0 else source for i in range(fingers)]
+        strips += [tie] * dummies
+        gates = [tie] * dummies + [gate[side]] * fingers + [tie] * dummies
         islands.append(Island(kind, w, l, strips, gates))
     return islands

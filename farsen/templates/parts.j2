@@ -14,9 +14,10 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ wid
 {{- junction(width, share) if strips else "" }}
 {%- endmacro %}
 
-{% macro dummies(name, size, device, source, bulk) %}
+{% macro dummies(name, size, device, source, bulk, tie=none) %}
+{% set tie = tie or source %}
 {% for i in range(1, size.dummies + 1) %}
-{{ mos(name ~ i, source, source, source, bulk, device, size, share="ds" if i < size.dummies else "d") }}
+{{ mos(name ~ i, source if i == 1 else tie, tie, tie, bulk, device, size, share="ds" if i < size.dummies else "d") }}
 {% endfor %}
 {% endmacro %}
 
@@ -31,15 +32,15 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ wid
 {{ dummies(name ~ "_dummy_right", size, device, source, bulk) -}}
 {% endmacro %}
 
-{% macro xcpair(name, size, device, node_a, node_b, source, bulk) %}
-{{ dummies(name ~ "_dummy_left", size, device, source, bulk) -}}
+{% macro xcpair(name, size, device, node_a, node_b, source, bulk, tie=none) %}
+{{ dummies(name ~ "_dummy_left", size, device, source, bulk, tie) -}}
 {% for i in range(1, size.fingers + 1) %}
 {{ mos(name ~ "_a" ~ i, node_a, node_b, source, bulk, device, size, share="ds") }}
 {% endfor %}
 {% for i in range(1, size.fingers + 1) %}
 {{ mos(name ~ "_b" ~ i, node_b, node_a, source, bulk, device, size, share="ds") }}
 {% endfor %}
-{{ dummies(name ~ "_dummy_right", size, device, source, bulk) -}}
+{{ dummies(name ~ "_dummy_right", size, device, source, bulk, tie) -}}
 {% endmacro %}
 
 {% macro precharge(name, size, device, line, line_bar, enable, supply) %}

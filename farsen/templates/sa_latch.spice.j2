@@ -11,7 +11,7 @@
 {% endfor %}
 
 * cross-coupled pairs
-{{ parts.xcpair("latch_n", sizes.latch_n, nmos, "q", "qb", "tail", "VSS") }}
+{{ parts.xcpair("latch_n", sizes.latch_n, nmos, "q", "qb", "tail", "VSS", sizes.latch_n.get("tie")) }}
 {{ parts.xcpair("latch_p", sizes.latch_p, pmos, "q", "qb", "VDD", "VDD") }}
 * precharge
 {{ parts.precharge("precharge", sizes.precharge, pmos, "q", "qb", "PRE_N", "VDD") }}

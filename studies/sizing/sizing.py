@@ -29,7 +29,7 @@ RUNS = (("offset", "tt"), ("delay", "ss_hot"), ("energy", "ff_cold"))
 SOURCES = ("e_sa_fj", "e_driver_fj", "e_pre_fj", "e_bitline_fj")
 ENERGY_FIGURES = ("e_sense_fj", *SOURCES, "e_next_fj")
 
-# set by --extracted: the rows are then judged on the layout drawn for each case
+# set by --extracted, when the rows are judged on the layout drawn for each case
 NETLIST = "schematic"
 
 WIDTHS = ("w", "wn", "wp")
@@ -85,8 +85,10 @@ def scratch_design(text, changes):
 
 
 def toml_value(value):
+    if isinstance(value, str) and value.isidentifier():
+        return f'"{value}"'
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CaseError(f"{value!r} is not a size")
+        raise CaseError(f"{value!r} is not a size or a net")
     return str(value)
 
 
@@ -394,7 +396,7 @@ def main(argv=None):
     NETLIST = "extracted" if args.extracted else "schematic"
     command = shlex.join(["python3", "studies/sizing/sizing.py", *(sys.argv[1:] if argv is None else argv)])
 
-    # take the sizes from the commit, since the design file in the tree may hold another session's edits
+    # take the sizes from the commit, since the design file in the tree may hold changes not committed
     state = tree_state()
     kit = load_kit(KIT)
     base_text = git("show", f"{state[0]}:{DESIGN}")

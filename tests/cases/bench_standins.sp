@@ -1,4 +1,4 @@
-* stand-ins for the bench tests: ideal parts in place of the kit's devices, so that each figure has a
+* stand-ins for the bench tests, ideal parts in place of the kit's devices so that each figure has a
 * value worked by hand. They serve only tests/test_benches.py and are never part of a signed-off block.
 
 * SAE follows the enable pulse with no delay and draws nothing from the driver supply
@@ -25,7 +25,8 @@ Rload IN VSS 1e9
 * While SAE lies above half VDD, DOUT rises through r_dout or DOUTB through r_doutb, and the latch
 * draws i_dout or i_doutb from VDD. With pre_n_reset at 1 both outputs are also held low while PRE_N
 * is low, as in a latch whose precharge overpowers the enabled latch.
-* PRE_N draws i_pre while it lies above half VDD, and each bitline has r_bitline to VSS.
+* PRE_N draws i_pre while it lies above half VDD, and each bitline has r_bitline to VSS. While SAE lies
+* above half VDD, i_push flows from VDD into BL, as a latch node that pushes charge back into its bitline.
 .subckt sa_latch BL BLB SAE PRE_N DOUT DOUTB VDD VSS
 Bsample input VSS I = -1e-4 * (v(BL) - v(BLB) - v(input)) * u(v(VDD) / 2 - v(SAE))
 Cinput input VSS 1f
@@ -48,5 +49,6 @@ Bdraw VDD VSS I = (i_dout * u(v(decision) - 0.5) + i_doutb * u(0.5 - v(decision)
 
 Bprecharge PRE_N VSS I = i_pre * u(v(PRE_N) - v(VDD) / 2)
 Rbl BL VSS {r_bitline}
+Bpush VDD BL I = i_push * u(v(SAE) - v(VDD) / 2)
 Rblb BLB VSS {r_bitline}
 .ends sa_latch
