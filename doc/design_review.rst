@@ -97,7 +97,7 @@ The cases were found by reading the plan. Case 3 was run on the drawn sa_latch a
 Findings of the review of the change to an isolated latch
 ---------------------------------------------------------
 
-The findings are given in *Design review of the Farsen plan*, section Review of the change to an isolated latch. The runs named here are `signoff run signoff/sky130.toml` and `make test` at commit 5b226af, unless a row names another run.
+The findings are given in *Design review of the Farsen plan*, section Review of the change to an isolated latch. The runs named here are `signoff run signoff/sky130.toml` and `make test` at commit 8d53e08, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +111,8 @@ The findings are given in *Design review of the Farsen plan*, section Review of 
    * - DR10
      - high
      - q and qb fall together before they regenerate, so a difference between their capacitances becomes offset, about 50 mV for 1 fF. A two-finger pair drawn ABBA gives q two drain strips and qb one.
-     - The NMOS and PMOS pairs are drawn as xcpair islands in two-finger groups around one drain strip each, so that q and qb get one shared drain strip each (AABB with a dummy at each end). The floor plan is mirror-symmetric. The gates of each half are routed as the far half of their net, and the two halves of q and of qb are joined by two links on neighbouring levels between a VSS shield on the NMOS ring and a VDD shield on the PMOS ring, so that both links see the same neighbours.
-     - The project row q_balance holds the extracted capacitance of q and qb within 0.05 fF. It gave 0.00033 fF. tests/test_balance.py holds the check just inside and just past the bound in both orders and on missing and garbled input. tests/test_floorplan.py holds the links as mirror images between the shields. The mean of offset_3sigma on the extracted sa_latch was -0.21 mV, with a sigma of 5.94 mV.
+     - The NMOS and PMOS pairs are drawn as xcpair islands in two-finger groups around one drain strip each, so that q and qb get one shared drain strip each (AABB with a dummy at each end). The floor plan is mirror-symmetric. The gates of each half are routed as the far half of their net, and the two halves of q and of qb are joined by two links on neighbouring levels between two VSS shields, one on the NMOS ring and one over the PMOS ring, so that both links see the same neighbours.
+     - The project row q_balance holds the extracted capacitance of q and qb within 0.05 fF, and q_coupling holds the coupling of q to each net within 0.05 fF of that of qb to the mirror net. They gave 0.00059 fF and 0.028 fF. tests/test_balance.py holds the check just inside and just past the bound in both orders and on missing and garbled input. tests/test_floorplan.py holds the links as mirror images in x at equal distances from the shields. The mean of offset_3sigma on the extracted sa_latch was -0.29 mV, with a sigma of 5.28 mV.
    * - DR11
      - high
      - The studies had no junction capacitance, so their energy and delay were optimistic.
@@ -160,12 +160,12 @@ Findings of the project's own runs
      - high
      - A bisection probe outside the repository gave an offset sigma of 28.1 mV on the schematic and 41.9 mV on the extracted sa_latch at tt, against the limit of 8 mV. Larger reset PMOS, cross-coupled pairs and input pair each lowered it, and an ideal SAE edge did not. Sizes that bring the sigma to 4.4 mV on the schematic and 5.6 mV on the extracted cell raise the energy at ff_cold to 566 fJ, the delay at tt to 404 ps and the area to 152 um2.
      - sa_latch was changed to an isolated cross-coupled latch, whose NMOS pair is its input (*Latch sizing studies*).
-     - offset_sigma and offset_3sigma, met on the extracted isolated latch at commit 5b226af with a sigma of 5.94 mV.
+     - offset_sigma and offset_3sigma, met on the extracted isolated latch at commit 8d53e08 with a sigma of 5.28 mV.
    * - P4
      - medium
      - The same probe gave a systematic offset of 8.5 mV at tt on the extracted sa_latch with no mismatch. Setting a single pair of mirror couplings equal moved it by up to 16 mV, so a coupling difference of 0.2 fF between di and lat and between dib and latb is enough to use most of the budget. The crossing of lat and latb puts the two nets on different track levels, where their neighbours differ.
      - The isolated latch joins the halves of q and qb by mirror links between two shields, so that each net of the pair has the same neighbours (DR10 above).
-     - q_balance and offset_3sigma at commit 5b226af, with a mean offset of -0.21 mV.
+     - q_balance, q_coupling and offset_3sigma at commit 8d53e08, with a mean offset of -0.29 mV.
 
    * - P5
      - high
@@ -180,15 +180,15 @@ Findings of the project's own runs
    * - P7
      - high
      - The first floor plan of the isolated latch packed the tracks of q and qb on neighbouring levels wherever their spans overlapped, and the extracted capacitance of q and qb differed by 0.23 fF to 0.53 fF, about 11 mV to 26 mV of offset.
-     - The crossed halves and their links between shields, as in DR10.
-     - q_balance, 0.00033 fF at commit 5b226af.
+     - The crossed halves and their links between shields, as in DR10. A later floor plan had a VSS shield below the links and a VDD shield above, which kept the totals equal but gave q 0.46 fF more to VSS and qb 0.46 fF more to VDD. Both shields are now on VSS, and q_coupling holds each coupling against its mirror.
+     - q_balance and q_coupling, 0.00059 fF and 0.028 fF at commit 8d53e08.
    * - P8
      - high
-     - The wiring of the drawn isolated latch slows it far more than the schematic with junctions shows. With the tail at 2 x 0.5 um the drawn latch took 433.5 ps at ss_hot (extracted case small_tail) against 289.2 ps on the schematic (case tail_narrowest), past the 400 ps limit. A probe by hand with the wiring capacitors of q and qb taken out of the extracted deck took about 90 ps off, and is not kept as a result.
-     - The tail was widened to 2 x 1.3 um and the output inverter to n 0.64 and p 1.26 um, which cost energy and not offset.
-     - The delay row, 348.2 ps at ss_hot at commit 5b226af, and the attempts of *Sizing of sa_latch on SKY130*, section Energy.
+     - The wiring of the drawn isolated latch slows it far more than the schematic with junctions shows. With the tail at 2 x 0.5 um the drawn latch took 392.3 ps at ss_hot (extracted case small_tail) against 275.8 ps on the schematic (case tail_narrowest), and 419.8 ps with the smaller output inverter as well. A probe by hand with the wiring capacitors of q and qb taken out of an extracted deck showed that they carry much of it, and it is not kept as a result.
+     - The tail was widened to 2 x 1.3 um, the output inverter to n 0.64 and p 1.26 um, and the NMOS pair's dummies were tied to VSS off the tail, which took the tail's wiring from 5.8 fF to 2.1 fF and the ss_hot delay from 347.9 ps to 328.0 ps (extracted case dummies_on_tail against committed).
+     - The delay row, 328.0 ps at ss_hot at commit 8d53e08, and studies/sizing/extracted.md.
    * - P9
      - medium
-     - The extracted wiring raises the offset of a narrower NMOS pair far more than the schematic shows. A pair of 1.0 um gave 6.49 mV on the schematic with junctions and 8.39 mV extracted, against 5.42 mV and 5.94 mV for 1.3 um.
-     - The pair keeps 1.3 um, and offset is judged on the extracted netlist.
-     - studies/sizing/extracted.md, case narrow_pair, and offset_sigma on the extracted sa_latch.
+     - The sigma of 40 samples on the extracted netlist moves between layouts by more than the schematic shows, because the extracted devices come in another order and draw other mismatch. The NMOS pair at 1.0 um gave 8.39 mV in the table made at commit e58161e (studies/sizing/extracted.md as committed at 5b226af) and 5.58 mV in the table made at commit 8d53e08, against 6.51 mV on the schematic.
+     - Each sizing case is judged by its schematic sigma as well, and the pair keeps 1.3 um for its margin to the 6.5 mV design sigma.
+     - studies/sizing/table.md and studies/sizing/extracted.md, and offset_sigma on the extracted sa_latch.

@@ -63,23 +63,23 @@ A row of devices is drawn with its gate bars on one side and its diffusion strip
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` at commit 5b226af, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` at commit 8d53e08, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | area (um2) |
 |---|---|---|---|---|
 | prim_diffpair | pass | pass | pass | 30.7 |
 | prim_xcpair | pass | pass | pass | 16.7 |
 | prim_precharge | pass | pass | pass | 9.6 |
-| sa_latch | pass | pass | pass | 106.3 |
+| sa_latch | pass | pass | pass | 103.6 |
 
 | sa_latch row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
-| offset_sigma (mV) | at most 8 | 5.94 | | | met |
-| offset_3sigma (mV) | within 24 of zero | -18.04 and +17.61 | | | met |
-| delay (ps) | at most 400 | 240.8 | 348.2 | 164.6 | met |
-| energy (fJ) | at most 150 | 186.7 | 150.8 | 226.2 | missed |
-| area (um2) | at most 150 | 106.3 | | | met |
+| offset_sigma (mV) | at most 8 | 5.28 | | | met |
+| offset_3sigma (mV) | within 24 of zero | -16.14 and +15.57 | | | met |
+| delay (ps) | at most 400 | 227.1 | 328.0 | 155.6 | met |
+| energy (fJ) | at most 150 | 181.9 | 145.6 | 223.7 | missed |
+| area (um2) | at most 150 | 103.6 | | | met |
 
-The project adds three rows of its own to the specification's, all met in the same run. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00033 fF), because a difference becomes offset. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt (1.041), and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense.
+The project adds four rows of its own to the specification's, all met in the same run. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF). energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt (0.978), and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense.
 
 The planted faults were all caught in the same run: the guard rings of sa_latch removed and DOUT joined to DOUTB, both by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign, by the delay row, which then has no figure. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
