@@ -132,7 +132,7 @@ The findings are given in *Design review of the Farsen plan*, section Review of 
      - medium
      - The offset samples with the opposite-sign sense take most of the time of CI.
      - Samples run at tt only, as the locked rows set them, and the whole of .ci/run is timed on two cores with each issue that adds a bench.
-     - *Timing of CI*, the run at commit e1ecf6c, which took 2 min 50 s on two cores.
+     - *Timing of CI*, the run at commit 7f1cf80, which took 3 min 0 s on two cores.
 
 Findings of the project's own runs
 ----------------------------------
