@@ -80,3 +80,19 @@ def test_links_need_an_nmos_region_below_a_pmos_region(kit):
     row = Row([mos_row(kit, type="p", w=0.42, l=0.15, fingers=2, d="A", g="G", s="VDD")])
     with pytest.raises(SizeError, match="links need an NMOS region below a PMOS region"):
         build(kit, "nolinks", [Region("p", [row])], ["A"], pairs={"A": "B"}, links=[("A", "B")])
+
+
+def test_links_need_a_vss_column_for_the_upper_shield(kit):
+    from farsen.blocks.floorplan import Region, Row, build
+    from farsen.primitives import SizeError
+    from farsen.primitives.mos import mirrored, mos_row
+
+    def side(kind, supply):
+        a = mos_row(kit, type=kind, w=0.42, l=0.15, fingers=2, d="A", g="GA", s=supply)
+        b = mos_row(kit, type=kind, w=0.42, l=0.15, fingers=2, d="B", g="GB", s=supply)
+        return Row([a, mirrored(b)])
+
+    # each region's one row faces its ring with its supply strips, so VSS needs no column
+    regions = [Region("n", [side("n", "VSS")]), Region("p", [side("p", "VDD")])]
+    with pytest.raises(SizeError, match="VSS has none"):
+        build(kit, "nocolumn", regions, ["A", "B"], pairs={"A": "B", "GA": "GB"}, links=[("A", "GA")])

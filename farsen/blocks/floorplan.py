@@ -328,6 +328,8 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
         shield_high = snap(rings[link_boundary][0] - ring_width / 2)
         # put both shields on VSS, so that q and qb couple alike to each supply, and leave the upper
         # one without contacts on the n+ ring, as it takes VSS from the VSS columns
+        if "VSS" not in column_x:
+            raise SizeError("the shield over the PMOS ring takes VSS from a VSS column, and VSS has none")
         lines += [("VSS", shield_low, True), ("VSS", shield_high, False)]
         pad = snap(r["cut2_size"] / 2 + r["metal1_cut2_enc_end"])
         level = snap(shield_low + rail_height / 2 + space + r["track"] / 2)
