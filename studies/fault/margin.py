@@ -32,9 +32,9 @@ def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
 
 
-def run(command, cwd):
+def run(command, cwd, allowed=(0,)):
     done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    if done.returncode != 0:
+    if done.returncode not in allowed:
         raise Failed(f"{shlex.join(command)} ended with {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
     return done.stdout + done.stderr
 
@@ -76,7 +76,8 @@ def measure(tree, version, corner, expected):
     out = ROOT / SCRATCH / version / corner
     subprocess.run(["rm", "-rf", str(out)], check=True)
     command = ["signoff", "sim", str(CONFIG), "offset", "--corner", corner, "--samples", str(expected), "--out", str(out)]
-    text = run(command, tree)
+    # signoff sim ends with 1 when a row is missed, which the fault must do, so each sample's own figure decides
+    text = run(command, tree, allowed=(0, 1))
     (ROOT / SCRATCH / version / f"{corner}.log").write_text(shlex.join(command) + "\n" + text)
     return statistics(list(samples_of(out).values()), expected)
 
