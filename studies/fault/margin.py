@@ -13,6 +13,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from farsen.analysis.offset import VOS, OffsetError, read_vos  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 KIT = "sky130"
 CELL = "sa_latch"
@@ -54,14 +57,20 @@ def prepare(version, commit):
 
 
 def samples_of(out):
-    """The vos_mv of each sample run, by the run folder's name."""
-    found = {}
+    """The vos_mv of each sample run by the run folder's name, and the runs that left a trial undecided.
+
+    A run that left its last trial undecided inside a narrow bracket is read as the offset estimate
+    reads it, at that trial's input, and is counted apart."""
+    found, undecided = {}, []
     for log in sorted((out / "spec" / "offset").glob("*/run.log")):
-        lines = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("vos_mv")]
-        if len(lines) != 1:
-            raise Failed(f"{log}: {len(lines)} lines of vos_mv, not one")
-        found[log.parent.name] = float(lines[0].split("=", 1)[1])
-    return found
+        text = log.read_text(errors="replace")
+        try:
+            found[log.parent.name] = read_vos(text)
+        except OffsetError as error:
+            raise Failed(f"{log}: {error}") from None
+        if not VOS.search(text):
+            undecided.append(log.parent.name)
+    return found, undecided
 
 
 def statistics(values, expected):
@@ -79,7 +88,8 @@ def measure(tree, version, corner, expected):
     # signoff sim ends with 1 when a row is missed, which the fault must do, so each sample's own figure decides
     text = run(command, tree, allowed=(0, 1))
     (ROOT / SCRATCH / version / f"{corner}.log").write_text(shlex.join(command) + "\n" + text)
-    return statistics(list(samples_of(out).values()), expected)
+    found, undecided = samples_of(out)
+    return (*statistics(list(found.values()), expected), len(undecided))
 
 
 def limits():
@@ -99,24 +109,25 @@ def table(command, commit, changed, results, bound):
         f"Each version is drawn in a copy of the project at {commit} under {SCRATCH}/VERSION/tree, the fault with "
         f"{PATCH} applied, and `signoff sim {CONFIG} offset --corner CORNER --samples N` runs there on the netlist "
         "that signoff extracts from that layout. Mean and sigma are taken over the samples' vos_mv, with the sample "
-        "sigma of N - 1. The shift is the fault's mean less the design's. The fault's bound is its mean plus three "
+        "sigma of N - 1. A sample whose bisection probed so near its offset that the latch was still undecided at the read prints no vos_mv, and it is read at that trial's input when the trials before it bracket it within 1 mV, as the offset estimate reads its own runs. The shift is the fault's mean less the design's. The fault's bound is its mean plus three "
         f"sigma on the side of its shift, and the margin is how far that bound lies outside the row's {low:g} to "
         f"{high:g} mV, so a positive margin fails offset_3sigma and catches the fault.",
         "",
         "| corner | design mean (mV) | design sigma (mV) | fault mean (mV) | fault sigma (mV) | shift (mV) "
-        "| fault bound (mV) | margin (mV) | fault caught |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| fault bound (mV) | margin (mV) | fault caught | samples read from an undecided trial, design and fault |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, result in results.items():
         if "error" in result:
-            lines.append(f"| {corner} | failed: {result['error']} | | | | | | | |")
+            lines.append(f"| {corner} | failed: {result['error']} | | | | | | | | |")
             continue
-        (design_mean, design_sigma), (fault_mean, fault_sigma) = result["design"], result["fault"]
+        (design_mean, design_sigma, design_undecided), (fault_mean, fault_sigma, fault_undecided) = result["design"], result["fault"]
         shift = fault_mean - design_mean
         bound = fault_mean + 3 * fault_sigma if shift >= 0 else fault_mean - 3 * fault_sigma
         margin = bound - high if shift >= 0 else low - bound
         lines.append(f"| {corner} | {design_mean:.2f} | {design_sigma:.2f} | {fault_mean:.2f} | {fault_sigma:.2f} "
-                     f"| {shift:.2f} | {bound:.2f} | {margin:.2f} | {'yes' if margin > 0 else 'no'} |")
+                     f"| {shift:.2f} | {bound:.2f} | {margin:.2f} | {'yes' if margin > 0 else 'no'} "
+                     f"| {design_undecided} and {fault_undecided} |")
     return "\n".join(lines) + "\n"
 
 
