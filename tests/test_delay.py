@@ -15,7 +15,7 @@ NETLIST = CASES / "sa_latch_extracted.spice"
 HELPERS = CASES / "energy_helpers.sp"
 RUN = CASES / "delay" / "run.sp"
 # the operating points that ngspice printed for sa_latch_extracted.spice at tt and 1.8 V
-OP = CASES / "delay" / "op.log"
+OP = CASES / "delay" / "op_output.txt"
 
 # sa_latch_extracted.spice worked by hand: Cw6 of 2 fF, the overlap of four nmos pair devices of
 # 1.3 um at 2.463135e-10 F/m and of four pmos pair devices of 0.42 um at 6.448925e-11 F/m
