@@ -5,10 +5,11 @@ PYTHON := $(VENV)/bin/python
 # draw a kit's cells only once designs/KIT holds their sizes
 SIZES := $(wildcard designs/$(KIT)/*.toml)
 
-.PHONY: all setup layout schematics signoff test klayout-lvs clean
+.PHONY: all setup layout schematics signoff estimates test klayout-lvs clean
 
 all: setup
 	for kit in $(KITS); do $(MAKE) layout signoff KIT=$$kit || exit 1; done
+	$(MAKE) estimates KIT=sky130
 
 $(PYTHON): pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
@@ -31,6 +32,10 @@ endif
 
 signoff:
 	signoff run signoff/$(KIT).toml
+
+# the offset and fault-offset estimates against the samples of the last whole signoff run
+estimates: setup
+	$(PYTHON) -m farsen.analysis.agree build/signoff/$(KIT) --limits signoff/$(KIT).limits.toml
 
 test: setup
 	$(PYTHON) -m pytest -q

@@ -238,3 +238,14 @@ def test_fault_estimate_without_side_b(tmp_path):
     path.write_text(text + "\n")
     with pytest.raises(OffsetError, match="gated by q"):
         fault_estimate(read_netlist(path), Overdrive(0.8, 0.2))
+
+
+@pytest.mark.parametrize("above, decided", [(0.00299, True), (0.00301, False)])
+def test_undecided_trial_at_the_bracket_limit(above, decided):
+    log = ("trial 0 input 0.9 decision 1\ntrial 1 input -0.9 decision -1\ntrial 2 input 0.001 decision -1\n"
+           f"trial 3 input {above} decision 1\ntrial 4 input 0.002 decision 0\n")
+    if decided:
+        assert read_vos(log) == pytest.approx(2.0)
+    else:
+        with pytest.raises(OffsetError, match="do not bracket"):
+            read_vos(log)

@@ -31,7 +31,8 @@ EXPRESSION_NAMES = {"l", "w", "mult", "mismatch_factor", "MC_MM_SWITCH", "sqrt",
 DRAW = re.compile(r"AGAUSS\(\s*0\s*,\s*1(?:\.0*)?\s*,\s*1\s*\)", re.IGNORECASE)
 VOS = re.compile(r"^vos_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 TRIAL = re.compile(r"trial (\d+) input (\S+) decision (-1|0|1)")
-BRACKET = 1e-3
+# an undecided trial read at its input is then off by at most half this, a sixteenth of the row's sigma
+BRACKET = 2e-3
 
 
 class OffsetError(NetlistError):

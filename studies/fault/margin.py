@@ -109,7 +109,7 @@ def table(command, commit, changed, results, bound):
         f"Each version is drawn in a copy of the project at {commit} under {SCRATCH}/VERSION/tree, the fault with "
         f"{PATCH} applied, and `signoff sim {CONFIG} offset --corner CORNER --samples N` runs there on the netlist "
         "that signoff extracts from that layout. Mean and sigma are taken over the samples' vos_mv, with the sample "
-        "sigma of N - 1. A sample whose bisection probed so near its offset that the latch was still undecided at the read prints no vos_mv, and it is read at that trial's input when the trials before it bracket it within 1 mV, as the offset estimate reads its own runs. The shift is the fault's mean less the design's. The fault's bound is its mean plus three "
+        "sigma of N - 1. A sample whose bisection probed so near its offset that the latch was still undecided at the read prints no vos_mv, and it is read at that trial's input when the trials before it bracket it within 2 mV, as the offset estimate reads its own runs. The shift is the fault's mean less the design's. The fault's bound is its mean plus three "
         f"sigma on the side of its shift, and the margin is how far that bound lies outside the row's {low:g} to "
         f"{high:g} mV, so a positive margin fails offset_3sigma and catches the fault.",
         "",
