@@ -21,7 +21,7 @@ Findings of the plan's review
      - high
      - A half-width input device gives several hundred millivolts of offset. The first offset search stopped well short of that and voided a run in which nothing flipped, so the planted fault would never have failed an offset row.
      - The offset bench bisects over the range that *Farsen architecture*, section Benches, gives. When nothing flips, the range edge is printed as vos_mv, which is a true bound and fails the row. The fault's offset is compared with the fault-offset estimate.
-     - The half-width input fault with fails = spec:offset_3sigma, and a test of the fault-offset estimate. Neither is built. They are held by sky130:spec:offset_3sigma, unbuilt:sky130:fault_latch_w_half and unbuilt:analysis:estimates, and by the sg13g2 rows of the same names.
+     - The planted fault latch_w_half with fails = spec:offset_3sigma, caught at 122.3 mV in `signoff run signoff/sky130.toml` at commit dd5c37c, and its margin at tt, ss_hot and ff_cold in studies/fault/table.md (*The planted faults*, section latch_w_half). The fault-offset estimate (farsen/analysis/offset.py) gave 126.9 mV against the fault's shift of 97.47 mV in the same run, a ratio of 1.302, which `make estimates` holds within 0.67 to 1.5 in CI. tests/test_offset.py holds the estimate against a hand calculation and tests/test_agree.py the comparison. On SG13G2 it is held by unbuilt:sg13g2:fault_latch_w_half and the sg13g2 offset rows.
    * - DR2
      - high
      - Seven corners and a long offset sample made CI run far past the specification's time on two cores.
@@ -52,7 +52,7 @@ Findings of the plan's review
      - medium
      - Forty samples leave the sample sigma and mean uncertain enough that a design at exactly the sigma limit often fails offset_3sigma. Counting only the input pair also left out the latch devices, beta mismatch and the SG13G2 dl term, which push such a design past the limit.
      - The offset is designed against a sigma of about 6.5 mV with every term counted, and the SG13G2 input length is at least 0.5 um.
-     - The offset estimate compared with offset_sigma. Neither is built. They are held by unbuilt:analysis:estimates and sky130:spec:offset_sigma, and by sg13g2:spec:offset_sigma. A probe outside the repository found the present sizes far from the target, as the third table records.
+     - The offset estimate of farsen/analysis/offset.py counts every device of the extracted sa_latch, each as its threshold sigma from the kit's model files times the offset bench's shift per volt. It gave 6.23 mV at tt in `signoff run signoff/sky130.toml` at commit dd5c37c, which the project row offset_budget holds at 6.5 mV or less, against a sample sigma of 5.28 mV, a ratio of 1.179 that `make estimates` holds within 0.67 to 1.5 in CI (*Hand analysis of sa_latch on SKY130*, section Offset). tests/test_offset.py and tests/test_agree.py hold the code. On SG13G2, with its dW and dL terms, it is held by sg13g2:spec:offset_sigma and unbuilt:analysis:estimates.
    * - DR8
      - medium
      - At 1.98 V the energy limit allows only about 38 fF of switched capacitance on SKY130, and latch and input devices sized for offset alone switch far more.
@@ -121,8 +121,8 @@ The findings are given in *Design review of the Farsen plan*, section Review of 
    * - DR12
      - high
      - The first estimate of the half-width fault's offset ignored the drain capacitance that halves with the current factor, and was wrong by more than an order of magnitude.
-     - The fault-offset estimate is to count both terms, and the fault table is to state the fault's margin at each corner.
-     - Not built in this issue. Held by unbuilt:sky130:fault_latch_w_half and unbuilt:analysis:estimates.
+     - The fault-offset estimate counts the current factor and the drain junction of side B, over the logarithmic mean of the pair's overdrive between the start of the sense and the metastable point. The fault table states the fault's margin at each corner.
+     - The fault-offset estimate, 126.9 mV against the fault's shift of 97.47 mV at tt at commit dd5c37c, held within 0.67 to 1.5 by `make estimates` in CI, and studies/fault/table.md for the margin at tt, ss_hot and ff_cold. In the drawn latch the fault shifts the offset by about 97 mV at tt, far more than the 13.6 mV of the review's schematic, so it fails offset_3sigma on its shift alone (*The planted faults*, section latch_w_half).
    * - DR13
      - high
      - After SAE falls the low node recovers slowly through the isolation gate and favours the previous data, and a `reset` between offset trials hides that memory.
@@ -192,3 +192,13 @@ Findings of the project's own runs
      - The sigma of 40 samples on the extracted netlist moves between layouts by more than the schematic shows, because the extracted devices come in another order and draw other mismatch. The NMOS pair at 1.0 um gave 8.39 mV in the table made at commit e58161e (studies/sizing/extracted.md as committed at 5b226af) and 5.58 mV in the table made at commit 8d53e08, against 6.51 mV on the schematic.
      - Each sizing case is judged by its schematic sigma as well, and the pair keeps 1.3 um for its margin to the 6.5 mV design sigma.
      - studies/sizing/table.md and studies/sizing/extracted.md, and offset_sigma on the extracted sa_latch.
+   * - P10
+     - medium
+     - At ss_hot the offset bench left a trial undecided at its read in about one sample of 40, where the bisection probed within a millivolt of the sample's offset and the latch had not regenerated within the 2 ns hold, so that sample printed no vos_mv. This was found by studies/fault/margin.py at commit fb268f3. The design's sample 11 and the fault's sample 22 were undecided, and none of the 80 samples at tt.
+     - No change to the bench, as the specification takes its samples at tt. The offset estimate and the fault study read such a run at its undecided trial's input when the trials before it bracket it within 2 mV.
+     - tests/test_offset.py, the undecided trials inside, at and past the bracket. The miss stands in signoff/pending as miss:offset_undecided_at_ss_hot.
+   * - P11
+     - medium
+     - The delay estimate with the common fall of q and qb, the regeneration and the output added in series gave 398.7 ps at tt against 227.1 ps, 1.76 times the bench, which the factor-of-2 band of the plan would have passed while missing an estimate half as large.
+     - The estimate is the regeneration alone, as the plan's hand analysis states it, since the phases overlap, and every estimate is held within 0.67 to 1.5. It gave 1.078 at tt, 1.107 at ss_hot and 0.987 at ff_cold.
+     - delay_estimate at tt in `signoff run signoff/sky130.toml` at commit dd5c37c, and tests/test_delay.py for the band's edges.

@@ -197,6 +197,16 @@ def read_vos(log):
 
 
 def _undecided_offset(log):
+    last, below, above = undecided_bracket(log)
+    if above - below > BRACKET:
+        raise OffsetError(f"the run left the input {last:.6g} V undecided, and the trials before it do not bracket "
+                          f"it within {BRACKET * 1e3:g} mV")
+    return last * 1e3
+
+
+def undecided_bracket(log):
+    """The input of a run's undecided last trial, and the inputs of the trials before it that bracket it
+    most closely from below and above, in volts."""
     trials = []
     for line in log.splitlines():
         if line.startswith("trial "):
@@ -211,10 +221,9 @@ def _undecided_offset(log):
         raise OffsetError("the run printed no vos_mv, and its last trial was decided")
     below = [value for value, sign in trials[:-1] if sign < 0 and value < last]
     above = [value for value, sign in trials[:-1] if sign > 0 and value > last]
-    if not below or not above or min(above) - max(below) > BRACKET:
-        raise OffsetError(f"the run left the input {last:.6g} V undecided, and the trials before it do not bracket "
-                          f"it within {BRACKET * 1e3:g} mV")
-    return last * 1e3
+    if not below or not above:
+        raise OffsetError(f"the run left the input {last:.6g} V undecided, and the trials before it do not bracket it")
+    return last, max(below), min(above)
 
 
 def run_deck(folder, deck, timeout=300):

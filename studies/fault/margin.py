@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from farsen.analysis.offset import VOS, OffsetError, read_vos  # noqa: E402
+from farsen.analysis.offset import VOS, OffsetError, read_vos, undecided_bracket  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT = "sky130"
@@ -57,19 +57,23 @@ def prepare(version, commit):
 
 
 def samples_of(out):
-    """The vos_mv of each sample run by the run folder's name, and the runs that left a trial undecided.
+    """The vos_mv of each sample run by the run folder's name, and the width in mV of the bracket of
+    each run that left its last trial undecided.
 
-    A run that left its last trial undecided inside a narrow bracket is read as the offset estimate
-    reads it, at that trial's input, and is counted apart."""
+    Such a run prints no vos_mv. It is read at the undecided trial's input, which lies inside the
+    bracket of the trials before it, so its error is less than that width."""
     found, undecided = {}, []
     for log in sorted((out / "spec" / "offset").glob("*/run.log")):
         text = log.read_text(errors="replace")
         try:
-            found[log.parent.name] = read_vos(text)
+            if VOS.search(text):
+                found[log.parent.name] = read_vos(text)
+            else:
+                last, below, above = undecided_bracket(text)
+                found[log.parent.name] = last * 1e3
+                undecided.append((above - below) * 1e3)
         except OffsetError as error:
             raise Failed(f"{log}: {error}") from None
-        if not VOS.search(text):
-            undecided.append(log.parent.name)
     return found, undecided
 
 
@@ -89,13 +93,17 @@ def measure(tree, version, corner, expected):
     text = run(command, tree, allowed=(0, 1))
     (ROOT / SCRATCH / version / f"{corner}.log").write_text(shlex.join(command) + "\n" + text)
     found, undecided = samples_of(out)
-    return (*statistics(list(found.values()), expected), len(undecided))
+    return (*statistics(list(found.values()), expected), undecided)
 
 
 def limits():
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
     row = rows["offset_3sigma"]
     return row["samples"], row["min"], row["max"]
+
+
+def undecided(widths):
+    return f"{len(widths)}, widest {max(widths):.2f} mV" if widths else "0"
 
 
 def table(command, commit, changed, results, bound):
@@ -109,17 +117,17 @@ def table(command, commit, changed, results, bound):
         f"Each version is drawn in a copy of the project at {commit} under {SCRATCH}/VERSION/tree, the fault with "
         f"{PATCH} applied, and `signoff sim {CONFIG} offset --corner CORNER --samples N` runs there on the netlist "
         "that signoff extracts from that layout. Mean and sigma are taken over the samples' vos_mv, with the sample "
-        "sigma of N - 1. A sample whose bisection probed so near its offset that the latch was still undecided at the read prints no vos_mv, and it is read at that trial's input when the trials before it bracket it within 2 mV, as the offset estimate reads its own runs. The shift is the fault's mean less the design's. The fault's bound is its mean plus three "
+        "sigma of N - 1. A sample whose bisection probed so near its offset that the latch was still undecided at the read prints no vos_mv. It is read at that trial's input, which lies inside the bracket of the trials before it, and the table gives the count of such samples and the widest bracket, which bounds the error of each. The shift is the fault's mean less the design's. The fault's bound is its mean plus three "
         f"sigma on the side of its shift, and the margin is how far that bound lies outside the row's {low:g} to "
         f"{high:g} mV, so a positive margin fails offset_3sigma and catches the fault.",
         "",
         "| corner | design mean (mV) | design sigma (mV) | fault mean (mV) | fault sigma (mV) | shift (mV) "
-        "| fault bound (mV) | margin (mV) | fault caught | samples read from an undecided trial, design and fault |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| fault bound (mV) | margin (mV) | fault caught | design samples undecided | fault samples undecided |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner, result in results.items():
         if "error" in result:
-            lines.append(f"| {corner} | failed: {result['error']} | | | | | | | | |")
+            lines.append(f"| {corner} | failed: {result['error']} | | | | | | | | | |")
             continue
         (design_mean, design_sigma, design_undecided), (fault_mean, fault_sigma, fault_undecided) = result["design"], result["fault"]
         shift = fault_mean - design_mean
@@ -127,7 +135,7 @@ def table(command, commit, changed, results, bound):
         margin = bound - high if shift >= 0 else low - bound
         lines.append(f"| {corner} | {design_mean:.2f} | {design_sigma:.2f} | {fault_mean:.2f} | {fault_sigma:.2f} "
                      f"| {shift:.2f} | {bound:.2f} | {margin:.2f} | {'yes' if margin > 0 else 'no'} "
-                     f"| {design_undecided} and {fault_undecided} |")
+                     f"| {undecided(design_undecided)} | {undecided(fault_undecided)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,27 @@
+# The planted faults
+
+Each fault is a patch in tests/faults that signoff's faults check applies to a copy of the project, listed as a [[fault]] in signoff/sky130.toml with the build step that remakes what the patch touches. The first lines of each patch say that it is a deliberate test bug. A fault is caught only when it turns an item that passes without it into one that fails.
+
+| fault | patch | build | must fail | caught |
+|---|---|---|---|---|
+| latch_w_half | side B of the nmos cross-coupled pair (drain qb, gate q) at half width in the schematic and the layout | schematic and layout of sa_latch | spec:offset_3sigma | yes, 122.3 mV at tt |
+| no_guard_ring | the guard rings of sa_latch are not drawn | layout of sa_latch | lvs:sa_latch | yes |
+| outputs_shorted | a metal strap joins DOUT and DOUTB | layout of sa_latch | lvs:sa_latch | yes |
+| energy_from_reset | the energy bench's window starts at the operating point, already in reset | none | spec:energy_steady | yes |
+| delay_one_sign | the delay bench watches the wrong output in one sign | none | spec:delay | yes |
+
+The catches are those of `signoff run signoff/sky130.toml` at commit dd5c37c, where the faults check passed 5 of 5. SG13G2 has no cell yet, and its faults stand in signoff/pending.
+
+## latch_w_half
+
+The schematic gets Xlatch_n_b1 and Xlatch_n_b2 at 0.65 um in place of 1.3 um. In the layout the pair's diffusion is cut back from below to 0.65 um under the two fingers of side B, one poly spacing (poly.4) clear of their gates, and the two tail strips beside side B are widened from 0.28 um to 0.325 um, so that the step lies a diffusion extension (poly.7) from the full-width gates beside it and a poly spacing from the narrow ones. Those strips take their contacts in the narrow part only. The extracted side B is two fingers of 0.65 / 0.5 um, and with the patch applied in the tree at commit b02bdc0, DRC and LVS of sa_latch passed under `signoff run signoff/sky130.toml --only drc,lvs`. The widened tail strips add junction to the tail, which both sides share.
+
+A weak side B lets qb fall more slowly than q, so the latch reads BLB above BL unless BL is higher, and the offset moves to positive values. The shift is set against the fault-offset estimate of *Hand analysis of sa_latch on SKY130*, section Fault offset.
+
+The specification runs the offset samples at tt only, so the faults check sees the fault there. Its margin at the other corners comes from studies/fault/margin.py, which draws the design and the fault in two copies of the project and runs the offset bench there in 40 samples at each corner. The table is studies/fault/table.md, made by `python3 studies/fault/margin.py` at commit 4a52d63.
+
+MARGIN_TABLE
+
+The fault fails offset_3sigma at every corner by far more than the spread, and it fails offset_sigma too. The narrow fingers of side B have half the gate area and, with the short-channel factor, about 1.8 times the threshold sigma, so the spread grows from about 5.3 mV to about 8.4 mV. No corner lets it pass, so signoff/pending lists no corner under it.
+
+At ss_hot the offset bench left one trial of a sample undecided at its read, in the design and in the fault, because the bisection probed within a millivolt of the sample's offset and the latch regenerates more slowly there. The bench then prints no vos_mv. The study reads such a sample at that trial's input when the trials before it bracket it within 2 mV, as the offset estimate reads its own runs, and the table counts them. The rows are held at tt only, where none of the 80 samples was undecided, so no row is affected. The weakness stands in signoff/pending as miss:offset_undecided_at_ss_hot.
