@@ -194,8 +194,8 @@ Findings of the project's own runs
      - studies/sizing/table.md and studies/sizing/extracted.md, and offset_sigma on the extracted sa_latch.
    * - P10
      - medium
-     - At ss_hot the offset bench left a trial undecided at its read in about one sample of 40, where the bisection probed within a millivolt of the sample's offset and the latch had not regenerated within the 2 ns hold, so that sample printed no vos_mv. This was found by studies/fault/margin.py at commit fb268f3. The design's sample 11 and the fault's sample 22 were undecided, and none of the 80 samples at tt.
-     - No change to the bench, as the specification takes its samples at tt. The offset estimate and the fault study read such a run at its undecided trial's input when the trials before it bracket it within 2 mV.
+     - At ss_hot the offset bench left the last trial undecided at its read in 6 of 40 samples of sa_latch and in 12 of 40 of the half-width fault, where the bisection probed within a few millivolts of the sample's offset and the latch had not regenerated within the 2 ns hold, so those samples printed no vos_mv. This was found by studies/fault/margin.py at commit fb268f3 and counted at commit e3a355b. None of the 80 samples at tt was undecided.
+     - No change to the bench, as the specification takes its samples at tt. The offset estimate reads such a run at its undecided trial's input when the trials before it bracket it within 2 mV, and the fault study reads it there whatever the bracket and gives the widest, 3.16 mV.
      - tests/test_offset.py, the undecided trials inside, at and past the bracket. The miss stands in signoff/pending as miss:offset_undecided_at_ss_hot.
    * - P11
      - medium

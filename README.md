@@ -8,7 +8,7 @@ Two commands set the project up on a fresh machine and run it.
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python environment in build/venv, renders the schematics, draws every layout of both kits and runs `signoff` on both kits |
+| `make` | makes a Python environment in build/venv, renders the schematics, draws every layout of both kits, runs `signoff` on both kits and then `make estimates KIT=sky130` |
 | `make test` | makes the same environment and runs the unit tests with pytest |
 
 The machine needs Python 3.11, Magic 8.3, netgen, ngspice, KLayout, GNU patch and the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2). The Python packages (jinja2, klayout, numpy and pytest) come from PyPI into build/venv.
@@ -19,9 +19,10 @@ The machine needs Python 3.11, Magic 8.3, netgen, ngspice, KLayout, GNU patch an
 |---|---|
 | `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws every cell of the kit into build/KIT/CELL.mag and .gds with Magic |
 | `make signoff KIT=sky130` | `signoff run signoff/KIT.toml` |
+| `make estimates KIT=sky130` | the offset and fault-offset estimates against the samples of the last whole `signoff run` (farsen/analysis/agree.py) |
 | `make klayout-lvs KIT=sg13g2` | the kit's KLayout LVS deck on every SG13G2 cell (no SG13G2 cell is drawn yet) |
 
-.ci/run does what CI does. It runs `make test`, draws every layout, runs `signoff run` on both kits, is red unless each ends with SIGNOFF PASS or SIGNOFF OPEN, and prints signoff/pending.
+.ci/run does what CI does. It runs `make test`, draws every layout, runs `signoff run` on both kits and then `make estimates KIT=sky130`, is red unless each run ends with SIGNOFF PASS or SIGNOFF OPEN and the estimates agree, and prints signoff/pending.
 
 ## Design flow
 
@@ -63,7 +64,7 @@ A row of devices is drawn with its gate bars on one side and its diffusion strip
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` at commit 8d53e08, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` at commit dd5c37c, on the extracted layouts. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | area (um2) |
 |---|---|---|---|---|
@@ -80,6 +81,6 @@ The figures below come from `signoff run signoff/sky130.toml` at commit 8d53e08,
 | energy (fJ) | at most 150 | 181.9 | 145.6 | 223.7 | missed |
 | area (um2) | at most 150 | 103.6 | | | met |
 
-The project adds four rows of its own to the specification's, all met in the same run. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF). energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the energy bench at tt (0.978), and energy_steady holds the bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense.
+The project adds six rows of its own to the specification's, all met in the same run. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV). energy_estimate and delay_estimate hold the hand estimates of the energy and of the delay within 0.67 to 1.5 times their benches at tt (0.978 and 1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.302) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*.
 
-The planted faults were all caught in the same run: the guard rings of sa_latch removed and DOUT joined to DOUTB, both by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign, by the delay row, which then has no figure. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
+The five planted faults were all caught in the same run. Side B of the nmos pair at half width fails offset_3sigma at 122.3 mV. The guard rings of sa_latch removed and DOUT joined to DOUTB are caught by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign by the delay row, which then has no figure. The faults and the half-width fault's margin at each corner are given in *The planted faults*. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.

@@ -18,10 +18,14 @@ The schematic gets Xlatch_n_b1 and Xlatch_n_b2 at 0.65 um in place of 1.3 um. In
 
 A weak side B lets qb fall more slowly than q, so the latch reads BLB above BL unless BL is higher, and the offset moves to positive values. The shift is set against the fault-offset estimate of *Hand analysis of sa_latch on SKY130*, section Fault offset.
 
-The specification runs the offset samples at tt only, so the faults check sees the fault there. Its margin at the other corners comes from studies/fault/margin.py, which draws the design and the fault in two copies of the project and runs the offset bench there in 40 samples at each corner. The table is studies/fault/table.md, made by `python3 studies/fault/margin.py` at commit 4a52d63.
+The specification runs the offset samples at tt only, so the faults check sees the fault there. Its margin at the other corners comes from studies/fault/margin.py, which draws the design and the fault in two copies of the project and runs the offset bench there in 40 samples at each corner. The table is studies/fault/table.md, made by `python3 studies/fault/margin.py` at commit e3a355b. Its last two columns count the samples that left a trial undecided, as described below, with the widest bracket of each.
 
-MARGIN_TABLE
+| corner | design mean (mV) | design sigma (mV) | fault mean (mV) | fault sigma (mV) | shift (mV) | fault bound (mV) | margin (mV) | fault caught | design samples undecided | fault samples undecided |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.29 | 5.28 | 97.19 | 8.37 | 97.47 | 122.30 | 98.30 | yes | 0 | 0 |
+| ss_hot | -0.35 | 5.63 | 105.21 | 8.63 | 105.56 | 131.10 | 107.10 | yes | 6, widest 0.40 mV | 12, widest 3.16 mV |
+| ff_cold | -0.28 | 5.12 | 88.93 | 8.25 | 89.21 | 113.67 | 89.67 | yes | 0 | 0 |
 
 The fault fails offset_3sigma at every corner by far more than the spread, and it fails offset_sigma too. The narrow fingers of side B have half the gate area and, with the short-channel factor, about 1.8 times the threshold sigma, so the spread grows from about 5.3 mV to about 8.4 mV. No corner lets it pass, so signoff/pending lists no corner under it.
 
-At ss_hot the offset bench left one trial of a sample undecided at its read, in the design and in the fault, because the bisection probed within a millivolt of the sample's offset and the latch regenerates more slowly there. The bench then prints no vos_mv. The study reads such a sample at that trial's input when the trials before it bracket it within 2 mV, as the offset estimate reads its own runs, and the table counts them. The rows are held at tt only, where none of the 80 samples was undecided, so no row is affected. The weakness stands in signoff/pending as miss:offset_undecided_at_ss_hot.
+At ss_hot the offset bench left the last trial of 6 of the design's 40 samples and 12 of the fault's undecided at its read, because the bisection probed within a millivolt or two of the sample's offset and the latch regenerates more slowly there than the 2 ns hold allows. The bench then prints no vos_mv. The study reads such a sample at that trial's input, which lies inside the bracket of the trials before it, so each is off by less than its bracket, at most 0.40 mV for the design and 3.16 mV for the fault. The rows are held at tt only, where none of the 80 samples was undecided, and none of the 80 at ff_cold, so no row is affected. The weakness stands in signoff/pending as miss:offset_undecided_at_ss_hot.
