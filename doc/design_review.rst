@@ -201,4 +201,4 @@ Findings of the project's own runs
      - medium
      - The delay estimate with the common fall of q and qb, the regeneration and the output added in series gave 398.7 ps at tt against 227.1 ps, 1.76 times the bench, which the factor-of-2 band of the plan would have passed while missing an estimate half as large.
      - The estimate is the regeneration alone, as the plan's hand analysis states it, since the phases overlap, and every estimate is held within 0.67 to 1.5. It gave 1.078 at tt, 1.107 at ss_hot and 0.987 at ff_cold.
-     - delay_estimate at tt in `signoff run signoff/sky130.toml` at commit dd5c37c, and tests/test_delay.py for the band's edges.
+     - delay_estimate at tt in `signoff run signoff/sky130.toml` at commit dd5c37c, tests/test_figures.py for the band's edges and tests/test_delay.py for the post's verdict on either side of them.

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from farsen.analysis import agree
-from farsen.analysis.agree import AgreeError, compare
+from farsen.analysis.agree import AgreeError
+from farsen.analysis.figures import FigureError
 
 DESIGN = [-1.0, 1.0, -2.0, 2.0]
 FAULT = [99.0, 101.0, 98.0, 102.0]
@@ -40,40 +41,18 @@ def test_agreeing_run(tmp_path):
     assert agree.main([str(run_folder(tmp_path / "again")), "--limits", str(limits(tmp_path))]) == 0
 
 
-@pytest.mark.parametrize("estimate, simulated, inside", [
-    (0.671, 1.0, True), (0.669, 1.0, False), (1.499, 1.0, True), (1.501, 1.0, False),
-    (1.0, 0.668, True), (1.0, 0.666, False), (1.0, 1.49, True), (1.0, 1.495, False),
-])
-def test_band_edges(estimate, simulated, inside):
-    if inside:
-        assert compare("figure", estimate, simulated) == pytest.approx(estimate / simulated)
-    else:
-        with pytest.raises(AgreeError, match="outside"):
-            compare("figure", estimate, simulated)
-
-
-def test_swapped_sign():
-    with pytest.raises(AgreeError, match="outside"):
-        compare("fault offset", 100.0, -100.0)
-
-
-def test_no_simulated_figure():
-    with pytest.raises(AgreeError, match="no ratio"):
-        compare("fault offset", 100.0, 0.0)
-
-
 def test_fault_that_moves_the_offset_the_other_way(tmp_path):
     folder = run_folder(tmp_path, fault=[-value for value in FAULT])
     (_, _, _, _), (_, _, shift, outcome) = agree.agree(folder, limits(tmp_path))
     assert shift == pytest.approx(-100.0)
-    assert isinstance(outcome, AgreeError)
+    assert isinstance(outcome, FigureError)
     assert agree.main([str(folder), "--limits", str(limits(tmp_path))]) == 1
 
 
 def test_estimate_too_large(tmp_path):
     folder = run_folder(tmp_path, estimate="sigma_est_mv = 3.0\nfault_est_mv = 110\n")
     (_, _, _, outcome), _ = agree.agree(folder, limits(tmp_path))
-    assert isinstance(outcome, AgreeError)
+    assert isinstance(outcome, FigureError)
 
 
 def test_missing_sample(tmp_path):
@@ -84,14 +63,14 @@ def test_missing_sample(tmp_path):
 def test_garbled_sample(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("vos_mv = 1.0x\n")
-    with pytest.raises(AgreeError, match="not a number"):
+    with pytest.raises(FigureError, match="not a number"):
         agree.agree(folder, limits(tmp_path))
 
 
 def test_sample_without_a_figure(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("the offset is not printed\n")
-    with pytest.raises(AgreeError, match="0 lines of vos_mv"):
+    with pytest.raises(FigureError, match="0 lines of vos_mv"):
         agree.agree(folder, limits(tmp_path))
 
 
@@ -108,7 +87,7 @@ def test_missing_estimate(tmp_path):
 
 def test_estimate_printed_twice(tmp_path):
     folder = run_folder(tmp_path, estimate="sigma_est_mv = 1.8\nsigma_est_mv = 1.9\nfault_est_mv = 110\n")
-    with pytest.raises(AgreeError, match="2 lines of sigma_est_mv"):
+    with pytest.raises(FigureError, match="2 lines of sigma_est_mv"):
         agree.agree(folder, limits(tmp_path))
 
 

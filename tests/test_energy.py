@@ -1,11 +1,10 @@
-import math
 import re
 from pathlib import Path
 
 import pytest
 
 from farsen.analysis import energy
-from farsen.analysis.energy import EnergyError, compare, estimate, read_bench, read_netlist, steady
+from farsen.analysis.energy import EnergyError, estimate, read_bench, read_netlist, steady
 from farsen.analysis.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
@@ -79,23 +78,6 @@ def test_dummy_channel_is_left_out(tmp_path):
     with_dummy, without = (run(path).row("tail").load for path in (NETLIST, edited(tmp_path, dummy, "")))
     assert with_dummy.gate == pytest.approx(without.gate)
     assert with_dummy.junction > without.junction
-
-
-@pytest.mark.parametrize("ratio", [0.67, 1.0, 1.5])
-def test_compare_inside_the_band(ratio):
-    assert compare(100 * ratio, 100) == pytest.approx(ratio)
-
-
-@pytest.mark.parametrize("ratio", [0.669, 1.501, 0.5, 2.0])
-def test_compare_outside_the_band(ratio):
-    with pytest.raises(EnergyError, match="outside 0.67 to 1.5"):
-        compare(100 * ratio, 100)
-
-
-@pytest.mark.parametrize("simulated", [0.0, -80.0, math.nan])
-def test_compare_needs_a_simulated_energy(simulated):
-    with pytest.raises(EnergyError, match="not above zero"):
-        compare(100, simulated)
 
 
 @pytest.mark.parametrize("larger, output", [("q", "DOUTB"), ("qb", "DOUT")])

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from farsen.analysis import offset
+from farsen.analysis.figures import FigureError
 from farsen.analysis.netlist import junction, loads
 from farsen.analysis.offset import (Mismatch, OffsetError, Overdrive, Share, fault_estimate, quadrature,
                                     read_netlist, read_vos, shifted)
@@ -110,17 +111,17 @@ def test_read_vos():
 
 
 def test_read_vos_twice():
-    with pytest.raises(OffsetError, match="2 lines"):
+    with pytest.raises(FigureError, match="2 lines"):
         read_vos("vos_mv = 1\nvos_mv = 2\n")
 
 
 def test_read_vos_garbled():
-    with pytest.raises(OffsetError, match="not a number"):
+    with pytest.raises(FigureError, match="not a number"):
         read_vos("vos_mv = 1.2.3\n")
 
 
 def test_read_vos_not_a_number():
-    with pytest.raises(OffsetError, match="not a number"):
+    with pytest.raises(FigureError, match="not a number"):
         read_vos("vos_mv = nan\n")
 
 

@@ -1,33 +1,18 @@
 import argparse
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+from farsen.analysis.figures import BAND, FigureError, compare, one_value
 from farsen.analysis.netlist import NetlistError
 
-BAND = (0.67, 1.5)
 FAULT = "latch_w_half"
 ESTIMATE_BENCH = "offset_estimate"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class AgreeError(NetlistError):
     pass
-
-
-def figure(text, name, source):
-    found = [value for key, value in FIGURE.findall(text) if key == name]
-    if len(found) != 1:
-        raise AgreeError(f"{source}: {len(found)} lines of {name}, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise AgreeError(f"{source}: {name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise AgreeError(f"{source}: {name} = {found[0]} is not a number")
-    return value
 
 
 def samples(folder, corner, expected):
@@ -35,7 +20,7 @@ def samples(folder, corner, expected):
     logs = sorted((folder / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
     if len(logs) != expected:
         raise AgreeError(f"{folder}: {len(logs)} offset samples at {corner}, not {expected}")
-    return [figure(log.read_text(errors="replace"), "vos_mv", log) for log in logs]
+    return [one_value(log.read_text(errors="replace"), "vos_mv", log) for log in logs]
 
 
 def statistics(values):
@@ -52,19 +37,7 @@ def estimates(folder, corner):
     if not logs:
         raise AgreeError(f"{place}: no log of the offset estimate")
     text = "\n".join(log.read_text(errors="replace") for log in logs)
-    return figure(text, "sigma_est_mv", place), figure(text, "fault_est_mv", place)
-
-
-def compare(name, estimate, simulated, band=BAND):
-    """The ratio of an estimate to its simulated figure, which must lie in the band with the same sign."""
-    if not simulated or not math.isfinite(simulated):
-        raise AgreeError(f"{name}: the simulated figure {simulated} gives no ratio")
-    ratio = estimate / simulated
-    low, high = band
-    if not low <= ratio <= high:
-        raise AgreeError(f"{name}: the estimate {estimate:.4g} is {ratio:.3g} times the simulated {simulated:.4g}, "
-                         f"outside {low} to {high}")
-    return ratio
+    return one_value(text, "sigma_est_mv", place), one_value(text, "fault_est_mv", place)
 
 
 def expected_samples(limits):
@@ -86,7 +59,7 @@ def agree(folder, limits, corner="tt"):
                                       ("fault offset", fault_est, fault_mean - design_mean)):
         try:
             results.append((name, estimate, simulated, compare(name, estimate, simulated)))
-        except AgreeError as error:
+        except FigureError as error:
             results.append((name, estimate, simulated, error))
     return results
 
@@ -104,7 +77,7 @@ def main(argv=None):
         return 1
     failed = False
     for name, estimate, simulated, outcome in results:
-        if isinstance(outcome, AgreeError):
+        if isinstance(outcome, FigureError):
             print(f"{name}: estimate {estimate:.4g} mV, simulated {simulated:.4g} mV, FAIL: {outcome}")
             failed = True
         else:

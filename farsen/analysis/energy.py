@@ -1,17 +1,16 @@
 import argparse
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from farsen.analysis.figures import FigureError, compare, logged_value
 from farsen.analysis.netlist import MODELS, Load, NetlistError, channel, loads, read_cell, read_subcircuits
 
 CELL = "sa_latch"
 PORTS = ("BL", "BLB", "SAE", "PRE_N", "DOUT", "DOUTB", "VDD", "VSS")
 INNER = ("q", "qb", "tail")
 HELPERS = Path(__file__).resolve().parents[2] / "benches" / "sky130" / "helpers.sp"
-BAND = (0.67, 1.5)
 # the energy bench's cycle and the next one may differ by this part of the next one
 STEADY = 0.02
 
@@ -144,32 +143,6 @@ def estimate(netlist, bench, vdd):
     return worst
 
 
-def compare(estimate_fj, simulated_fj, band=BAND):
-    """The ratio of the estimate to a simulated energy, which must lie in the band."""
-    if not simulated_fj > 0:
-        raise EnergyError(f"the simulated energy {simulated_fj} fJ is not above zero")
-    ratio = estimate_fj / simulated_fj
-    low, high = band
-    if not low <= ratio <= high:
-        raise EnergyError(f"the estimate of {estimate_fj:.4g} fJ is {ratio:.3g} times the simulated {simulated_fj:.4g} fJ, "
-                          f"outside {low} to {high}")
-    return ratio
-
-
-def bench_figure(log, name):
-    """The one value of a figure that an energy bench run printed."""
-    log = Path(log)
-    if not log.is_file():
-        raise EnergyError(f"{log}: no such file")
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log.read_text(), re.M)
-    if len(found) != 1:
-        raise EnergyError(f"{log}: {len(found)} lines of {name}, not one")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise EnergyError(f"{log}: {name} = {found[0]} is not a number") from None
-
-
 def steady(cycle_fj, next_fj, tolerance=STEADY):
     """The change from the measured cycle to the next, as a part of the next.
 
@@ -216,8 +189,8 @@ def main(argv=None):
         netlist, simulated, following = args.netlist, args.simulated, None
         if args.run is not None:
             netlist = netlist or args.run / "cells.spice"
-            simulated = bench_figure(args.run / "run.log", "e_sense_fj")
-            following = bench_figure(args.run / "run.log", "e_next_fj")
+            simulated = logged_value(args.run / "run.log", "e_sense_fj")
+            following = logged_value(args.run / "run.log", "e_next_fj")
         if netlist is None:
             raise EnergyError("no netlist: give one or --run")
         result = estimate(read_netlist(netlist), read_bench(args.helpers), vdd)
@@ -230,9 +203,9 @@ def main(argv=None):
     # the run's verdict is a figure, so that signoff judges it like any other
     if simulated is not None:
         try:
-            ratio = compare(result.total_fj, simulated)
+            ratio = compare("energy", result.total_fj, simulated)
             ok = 1
-        except EnergyError as error:
+        except FigureError as error:
             print(f"energy: {error}")
             ratio, ok = result.total_fj / simulated if simulated else float("nan"), 0
         print(f"estimate_ratio = {ratio:.4g}")

@@ -2,16 +2,17 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from farsen.analysis.energy import PORTS
+from farsen.analysis.figures import one_value
 from farsen.analysis.netlist import MODELS, NetlistError, junction, loads, read_cell
+from farsen.analysis.operating import points, read_header, simulate, vector
 
 CELL = "sa_latch"
-PORTS = ("BL", "BLB", "SAE", "PRE_N", "DOUT", "DOUTB", "VDD", "VSS")
 INNER = ("q", "qb", "tail")
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "offset.sp"
@@ -33,6 +34,7 @@ VOS = re.compile(r"^vos_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 TRIAL = re.compile(r"trial (\d+) input (\S+) decision (-1|0|1)")
 # an undecided trial read at its input is then off by at most half this, a sixteenth of the row's sigma
 BRACKET = 2e-3
+BISECTION_TIMEOUT = 300
 
 
 class OffsetError(NetlistError):
@@ -182,18 +184,9 @@ def read_vos(log):
     A bisection that probes within a few microvolts of the offset leaves the latch undecided at the read
     and the bench prints nothing. The trials before it bracket that input from both sides, and the latch
     balances there, so the undecided input is taken as the offset when the bracket is at most BRACKET wide."""
-    found = VOS.findall(log)
-    if not found:
+    if not VOS.search(log):
         return _undecided_offset(log)
-    if len(found) != 1:
-        raise OffsetError(f"the run printed {len(found)} lines of vos_mv, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise OffsetError(f"vos_mv = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise OffsetError(f"vos_mv = {found[0]} is not a number")
-    return value
+    return one_value(log, "vos_mv", "the run")
 
 
 def _undecided_offset(log):
@@ -226,22 +219,6 @@ def undecided_bracket(log):
     return last, max(below), min(above)
 
 
-def run_deck(folder, deck, timeout=300):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise OffsetError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise OffsetError(f"{folder}: ngspice took more than {timeout} s") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise OffsetError(f"{folder}: ngspice ended with {done.returncode}")
-    return done.stdout
-
-
 def quadrature(shares):
     values = [row.share for row in shares]
     if not values or not all(math.isfinite(value) for value in values):
@@ -258,7 +235,8 @@ def simulate_shares(rows, netlist_path, header, folder, workers):
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
         (place / "cells.spice").write_text(netlist_text)
-        return read_vos(run_deck(place, bench_deck(header, place / "cells.spice", f"sa_latch offset, {name}")))
+        log = simulate(bench_deck(header, place / "cells.spice", f"sa_latch offset, {name}"), place, "run", BISECTION_TIMEOUT)
+        return read_vos(log.read_text(errors="replace"))
 
     jobs = [("nominal", text)] + [(row.device, shifted(text, row.device, row.sigma_vt)) for row in rows]
     with ThreadPoolExecutor(max(1, workers)) as pool:
@@ -333,48 +311,13 @@ def fault_estimate(netlist, overdrive, ratio=FAULT_RATIO):
     return FaultEstimate(overdrive, beta_term, capacitance_term, drain_cut, node)
 
 
-OP_DECK = """sa_latch operating points of the nmos pair
-.include {header}
-.include {netlist}
-Vsupply vdd 0 {{vdd}}
-Vground vss 0 0
-Vsae sae 0 {{vdd}}
-Vprecharge pre_n 0 {{vdd}}
-Vbl bl 0 {{vdd}}
-Vblb blb 0 {{vdd}}
-Xlatch bl blb sae pre_n dout doutb vdd vss sa_latch
-.control
-op
-print {vectors}
-.endc
-.end
-"""
+def overdrive_of(values, device):
+    """The overdrive, vgs less vth, of one side A device at the start of the sense and at the metastable point."""
+    return Overdrive(*(values[f"{tie}_vgs"] - values[f"{tie}_vth"] for tie in ("start", "metastable")))
 
 
-def operating_point(netlist_path, header, folder, device, tie):
-    """vgs and vth of one pair device with q and qb held at VDD (the start of the sense) or tied together
-    (the latch's metastable point), SAE high."""
-    text = Path(netlist_path).read_text()
-    extra = "Vstart_q q 0 {vdd}\nVstart_qb qb 0 {vdd}" if tie == "start" else "Vtie q qb 0"
-    if ".ends" not in text:
-        raise OffsetError(f"{netlist_path}: no .ends")
-    text = text.replace(".ends", f"{extra}\n.ends", 1)
-    place = folder / f"op_{tie}"
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "cells.spice").write_text(text)
-    model = f"m.xlatch.{device.name.lower()}.m{device.model}"
-    vectors = " ".join(f"@{model}[{key}]" for key in ("vgs", "vth"))
-    log = run_deck(place, OP_DECK.format(header=header, netlist=place / "cells.spice", vectors=vectors))
-    values = {}
-    for key in ("vgs", "vth"):
-        found = re.findall(rf"^@{re.escape(model)}\[{key}\]\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise OffsetError(f"{place}: the op printed {len(found)} values of {key} for {device.name}")
-        try:
-            values[key] = float(found[0])
-        except ValueError:
-            raise OffsetError(f"{place}: {key} = {found[0]} is not a number") from None
-    return values["vgs"] - values["vth"]
+def overdrive_requests(device):
+    return {f"{tie}_{key}": vector(tie, device, key) for tie in ("start", "metastable") for key in ("vgs", "vth")}
 
 
 def table(rows, nominal):
@@ -394,6 +337,7 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path, nargs="?", help="extracted sa_latch (default SIGNOFF_NETLIST)")
     parser.add_argument("--header", type=Path, help="models, temperature and supply (default SIGNOFF_HEADER)")
     parser.add_argument("--dir", type=Path, help="run folder (default SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
@@ -402,8 +346,10 @@ def main(argv=None):
         netlist_path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not (netlist_path and header and folder):
-            raise OffsetError("give the netlist, --header and --dir, or run under signoff")
+        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+        if not (netlist_path and header and folder and vdd):
+            raise OffsetError("give the netlist, --header, --dir and --vdd, or run under signoff")
+        vdd = float(vdd)
         netlist_path, header, folder = Path(netlist_path).resolve(), Path(header).resolve(), Path(folder).resolve()
         if not header.is_file():
             raise OffsetError(f"{header}: no such file")
@@ -414,7 +360,9 @@ def main(argv=None):
         device = next((device for device in pair_devices(netlist, "a") if device.source == "tail"), None)
         if device is None:
             raise OffsetError(f"{netlist.name} has no side A device of the nmos pair with its source on the tail")
-        overdrive = Overdrive(*(operating_point(netlist_path, header, folder, device, tie) for tie in ("start", "metastable")))
+        values = points(read_header(header, whole=True), netlist_path.read_text(), netlist, vdd, folder / "op",
+                        overdrive_requests(device))
+        overdrive = overdrive_of(values, device)
         fault = fault_estimate(netlist, overdrive)
         fault_vos = fault.vos * 1e3
     except (NetlistError, ValueError) as error:

@@ -5,7 +5,6 @@ applied, and the offset bench runs there on the netlist that signoff extracts, 4
 at each corner.
 """
 import argparse
-import csv
 import math
 import shlex
 import subprocess
@@ -14,7 +13,8 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from farsen.analysis.offset import VOS, OffsetError, read_vos, undecided_bracket  # noqa: E402
+from farsen.analysis.netlist import NetlistError  # noqa: E402
+from farsen.analysis.offset import VOS, read_vos, undecided_bracket  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT = "sky130"
@@ -72,7 +72,7 @@ def samples_of(out):
                 last, below, above = undecided_bracket(text)
                 found[log.parent.name] = last * 1e3
                 undecided.append((above - below) * 1e3)
-        except OffsetError as error:
+        except NetlistError as error:
             raise Failed(f"{log}: {error}") from None
     return found, undecided
 

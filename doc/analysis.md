@@ -9,6 +9,8 @@ The estimates of farsen/analysis are set beside the benches at one point each, a
 | offset | farsen/analysis/offset.py | the command bench offset_estimate | the sigma of the 40 samples of offset_sigma at tt | `make estimates` after `signoff run` |
 | fault offset | farsen/analysis/offset.py | the command bench offset_estimate | the mean of latch_w_half's 40 samples at tt, less the design's mean | `make estimates` after `signoff run` |
 
+The offset and delay estimates take their operating points from one deck of farsen/analysis/operating.py. It holds two copies of the extracted sa_latch with SAE high, one with q joined to qb (the metastable point) and one with q and qb held at VDD (the start of the sense). Each estimate reads the one value of every figure that it needs through farsen/analysis/figures.py, which also holds the band.
+
 The offset rows are statistics over samples that signoff runs one at a time, so no post of a single run sees the sigma. `make estimates KIT=sky130` (farsen/analysis/agree.py) reads each sample's vos_mv from the run folder of the last whole `signoff run`, the design's and those of the faults check's run of latch_w_half, and compares them with the figures that offset_estimate printed. .ci/run calls it after the SKY130 run.
 
 The figures below come from `signoff run signoff/sky130.toml` at commit dd5c37c and from `make estimates KIT=sky130` on that run.
@@ -77,4 +79,4 @@ The estimate is the regeneration of the bench's input, t = (C / g_m) ln(V_swing 
 | estimate | 244.9 ps |
 | delay bench | 227.1 ps |
 
-The post also prints two phases that the estimate does not add. The common fall of q and qb from VDD to the metastable point at the current of the start of the sense takes 66.7 ps, and the rising output with its load to half VDD takes 87.1 ps. Added to the regeneration in series they gave 398.7 ps, 1.76 times the bench, because the phases overlap. The difference between q and qb grows while the nodes fall, and the output leaves VSS as soon as its node falls below the metastable point, which lies at about the inverter's threshold. The same ratio was 1.107 at ss_hot (363.1 ps against 328.0 ps) and 0.987 at ff_cold (153.7 ps against 155.6 ps) in runs of `signoff sim signoff/sky130.toml delay --corner CORNER` at commit 4a52d63, which the row does not hold.
+The post at commit dd5c37c also worked out two phases that the estimate does not add. The common fall of q and qb from VDD to the metastable point, at the current of the start of the sense, took 66.7 ps, and the rising output with its load to half VDD took 87.1 ps. Added to the regeneration in series they gave 398.7 ps, 1.76 times the bench, because the phases overlap. The difference between q and qb grows while the nodes fall, and the output leaves VSS as soon as its node falls below the metastable point, which lies at about the inverter's threshold. No figure rested on the two phases, so they were taken out of the post. The same ratio was 1.107 at ss_hot (363.1 ps against 328.0 ps) and 0.987 at ff_cold (153.7 ps against 155.6 ps) in runs of `signoff sim signoff/sky130.toml delay --corner CORNER` at commit 4a52d63, which the row does not hold.
