@@ -5,7 +5,7 @@ import pytest
 
 from farsen.analysis import offset
 from farsen.analysis.figures import FigureError
-from farsen.analysis.netlist import junction, loads
+from farsen.analysis.netlist import NetlistError, junction, loads
 from farsen.analysis.offset import (Mismatch, OffsetError, Overdrive, Share, fault_estimate, quadrature,
                                     read_netlist, read_vos, shifted)
 
@@ -237,7 +237,7 @@ def test_fault_estimate_without_side_b(tmp_path):
     text = "\n".join(line for line in NETLIST.read_text().splitlines() if not line.startswith(("X7 ", "X8 ")))
     path = tmp_path / "sa_latch.spice"
     path.write_text(text + "\n")
-    with pytest.raises(OffsetError, match="gated by q"):
+    with pytest.raises(NetlistError, match="no nmos pair device that q gates on qb"):
         fault_estimate(read_netlist(path), Overdrive(0.8, 0.2))
 
 

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from farsen.analysis.delay import pair_devices as latch_pairs
 from farsen.analysis.energy import PORTS
 from farsen.analysis.figures import one_value
 from farsen.analysis.netlist import MODELS, NetlistError, junction, loads, read_cell
@@ -25,7 +26,7 @@ MISMATCH_FILES = {
 
 # the planted fault draws side B of the nmos pair at this part of its width
 FAULT_RATIO = 0.5
-SIDES = {"a": ("q", "qb"), "b": ("qb", "q")}
+SIDES = {"a": "q", "b": "qb"}
 
 # names that a threshold expression of the kit may hold besides its mismatch constants
 EXPRESSION_NAMES = {"l", "w", "mult", "mismatch_factor", "MC_MM_SWITCH", "sqrt", "draw"}
@@ -181,7 +182,7 @@ def bench_deck(header, netlist, title):
 def read_vos(log):
     """The one vos_mv that an offset bench run printed, in mV.
 
-    A bisection that probes within a few microvolts of the offset leaves the latch undecided at the read
+    A bisection that probes within a few millivolts of the offset at a slow corner can leave the latch undecided at the read
     and the bench prints nothing. The trials before it bracket that input from both sides, and the latch
     balances there, so the undecided input is taken as the offset when the bracket is at most BRACKET wide."""
     if not VOS.search(log):
@@ -277,12 +278,8 @@ class FaultEstimate:
 
 
 def pair_devices(netlist, side):
-    drain, gate = SIDES[side]
-    found = [device for device in netlist.devices if MODELS[device.model]["type"] == "n" and device.gate == gate
-             and {drain, "tail"} == {device.drain, device.source}]
-    if not found:
-        raise OffsetError(f"{netlist.name} has no nmos pair device from {drain} to the tail gated by {gate}")
-    return found
+    """The nmos pair devices of side A (drain q) or of side B (drain qb)."""
+    return [device for device in latch_pairs(netlist)[SIDES[side]] if MODELS[device.model]["type"] == "n"]
 
 
 def fault_estimate(netlist, overdrive, ratio=FAULT_RATIO):

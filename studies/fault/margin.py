@@ -5,7 +5,6 @@ applied, and the offset bench runs there on the netlist that signoff extracts, 4
 at each corner.
 """
 import argparse
-import math
 import shlex
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from farsen.analysis.agree import statistics as sample_statistics  # noqa: E402
 from farsen.analysis.netlist import NetlistError  # noqa: E402
 from farsen.analysis.offset import VOS, read_vos, undecided_bracket  # noqa: E402
 
@@ -80,9 +80,7 @@ def samples_of(out):
 def statistics(values, expected):
     if len(values) != expected:
         raise Failed(f"{len(values)} samples printed vos_mv, not {expected}")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma
+    return sample_statistics(values)
 
 
 def measure(tree, version, corner, expected):
