@@ -142,9 +142,10 @@ def assign_tracks(kit, r, placed, column_x, gap, pairs, turn):
         for net, xs in spans.items():
             ends = [(x - cut_pad, x + cut_pad) for x in xs] + [(x - via_pad, x + via_pad) for x in column_x.get(net, [])]
             x0, x1 = min(a for a, _ in ends), max(b for _, b in ends)
-            if x1 - x0 < 2 * (via_pad + end):
+            least = max(2 * (via_pad + end), r["metal1_area"] / r["track"])
+            if x1 - x0 < least:
                 middle = (x0 + x1) / 2
-                x0, x1 = middle - via_pad - end, middle + via_pad + end
+                x0, x1 = middle - least / 2, middle + least / 2
             interval[net] = (kit.snap(x0), kit.snap(x1))
 
         # items of one or two levels
@@ -198,7 +199,7 @@ def track_y(placed, r, side, net):
 
 def reach(placed, r, side):
     """Outermost local interconnect or track of a row side."""
-    half = r["cut1_size"] / 2
+    half = r["land_end"]
     local = extent(placed.rects, {"local"}, "y")
     ys = [track_y(placed, r, side, net) for net in placed.levels[side]]
     if side == "up":
@@ -238,10 +239,11 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
     pairs.update({b: a for a, b in list(pairs.items())})
     snap = kit.snap
     layout = Layout(name)
-    ring_width = snap(r["cut0_size"] + 2 * r["cut0_diff_enc_end"])
+    ring_width = snap(r["cut0_size"] + 2 * r["diff_cut0_enc_end"])
     ring_pitch = snap(r["cut0_size"] + r["cut0_space"])
     rail_height = snap(r["track"] + kit.margin("rail_extra"))
-    local_margin = snap(r["local_space"] + (ring_width - r["local_width"]) / 2)
+    ring_local_width = snap(max(r["local_width"], r["cut1_size"] + 2 * r["local_cut1_enc"]))
+    local_margin = snap(r["local_space"] + (ring_width - ring_local_width) / 2)
 
     # rows, tracks and stacks
     placed_regions = []
@@ -255,7 +257,10 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
     xs = extent(all_rects, {"ndiff", "pdiff", "poly", "local"}, "x")
     half_width = max(-xs[0], xs[1])
     ring_keep = kit.margin("device_ring")
-    left, right = snap(-half_width - local_margin - ring_keep), snap(half_width + local_margin + ring_keep)
+    diffs = extent(all_rects, {"ndiff", "pdiff"}, "x")
+    implant = max(kit.implant_space(region.kind) for region in regions)
+    half_width = max(half_width + local_margin + ring_keep, max(-diffs[0], diffs[1]) + implant)
+    left, right = snap(-half_width), snap(half_width)
     column_x = columns(kit, r, [p for rows in placed_regions for p in rows], pairs, left, right)
     gap = max(r["metal1_space"], track_space or 0.0) + kit.margin("track_slack")
     for turn, p in enumerate(p for rows in placed_regions for p in rows):
@@ -271,8 +276,9 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
         high_local, high_track = reach(rows[-1], r, "up")
         low_track = low_track if low_track is not None else diff[0]
         high_track = high_track if high_track is not None else diff[1]
-        bottom = min(diff[0] - r["diff_space"], poly[0] - r["poly_diff_space"], low_local - local_margin)
-        top = max(diff[1] + r["diff_space"], poly[1] + r["poly_diff_space"], high_local + local_margin)
+        implant = kit.implant_space(region.kind)
+        bottom = min(diff[0] - max(r["diff_space"], implant), poly[0] - r["poly_diff_space"], low_local - local_margin)
+        top = max(diff[1] + max(r["diff_space"], implant), poly[1] + r["poly_diff_space"], high_local + local_margin)
         rail_clear = rail_height / 2 + r["metal1_space"] + r["track"] / 2 + ring_width / 2
         if region.kind == "n" and index == 0:
             bottom = min(bottom, low_track - rail_clear - ring_width / 2)
@@ -299,7 +305,7 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
 
     # devices, rings, wells and rails
     rails, tracks = {}, []
-    ring_local = r["cut0_diff_enc_end"] + r["local_width"] / 2
+    ring_local = r["diff_cut0_enc_end"] + r["local_width"] / 2
     half_cut = r["cut0_size"] / 2
     for index, (region, rows, (bottom, top)) in enumerate(zip(regions, stacks, rings)):
         for p in rows:
@@ -351,14 +357,15 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
 
     # stubs, landing cuts and tracks
     half = r["cut1_size"] / 2
+    land, land_end = r["land_half"], r["land_end"]
     for rows in stacks:
         for p in rows:
             for side in ("up", "down"):
                 for pin in p.pins[side]:
                     y = snap(track_y(p, r, side, pin.net))
-                    lo, hi = (pin.y, y + half) if side == "up" else (y - half, pin.y)
+                    lo, hi = (pin.y, y + land_end) if side == "up" else (y - land_end, pin.y)
                     if hi > lo:
-                        layout.add("local", snap(pin.x - half), snap(lo), snap(pin.x + half), snap(hi))
+                        layout.add("local", snap(pin.x - land), snap(lo), snap(pin.x + land), snap(hi))
                     layout.add("cut1", snap(pin.x - half), snap(y - half), snap(pin.x + half), snap(y + half))
                 for net, (level, t0, t1) in p.levels[side].items():
                     y = snap(track_y(p, r, side, net))
@@ -372,14 +379,16 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
 
     # metal2 columns and their vias
     via_half = r["cut2_size"] / 2
-    column_half = snap(via_half + r["metal1_cut2_enc"])
+    column_half = snap(via_half + r["metal2_cut2_enc"])
     via_end = snap(via_half + r["metal2_cut2_enc_end"])
     for net, slots in column_x.items():
         ys = sorted(t.y for t in tracks if t.net == net)
         if len(ys) < 2:
             continue
+        # a short column reaches past its end vias for the least metal2 area
+        reach_out = max(via_end, (r["metal2_area"] / (2 * column_half) - (ys[-1] - ys[0])) / 2)
         for x in slots:
-            layout.add("metal2", snap(x - column_half), snap(ys[0] - via_end), snap(x + column_half), snap(ys[-1] + via_end))
+            layout.add("metal2", snap(x - column_half), snap(ys[0] - reach_out), snap(x + column_half), snap(ys[-1] + reach_out))
             for y in ys:
                 layout.add("cut2", snap(x - via_half), snap(y - via_half), snap(x + via_half), snap(y + via_half))
 

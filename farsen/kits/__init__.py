@@ -21,16 +21,41 @@ class Kit:
     data: dict
     pdk_dir: Path
 
+    def names(self):
+        """Every generator name and the kit rule that it reads, the cut records' names included."""
+        found = dict(self.data["map"])
+        for cut, record in self.data.get("cuts", {}).items():
+            found[f"{cut}_size"] = record["size"]
+            found[f"{cut}_space"] = record["space"]
+            for layer, enclosure in record["enclosure"].items():
+                for side, suffix in (("side", "_enc"), ("end", "_enc_end")):
+                    if side in enclosure:
+                        found[f"{layer}_{cut}{suffix}"] = enclosure[side]
+        return found
+
     def rule(self, key):
         """A rule value in um, by generator name (diff_space) or kit name (difftap.3)."""
-        name = self.data["map"].get(key, key)
+        name = self.names().get(key, key)
         try:
             return self.data["rules"][name]["value"]
         except KeyError:
             raise KitError(f"kit {self.name} has no rule {key}") from None
 
     def rule_name(self, key):
-        return self.data["map"].get(key, key)
+        return self.names().get(key, key)
+
+    def grown(self, layer, over):
+        """How far the writer draws the kit layer `layer` around shapes of the abstract layer `over`, or None."""
+        rule = self.data.get("grow", {}).get(f"{over}.{layer}")
+        return None if rule is None else self.rule(rule)
+
+    def implant_space(self, kind):
+        """The least space from the devices of a region of `kind` to the inner edge of its tap ring that the
+        implants drawn by the writer need, or 0 where the writer draws none."""
+        entry = self.data.get("implant_space", {}).get(kind)
+        if entry is None:
+            return 0.0
+        return self.snap(self.rule(entry["grow"]) + self.rule(entry["space"]))
 
     def margin(self, key):
         """A project margin in um, by its name in [margins]."""

@@ -9,10 +9,10 @@ def guardring(kit, **params):
     if kind not in ("p", "n"):
         raise SizeError(f"guardring: kind = {kind!r} must be 'p' or 'n'")
     cut = kit.rule("cut0_size")
-    least_width = kit.snap(cut + 2 * kit.rule("cut0_diff_enc_end"))
+    least_width = kit.snap(cut + 2 * kit.rule("diff_cut0_enc_end"))
     if width < least_width - 1e-9:
         raise SizeError(f"guardring: width = {width} um is below {least_width} um "
-                        f"({kit.rule_name('cut0_size')} with {kit.rule_name('cut0_diff_enc_end')} each side)")
+                        f"({kit.rule_name('cut0_size')} with {kit.rule_name('diff_cut0_enc_end')} each side)")
     least_pitch = kit.snap(cut + kit.rule("cut0_space"))
     if pitch < least_pitch - 1e-9:
         raise SizeError(f"guardring: pitch = {pitch} um is below {least_pitch} um "
@@ -22,7 +22,8 @@ def guardring(kit, **params):
 
     snap = kit.snap
     tap = "ptap" if kind == "p" else "ntap"
-    local = kit.rule("local_width")
+    # wide enough for a rail's cut1 to land on it
+    local = kit.snap(max(kit.rule("local_width"), kit.rule("cut1_size") + 2 * kit.rule("local_cut1_enc")))
     ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
     sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
     rects = [Rect(tap, snap(a), snap(b), snap(c), snap(d)) for a, b, c, d in sides]
@@ -35,7 +36,7 @@ def guardring(kit, **params):
         rects.append(Rect("local", snap(a), snap(b), snap(c), snap(d)))
 
     # contacts clear of the corners
-    keep = kit.rule("cut0_tap_enc_end")
+    keep = kit.rule("tap_cut0_enc_end")
     cx0, cy0 = ox0 + width / 2, oy0 + width / 2
     cx1, cy1 = ox1 - width / 2, oy1 - width / 2
 

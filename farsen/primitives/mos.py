@@ -52,17 +52,26 @@ def mos_row(kit, **params):
 
 
 def rules(kit):
-    r = {key: kit.rule(key) for key in kit.data["map"]}
+    r = {key: kit.rule(key) for key in kit.names()}
     cut = r["cut0_size"]
     r["strip"] = kit.snap(2 * r["cut0_gate_space"] + cut)
-    r["end"] = kit.snap(max(r["cut0_gate_space"] + cut + r["cut0_diff_enc_end"], r["diff_ext"]))
-    r["bar"] = kit.snap(cut + 2 * r["cut0_poly_enc"])
-    r["pad"] = kit.snap(cut + 2 * r["cut0_poly_enc_end"])
+    r["end"] = kit.snap(max(r["cut0_gate_space"] + cut + r["diff_cut0_enc_end"], r["diff_ext"]))
+    r["bar"] = kit.snap(cut + 2 * r["poly_cut0_enc"])
+    r["pad"] = kit.snap(cut + 2 * r["poly_cut0_enc_end"])
     r["local_pad"] = kit.snap(cut / 2 + r["local_cut0_enc_end"])
+    # local that a cut1 lands on: as wide as the cut with its side enclosure, and reaching past it by its end
+    # enclosure, so that a track can land anywhere on a strip or a gate pad
+    r["land_half"] = kit.snap(max(cut, r["cut1_size"] + 2 * r["local_cut1_enc"]) / 2)
+    r["land_end"] = kit.snap(r["cut1_size"] / 2 + r["local_cut1_enc_end"])
+    # a gate pad reaches toward the device as far as its contacts need, and away from it for its area
+    r["pad_up"] = kit.snap(max(r["local_pad"], r["land_end"]))
+    r["pad_down"] = kit.snap(max(r["pad_up"], r["local_area"] / (2 * r["land_half"]) - r["pad_up"]))
     # set the bar gap so that the poly contact's local pad clears the strips
-    lowest_strip_local = r["cut0_diff_enc_end"] - r["local_cut0_enc_end"]
-    pad_over_bar = r["local_pad"] - r["bar"] / 2
-    r["bar_gap"] = kit.snap(max(r["polycut_diff_space"] - r["cut0_poly_enc"], r["poly_diff_space"],
+    # (a strip's local also reaches down to land a cut1 at the middle of the narrowest device with a contact)
+    least_contact_w = cut + 2 * r["diff_cut0_enc_end"]
+    lowest_strip_local = min(r["diff_cut0_enc_end"] - r["local_cut0_enc_end"], least_contact_w / 2 - r["land_end"])
+    pad_over_bar = r["pad_up"] - r["bar"] / 2
+    r["bar_gap"] = kit.snap(max(r["polycut_diff_space"] - r["poly_cut0_enc"], r["poly_diff_space"],
                                 r["local_space"] + pad_over_bar - lowest_strip_local))
     r["track"] = kit.snap(r["cut2_size"] + 2 * r["metal1_cut2_enc"])
     r["pitch"] = kit.snap(r["track"] + r["metal1_space"])
@@ -70,7 +79,7 @@ def rules(kit):
 
 
 def contact_rows(r, w):
-    cut, space, enc = r["cut0_size"], r["cut0_space"], r["cut0_diff_enc_end"]
+    cut, space, enc = r["cut0_size"], r["cut0_space"], r["diff_cut0_enc_end"]
     count = math.floor((w - 2 * enc - cut) / (cut + space) + 1e-9) + 1
     if count < 1:
         raise SizeError(f"w = {w} um leaves no room for a contact")
@@ -111,9 +120,11 @@ def draw_island(kit, island, x0):
         cx = snap(cx)
         for y in rows:
             out.rects.append(Rect("cut0:" + diff, snap(cx - cut / 2), snap(y), snap(cx + cut / 2), snap(y + cut)))
-        bottom = snap(rows[0] - r["local_cut0_enc_end"])
-        top = snap(rows[-1] + cut + r["local_cut0_enc_end"])
-        out.rects.append(Rect("local", snap(cx - cut / 2), bottom, snap(cx + cut / 2), top))
+        bottom = snap(min(rows[0] - r["local_cut0_enc_end"], w / 2 - r["land_end"]))
+        top = snap(max(rows[-1] + cut + r["local_cut0_enc_end"], w / 2 + r["land_end"]))
+        # a strip's local meets the least area by reaching further toward its tracks
+        top = snap(max(top, bottom + r["local_area"] / (2 * r["land_half"])))
+        out.rects.append(Rect("local", snap(cx - r["land_half"]), bottom, snap(cx + r["land_half"]), top))
         out.pins.append(Pin(net, cx, "strip", top))
 
     # gates and their bars
@@ -149,8 +160,9 @@ def draw_island(kit, island, x0):
         cx = snap((left + right) / 2)
         cy = snap((bar_top + bar_bottom) / 2)
         out.rects.append(Rect("cut0:poly", snap(cx - cut / 2), snap(cy - cut / 2), snap(cx + cut / 2), snap(cy + cut / 2)))
-        out.rects.append(Rect("local", snap(cx - cut / 2), snap(cy - r["local_pad"]), snap(cx + cut / 2), snap(cy + r["local_pad"])))
-        out.pins.append(Pin(island.gates[first], cx, "gate", snap(cy - r["local_pad"])))
+        out.rects.append(Rect("local", snap(cx - r["land_half"]), snap(cy - r["pad_down"]),
+                              snap(cx + r["land_half"]), snap(cy + r["pad_up"])))
+        out.pins.append(Pin(island.gates[first], cx, "gate", snap(cy - r["pad_down"])))
     return out
 
 

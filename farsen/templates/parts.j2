@@ -3,14 +3,14 @@
 {% for key, flag in (("d", "d" in share), ("s", "s" in share)) %}
 {% set area = width * strips.inner / 2 if flag else width * strips.end %}
 {% set perimeter = strips.inner + width if flag else 2 * (strips.end + width) %}
-{% set ns.text = ns.text ~ " a" ~ key ~ "=" ~ "%.4g" | format(area) ~ " p" ~ key ~ "=" ~ "%.4g" | format(perimeter) %}
+{% set ns.text = ns.text ~ " a" ~ key ~ "=" ~ "%.4g" | format(area) ~ units.area ~ " p" ~ key ~ "=" ~ "%.4g" | format(perimeter) ~ units.length %}
 {% endfor %}
 {{- ns.text -}}
 {%- endmacro %}
 
 {% macro mos(name, drain, gate, source, bulk, device, size, w=none, share="") -%}
 {% set width = w if w is not none else size.w %}
-X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ width }} l={{ size.l }}
+X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ width }}{{ units.length }} l={{ size.l }}{{ units.length }}
 {{- junction(width, share) if strips else "" }}
 {%- endmacro %}
 
