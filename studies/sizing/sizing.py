@@ -23,6 +23,17 @@ CONFIG = Path("signoff") / f"{KIT}.toml"
 SCRATCH = Path("build") / "sizing"
 CASES = Path("studies") / "sizing" / "cases.toml"
 TABLE = Path("studies") / "sizing" / "table.md"
+# the cases and table of each kit other than sky130
+KIT_FILES = {"sg13g2": (Path("studies") / "sizing" / "sg13g2_cases.toml", Path("studies") / "sizing" / "sg13g2_table.md")}
+
+
+def choose_kit(name):
+    """Point the module at one kit's design file, configuration and scratch folder."""
+    global KIT, DESIGN, CONFIG, SCRATCH
+    KIT = name
+    DESIGN = Path("designs") / KIT / f"{CELL}.toml"
+    CONFIG = Path("signoff") / f"{KIT}.toml"
+    SCRATCH = Path("build") / "sizing" if KIT == "sky130" else Path("build") / "sizing" / KIT
 
 # bench and corner of each run
 RUNS = (("offset", "tt"), ("delay", "ss_hot"), ("energy", "ff_cold"))
@@ -386,12 +397,17 @@ def table(command, state, changes, results, base):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/sizing/sizing.py",
                                      description="simulate sa_latch sizing cases on their schematics and write a table")
-    parser.add_argument("--cases", type=Path, default=CASES, help=f"the cases (default {CASES})")
-    parser.add_argument("--table", type=Path, default=TABLE, help=f"the table written (default {TABLE})")
+    parser.add_argument("--kit", default="sky130", choices=["sky130", *KIT_FILES], help="the kit (default sky130)")
+    parser.add_argument("--cases", type=Path, help=f"the cases (default {CASES}, or studies/sizing/KIT_cases.toml)")
+    parser.add_argument("--table", type=Path, help=f"the table written (default {TABLE}, or studies/sizing/KIT_table.md)")
     parser.add_argument("--only", action="append", help="run this case alone; may be given again")
     parser.add_argument("--extracted", action="store_true",
                         help="draw each case's layout in a copy of the project and simulate the extracted netlist")
     args = parser.parse_args(argv)
+    choose_kit(args.kit)
+    cases_file, table_file = KIT_FILES.get(args.kit, (CASES, TABLE))
+    args.cases = args.cases or cases_file
+    args.table = args.table or table_file
     global NETLIST
     NETLIST = "extracted" if args.extracted else "schematic"
     command = shlex.join(["python3", "studies/sizing/sizing.py", *(sys.argv[1:] if argv is None else argv)])
