@@ -29,12 +29,39 @@ MODELS = {
         "cjsw": 9.888892e-11 * 7.408e-4 / 7.3802e-4,
         "cjswg": 2.39155046e-10 * 7.408e-4 / 7.3802e-4,
     },
+    # tt values in SI units from libs.tech/ngspice/models/sg13g2_moslv_parm.lib, whose mos_tt section
+    # of cornerMOSlv.lib sets every toxo, toxovo and cjor factor to 1; the overlap is taken at
+    # pre_layout=0, as Magic writes it, and the fringe as cfrw per 1 um of width; with swjuncap = 3 the
+    # model takes the STI edge as pd less the gate edge, as junction() does
+    # scale each cjor from trj = 21 C to 27 C by its built-in voltage, and then by the rise at zero bias
+    # that juncap2 gives where it smooths the junction voltage about vfmin; without the second factor
+    # the simulated junction is 2 % above these values
+    "sg13_lv_nmos": {
+        "type": "n",
+        "toxe": 2.2404e-9,  # toxo
+        "epsrox": 3.9,  # epsroxo
+        "cgso": EPSILON_0 * 3.9 * (2.9423e-8 - 9e-9) / 2.2404e-9,  # lov at pre_layout=0 over toxovo
+        "cf": 2e-16 / 1e-6,  # cfrw
+        "cj": 9.7636e-4 * 1.00471 * 1.01885,  # cjorbot
+        "cjsw": 2.5279e-11 * 1.00500 * 1.01885,  # cjorsti
+        "cjswg": 3e-11 * 0.99599 * 1.01885,  # cjorgat
+    },
+    "sg13_lv_pmos": {
+        "type": "p",
+        "toxe": 1.9704e-9,  # toxo
+        "epsrox": 3.9,  # epsroxo
+        "cgso": EPSILON_0 * 3.9 * (2.5254e-8 - 8.85e-9) / 1.9704e-9,  # lov at pre_layout=0 over toxovo
+        "cf": 1e-16 / 1e-6,  # cfrw
+        "cj": 8.6306e-4 * 1.00530 * 1.02263,  # cjorbot
+        "cjsw": 3.1915e-11 * 0.99765 * 1.02263,  # cjorsti
+        "cjswg": 2.7474e-11 * 1.00344 * 1.02263,  # cjorgat
+    },
 }
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
-DEVICE_KEYS = {"w", "l", "ad", "as", "pd", "ps", "m"}
+DEVICE_KEYS = {"w", "l", "ad", "as", "pd", "ps", "m", "pre_layout"}
 
 
 class NetlistError(Exception):

@@ -312,7 +312,8 @@ def cell(result, key, bench, form, first=False):
 
 
 def escape(text):
-    return text.replace("|", "\\|").replace("\n", " ")
+    # name the project's files from its root, as signoff's messages give them whole
+    return text.replace(f"{ROOT}/", "").replace("|", "\\|").replace("\n", " ")
 
 
 def described(changes, base):

@@ -1,6 +1,6 @@
 # Farsen
 
-Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the isolated cross-coupled latch sa_latch on SKY130.
+Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the isolated cross-coupled latch sa_latch on SKY130 and on SG13G2.
 
 ## Set-up
 
@@ -17,22 +17,23 @@ The machine needs Python 3.11, Magic 8.3, netgen, ngspice, KLayout, GNU patch an
 
 | make target | what it does |
 |---|---|
-| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws every cell of the kit into build/KIT/CELL.mag and .gds with Magic |
+| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws every cell of the kit into build/KIT/CELL.gds, with Magic on SKY130 (which also writes CELL.mag) and with klayout.db on SG13G2 |
 | `make signoff KIT=sky130` | `signoff run signoff/KIT.toml` |
 | `make estimates KIT=sky130` | the offset and fault-offset estimates against the samples of the last whole `signoff run` (farsen/analysis/agree.py) |
-| `make klayout-lvs KIT=sg13g2` | the kit's KLayout LVS deck on every SG13G2 cell (no SG13G2 cell is drawn yet) |
+| `make klayout-lvs KIT=sg13g2` | the kit's KLayout LVS deck on every SG13G2 cell; the run of the deck is not written yet, so the target fails |
 
 .ci/run does what CI does. It runs `make test`, draws every layout, runs `signoff run` on both kits and then `make estimates KIT=sky130`, is red unless each run ends with SIGNOFF PASS or SIGNOFF OPEN and the estimates agree, and prints signoff/pending.
 
 ## Design flow
 
-A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templates in farsen/templates render its schematic to cells/KIT/CELL.spice with `python3 -m farsen.render KIT CELL`. The layout generator in farsen/blocks draws it into a kit-neutral shape list, and farsen/writers/magic.py turns that list into Magic Tcl and runs Magic in batch to write the .mag and GDS under build/KIT. The committed schematics are checked against freshly rendered ones by signoff's rebuilt check.
+A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templates in farsen/templates render its schematic to cells/KIT/CELL.spice with `python3 -m farsen.render KIT CELL`. The layout generator in farsen/blocks draws it into a kit-neutral shape list. On SKY130 farsen/writers/magic.py turns that list into Magic Tcl and runs Magic in batch to write the .mag and GDS under build/KIT. On SG13G2 farsen/writers/klayout.py writes the GDS through klayout.db, because Magic has only a GDS-reading technology for that kit. The committed schematics are checked against freshly rendered ones by signoff's rebuilt check.
 
 | path | contents |
 |---|---|
-| farsen/kits | kit tables: device names, layer map, every rule value a generator uses with the kit's rule names, and the floor plan's own margins |
+| farsen/kits | kit tables: device names, layer map, every rule value a generator uses with the kit's rule names, each cut as a record of its size, spacing and the enclosures of the layers below and above it, and the floor plan's own margins |
 | farsen/geometry.py | the shape list: rectangles on abstract layers, labels, ports, instances and bounding box |
 | farsen/primitives | mos_row, diffpair, xcpair, precharge and guardring |
+| farsen/writers | the Magic writer of SKY130 and the klayout.db writer of SG13G2 |
 | farsen/blocks | the floor plan (rows, tracks, metal2 columns, rings and rails) and the cells |
 | farsen/analysis | hand estimates compared with simulation, and the balance check of q and qb |
 | studies/sizing | the sizing script of sa_latch, its cases and its tables |
@@ -45,20 +46,22 @@ A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templ
 
 ## Layout
 
-The layout model names layers by level, so that both metal stacks fit one plan. On SKY130 the levels are drawn as Magic types.
+The layout model names layers by level, so that both metal stacks fit one plan. On SKY130 the levels are drawn as Magic types, and on SG13G2 as GDS layers. SG13G2 has no local interconnect, so its levels sit one metal higher. No nSD is drawn there, as n+ is wherever pSD is absent. The writer draws pSD 0.30 um past every PMOS diffusion (pSD.i) and 0.03 um past the substrate tie (pSD.c1), fills pSD gaps under pSD.b, and puts each port label on the text layer of its metal.
 
-| abstract layer | SKY130 (Magic type) |
-|---|---|
-| ndiff, pdiff | ndiffusion, pdiffusion |
-| ptap, ntap | psubdiff, nsubdiff |
-| poly | poly |
-| cut0 | ndiffc, pdiffc, polycont, psubdiffcont, nsubdiffcont |
-| local | locali |
-| cut1 | viali |
-| metal1 | metal1 |
-| cut2 | via |
-| metal2 | metal2 |
-| nwell | nwell |
+| abstract layer | SKY130 (Magic type) | SG13G2 (GDS layer) |
+|---|---|---|
+| ndiff | ndiffusion | Activ 1/0 |
+| pdiff | pdiffusion | Activ 1/0 with pSD 14/0 and NWell 31/0 |
+| ptap | psubdiff | Activ 1/0 with pSD 14/0 |
+| ntap | nsubdiff | Activ 1/0 with NWell 31/0 |
+| poly | poly | GatPoly 5/0 |
+| cut0 | ndiffc, pdiffc, polycont, psubdiffcont, nsubdiffcont | Cont 6/0, each a whole 0.16 um square |
+| local | locali | Metal1 8/0 |
+| cut1 | viali | Via1 19/0 |
+| metal1 | metal1 | Metal2 10/0, port labels on 10/25 |
+| cut2 | via | Via2 29/0 |
+| metal2 | metal2 | Metal3 30/0 |
+| nwell | nwell | NWell 31/0 |
 
 A row of devices is drawn with its gate bars on one side and its diffusion strips reaching the other side in local interconnect. Each net of a row side gets its own metal1 track, and the tracks of one net are joined by a metal2 column. A row side that faces its guard ring joins its supply strips straight to the ring. NMOS regions lie in a p+ ring to VSS with the VSS rail along the bottom, and PMOS regions in an n+ ring in the n-well with the VDD rail along the top.
 
