@@ -193,7 +193,20 @@ def on_schematic(rows, name, text):
 
 
 def offset(out, text):
+    """The offset rows' sigma and mean, or, when signoff voids the rows because some samples printed no
+    vos_mv, the sigma and mean of the samples that printed one, with a note of how many did not."""
     rows = values(out)
+    if "offset_sigma" not in rows:
+        runs = sorted((ROOT / out / "spec" / "offset").glob("tt_sample_*/run.log"))
+        found = [printed(log).get("vos_mv") for log in runs]
+        decided = [value for value in found if value is not None]
+        if len(runs) < 2 or len(decided) < 2 or len(decided) == len(runs):
+            raise Failed(reason(text, "offset_sigma"))
+        mean = sum(decided) / len(decided)
+        sigma = (sum((value - mean) ** 2 for value in decided) / (len(decided) - 1)) ** 0.5
+        note = (f"offset of {len(decided)} samples read from their printouts, since {len(runs) - len(decided)} of "
+                f"{len(runs)} printed no vos_mv and signoff gave the rows no value")
+        return {"sigma": sigma, "mean": mean, "samples": str(len(decided)), "offset_note": note}
     (sigma, where, _), = on_schematic(rows, "offset_sigma", text)
     bounds = on_schematic(rows, "offset_3sigma", text)
     if len(bounds) != 2:
@@ -290,7 +303,10 @@ def measure(name, result):
         code, text = simulate(folder / "sizing.toml", bench, corner, out, result.get("tree"))
         try:
             if bench == "offset":
-                result |= offset(out, text)
+                figures = offset(out, text)
+                if "offset_note" in figures:
+                    result["notes"].append(figures.pop("offset_note"))
+                result |= figures
             elif bench == "delay":
                 result |= delay(out, text)
             else:
