@@ -1,6 +1,6 @@
 * sense-enable and precharge drivers and output load for the sg13g2 benches
-* the second SAE stage drives the tail and isolation gates (about 2.6 um of gate at 0.13 um), and the
-* first stage is a quarter of its input, so SAE has about a fan-out-of-four edge
+* the second SAE stage drives the tail and isolation gates (2.6 um of gate at 0.13 um), and the first
+* stage is a quarter of the second, so the SAE edge is no slower than a fan-out of four
 
 .subckt sae_driver IN OUT VDDD VSS
 Xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
