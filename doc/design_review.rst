@@ -37,7 +37,7 @@ Findings of the plan's review
      - high
      - The first layer set had local interconnect but no cut from it to metal on SKY130, and SG13G2 has no local interconnect. Drawn as Metal1 on SG13G2, the xcpair crossover would short DOUT to DOUTB in every sa_latch, and li spacing breaks the Metal1 spacing rule there.
      - Layers are named by level (cut0, local, cut1, metal1, cut2, metal2) and mapped per kit, with widths and spacings from each kit's table.
-     - tests/test_kits.py holds every kit table's layer map one-to-one, cut0 types included, and holds that every generator name points at a rule. It runs in `make test` on farsen/kits/sky130.toml, the only kit table present. LVS of sa_latch passes on SKY130, with the cross-coupled pairs joined through metal1 tracks and metal2 columns. The SG13G2 map and LVS are held by unbuilt:sg13g2:sa_latch.
+     - tests/test_kits.py holds every kit table's layer map one-to-one, cut0 types included, and holds that every generator name and every cut record points at a rule. It runs in `make test` on farsen/kits/sky130.toml and farsen/kits/sg13g2.toml, where each abstract layer maps to its own set of GDS layers (test_layer_map_is_one_to_one[sg13g2], test_cut_records_name_rules[sg13g2] and test_sg13g2_layers_have_gds_numbers). LVS of sa_latch passes on both kits, with the cross-coupled pairs joined through metal1 tracks and metal2 columns, which are Metal2 and Metal3 on SG13G2, in `signoff run signoff/sg13g2.toml` at commit 5bc0be0.
    * - DR5
      - high
      - Eq. 27 of the article holds at the mirror's diode-connected node. At the high-gain output the simulated CMRR is about g_m r_o times Eq. 27, so a correct eq27.py would fail and a factor of 2 would go unseen.

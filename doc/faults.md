@@ -10,7 +10,19 @@ Each fault is a patch in tests/faults that signoff's faults check applies to a c
 | energy_from_reset | the energy bench's window starts at the operating point, already in reset | none | spec:energy_steady | yes |
 | delay_one_sign | the delay bench watches the wrong output in one sign | none | spec:delay | yes |
 
-The catches are those of `signoff run signoff/sky130.toml` at commit dd5c37c, where the faults check passed 5 of 5. SG13G2 has no cell yet, and its faults stand in signoff/pending.
+The catches are those of `signoff run signoff/sky130.toml` at commit dd5c37c, where the faults check passed 5 of 5.
+
+SG13G2 lists the same five faults in signoff/sg13g2.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
+
+| fault | must fail | caught |
+|---|---|---|
+| latch_w_half | spec:offset_3sigma | yes, 115.6 mV at tt, the 40 samples ranging from 76.2 mV to 115.6 mV as mean less and plus three sigma |
+| no_guard_ring | lvs:sa_latch | yes, VDD lacks the PMOS bodies |
+| outputs_shorted | lvs:sa_latch | yes, DOUT and DOUTB shorted |
+| energy_from_reset | spec:energy_steady | yes, steady_ok 0 at every corner |
+| delay_one_sign | spec:delay | yes, no delay printed at any corner |
+
+energy_from_reset and delay_one_sign patch the shared benches, and are listed on SG13G2 with the same patches and the same rows, energy_steady and delay. These catches are those of `signoff run signoff/sg13g2.toml` at commit 831f8e5, where the faults check passed 5 of 5. With the latch_w_half patch applied to a copy of the project at commit b27c6f0 and the layout drawn, `signoff run signoff/sg13g2.toml --only drc,lvs` passed on all four cells.
 
 ## latch_w_half
 
