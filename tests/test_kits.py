@@ -168,3 +168,10 @@ def test_unknown_margin(tmp_path):
     kit = load_kit(known_kits()[0], pdk_root=str(tmp_path))
     with pytest.raises(KitError, match="has no margin nomargin"):
         kit.margin("nomargin")
+
+
+def test_cut_record_naming_no_rule_fails(tmp_path):
+    kit = load_kit("sg13g2", pdk_root=str(tmp_path))
+    kit.data = {**kit.data, "cuts": {**kit.data["cuts"], "cut1": {**kit.data["cuts"]["cut1"], "size": "V1.z"}}}
+    with pytest.raises(KitError, match="has no rule cut1_size"):
+        kit.rule("cut1_size")

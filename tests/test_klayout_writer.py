@@ -53,17 +53,17 @@ def test_labels_lie_on_their_metals_text_layer(sg13g2, tmp_path):
 
 def test_a_psd_gap_under_its_spacing_is_filled(sg13g2):
     layout = Layout("gap")
-    # two PMOS islands 0.80 apart: their pSD lie 0.20 apart, under pSD.b (0.31)
+    # two PMOS islands 0.90 apart: their pSD lie 0.30 apart, just under pSD.b (0.31)
     layout.add("pdiff", 0.0, 0.0, 0.5, 0.3)
-    layout.add("pdiff", 1.3, 0.0, 1.8, 0.3)
+    layout.add("pdiff", 1.4, 0.0, 1.9, 0.3)
     regions, _ = klayout.shapes(sg13g2, layout)
-    assert boxes(regions["pSD"]) == [(-300, -300, 2100, 600)]
+    assert boxes(regions["pSD"]) == [(-300, -300, 2200, 600)]
     assert len(boxes(regions["Activ"])) == 2
 
 
 def test_a_psd_gap_at_its_spacing_stays(sg13g2):
     layout = Layout("gap")
-    # 0.92 apart: pSD 0.32 apart, past pSD.b
+    # 0.92 apart: pSD 0.32 apart, just past pSD.b
     layout.add("pdiff", 0.0, 0.0, 0.5, 0.3)
     layout.add("pdiff", 1.42, 0.0, 1.92, 0.3)
     regions, _ = klayout.shapes(sg13g2, layout)
