@@ -4,13 +4,13 @@ Each fault is a patch in tests/faults that signoff's faults check applies to a c
 
 | fault | patch | build | must fail | caught |
 |---|---|---|---|---|
-| latch_w_half | side B of the nmos cross-coupled pair (drain qb, gate q) at half width in the schematic and the layout | schematic and layout of sa_latch | spec:offset_3sigma | yes, 122.3 mV at tt |
+| latch_w_half | side B of the nmos cross-coupled pair (drain qb, gate q) at half width in the schematic and the layout | schematic and layout of sa_latch | spec:offset_3sigma | yes, 122.5 mV at tt |
 | no_guard_ring | the guard rings of sa_latch are not drawn | layout of sa_latch | lvs:sa_latch | yes |
 | outputs_shorted | a metal strap joins DOUT and DOUTB | layout of sa_latch | lvs:sa_latch | yes |
 | energy_from_reset | the energy bench's window starts at the operating point, already in reset | none | spec:energy_steady | yes |
 | delay_one_sign | the delay bench watches the wrong output in one sign | none | spec:delay | yes |
 
-The catches are those of `signoff run signoff/sky130.toml` at commit dd5c37c, where the faults check passed 5 of 5.
+The catches are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
 
 SG13G2 lists the same five faults in signoff/sg13g2.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
 
@@ -22,11 +22,11 @@ SG13G2 lists the same five faults in signoff/sg13g2.toml. no_guard_ring and outp
 | energy_from_reset | spec:energy_steady | yes, steady_ok 0 at every corner |
 | delay_one_sign | spec:delay | yes, no delay printed at any corner |
 
-energy_from_reset and delay_one_sign patch the shared benches, and are listed on SG13G2 with the same patches and the same rows, energy_steady and delay. These catches are those of `signoff run signoff/sg13g2.toml` at commit 831f8e5, where the faults check passed 5 of 5. With the latch_w_half patch applied to a copy of the project at commit b27c6f0 and the layout drawn, `signoff run signoff/sg13g2.toml --only drc,lvs` passed on all four cells.
+energy_from_reset and delay_one_sign patch the shared benches, and are listed on SG13G2 with the same patches and the same rows, energy_steady and delay. These catches are those of `signoff run signoff/sg13g2.toml` at commit 831f8e5, where the faults check passed 5 of 5, and the run in .ci/run at commit fdad809 gave the same. With the latch_w_half patch applied to a copy of the project at commit b27c6f0 and the layout drawn, `signoff run signoff/sg13g2.toml --only drc,lvs` passed on all four cells.
 
 ## latch_w_half
 
-The schematic gets Xlatch_n_b1 and Xlatch_n_b2 at 0.65 um in place of 1.3 um. In the layout the pair's diffusion is cut back from below to 0.65 um under the two fingers of side B, one poly spacing (poly.4) clear of their gates, and the two tail strips beside side B are widened from 0.28 um to 0.325 um, so that the step lies a diffusion extension (poly.7) from the full-width gates beside it and a poly spacing from the narrow ones. Those strips take their contacts in the narrow part only. The extracted side B is two fingers of 0.65 / 0.5 um, and with the patch applied in the tree at commit b02bdc0, DRC and LVS of sa_latch passed under `signoff run signoff/sky130.toml --only drc,lvs`. The widened tail strips add junction to the tail, which both sides share.
+The schematic gets Xlatch_n_b1 and Xlatch_n_b2 at 0.65 um in place of 1.3 um. In the layout the pair's diffusion is cut back from below to 0.65 um under the two fingers of side B, one poly spacing (poly.4) clear of their gates, and the two tail strips beside side B are widened from 0.28 um to 0.325 um, so that the step lies a diffusion extension (poly.7) from the full-width gates beside it and a poly spacing from the narrow ones. Those strips take their contacts in the narrow part only. The extracted side B is two fingers of 0.65 / 0.5 um, and with the patch applied in the tree at commit b02bdc0, DRC and LVS of sa_latch passed under `signoff run signoff/sky130.toml --only drc,lvs`, and again in a copy of the project at commit 02550e1. The widened tail strips add junction to the tail, which both sides share.
 
 A weak side B lets qb fall more slowly than q, so the latch reads BLB above BL unless BL is higher, and the offset moves to positive values. The shift is set against the fault-offset estimate of *Hand analysis of sa_latch on SKY130*, section Fault offset.
 
