@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -15,6 +16,17 @@ def kit():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
     return load_kit("sky130")
+
+
+def write(tmp_path, text, name="sa_latch.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def figures(output):
+    """Each "name = number" line of a command's output."""
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
 
 
 def case_layout(name):

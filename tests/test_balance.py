@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import figures, write
 from farsen.analysis import balance
 from farsen.analysis.balance import Balance, read_netlist
 from farsen.analysis.netlist import NetlistError
@@ -29,18 +30,8 @@ HAND_Q_FF = 5.650719
 HAND_QB_FF = 4.885067
 
 
-def write(tmp_path, text, name="sa_latch.spice"):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
 def with_line(tmp_path, source, line):
     return write(tmp_path, source.read_text().replace(".ends sa_latch", f"{line}\n.ends sa_latch"))
-
-
-def figures(output):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
 
 
 def test_hand_case():

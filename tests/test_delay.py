@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write
 from farsen.analysis import delay, operating
 from farsen.analysis.delay import (DelayError, capacitances, coupling, estimate, pair_devices, read_input,
                                    read_netlist, requests)
@@ -23,12 +24,6 @@ HAND_COUPLING_FF = 2.0 + 1.2808302 + 0.1083419
 HAND_TOTAL_FF = {"q": 23.4509, "qb": 12.6786 + 10.8223}
 # the estimate that the module prints for the case, from which the band's edges are taken
 CASE_PS = 235.2
-
-
-def write(tmp_path, text, name="sa_latch.spice"):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
 
 
 def added(tmp_path, line):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write
 from farsen.analysis import energy
 from farsen.analysis.energy import EnergyError, estimate, read_bench, read_netlist, steady
 from farsen.analysis.netlist import NetlistError
@@ -26,12 +27,6 @@ HAND_FF = {
 HAND_LEFT_OUT_FF = 10.8223
 HAND_FJ = 148.27
 HAND_OTHER_FJ = 148.01
-
-
-def write(tmp_path, text, name="sa_latch.spice"):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
 
 
 def edited(tmp_path, old, new):

@@ -51,23 +51,18 @@ def test_labels_lie_on_their_metals_text_layer(sg13g2, tmp_path):
     assert (7, 0) not in layers
 
 
-def test_a_psd_gap_under_its_spacing_is_filled(sg13g2):
+# two PMOS islands whose pSD lie 0.30 apart, just under pSD.b (0.31), and 0.32 apart, just past it
+@pytest.mark.parametrize("second, expected", [
+    (1.40, [(-300, -300, 2200, 600)]),
+    (1.42, [(-300, -300, 800, 600), (1120, -300, 2220, 600)]),
+])
+def test_a_psd_gap_is_filled_only_under_its_spacing(sg13g2, second, expected):
     layout = Layout("gap")
-    # two PMOS islands 0.90 apart: their pSD lie 0.30 apart, just under pSD.b (0.31)
     layout.add("pdiff", 0.0, 0.0, 0.5, 0.3)
-    layout.add("pdiff", 1.4, 0.0, 1.9, 0.3)
+    layout.add("pdiff", second, 0.0, second + 0.5, 0.3)
     regions, _ = klayout.shapes(sg13g2, layout)
-    assert boxes(regions["pSD"]) == [(-300, -300, 2200, 600)]
+    assert boxes(regions["pSD"]) == expected
     assert len(boxes(regions["Activ"])) == 2
-
-
-def test_a_psd_gap_at_its_spacing_stays(sg13g2):
-    layout = Layout("gap")
-    # 0.92 apart: pSD 0.32 apart, just past pSD.b
-    layout.add("pdiff", 0.0, 0.0, 0.5, 0.3)
-    layout.add("pdiff", 1.42, 0.0, 1.92, 0.3)
-    regions, _ = klayout.shapes(sg13g2, layout)
-    assert boxes(regions["pSD"]) == [(-300, -300, 800, 600), (1120, -300, 2220, 600)]
 
 
 def test_ptap_gets_the_substrate_tie_psd(sg13g2):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import figures, write
 from farsen.analysis import balance
 from farsen.analysis.balance import Balance, read_netlist
 from farsen.analysis.netlist import NetlistError, junction, read_subcircuits
@@ -31,16 +32,6 @@ X0_DRAIN_FF = 0.110760
 X2_DRAIN_FF = 0.611812
 HAND_Q_FF = 6.122572
 HAND_QB_FF = 5.551104
-
-
-def write(tmp_path, text):
-    path = tmp_path / "sa_latch.spice"
-    path.write_text(text)
-    return path
-
-
-def figures(output):
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
 
 
 def swapped(text):

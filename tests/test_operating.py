@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write
 from farsen.analysis import operating
 from farsen.analysis.delay import read_netlist, requests
 from farsen.analysis.figures import FigureError
@@ -12,12 +13,6 @@ CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "sa_latch_extracted.spice"
 RUN = CASES / "delay" / "run.sp"
 OP = CASES / "operating" / "points.txt"
-
-
-def write(tmp_path, text, name):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
 
 
 def test_deck_of_the_case():

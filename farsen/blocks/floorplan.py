@@ -242,8 +242,7 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
     ring_width = snap(r["cut0_size"] + 2 * r["diff_cut0_enc_end"])
     ring_pitch = snap(r["cut0_size"] + r["cut0_space"])
     rail_height = snap(r["track"] + kit.margin("rail_extra"))
-    ring_local_width = snap(max(r["local_width"], r["cut1_size"] + 2 * r["local_cut1_enc"]))
-    local_margin = snap(r["local_space"] + (ring_width - ring_local_width) / 2)
+    local_margin = snap(r["local_space"] + (ring_width - r["ring_local_width"]) / 2)
 
     # rows, tracks and stacks
     placed_regions = []

@@ -1,5 +1,6 @@
 from farsen.geometry import Rect
 from farsen.primitives import SizeError, need
+from farsen.primitives.mos import rules
 
 
 def guardring(kit, **params):
@@ -22,8 +23,7 @@ def guardring(kit, **params):
 
     snap = kit.snap
     tap = "ptap" if kind == "p" else "ntap"
-    # wide enough for a rail's cut1 to land on it
-    local = kit.snap(max(kit.rule("local_width"), kit.rule("cut1_size") + 2 * kit.rule("local_cut1_enc")))
+    local = rules(kit)["ring_local_width"]
     ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
     sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
     rects = [Rect(tap, snap(a), snap(b), snap(c), snap(d)) for a, b, c, d in sides]

@@ -63,6 +63,8 @@ def rules(kit):
     # enclosure, so that a track can land anywhere on a strip or a gate pad
     r["land_half"] = kit.snap(max(cut, r["cut1_size"] + 2 * r["local_cut1_enc"]) / 2)
     r["land_end"] = kit.snap(r["cut1_size"] / 2 + r["local_cut1_enc_end"])
+    # the guard ring's local, which the rail cuts land on
+    r["ring_local_width"] = kit.snap(max(r["local_width"], r["cut1_size"] + 2 * r["local_cut1_enc"]))
     # a gate pad reaches toward the device as far as its contacts need, and away from it for its area
     r["pad_up"] = kit.snap(max(r["local_pad"], r["land_end"]))
     r["pad_down"] = kit.snap(max(r["pad_up"], r["local_area"] / (2 * r["land_half"]) - r["pad_up"]))
