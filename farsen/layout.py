@@ -5,6 +5,7 @@ from pathlib import Path
 from farsen.blocks.cells import CELLS
 from farsen.kits import KitError, load_kit
 from farsen.primitives import SizeError
+from farsen.ring_taps import RingError, check
 from farsen.writers import klayout, magic
 
 WRITERS = {"magic": magic, "klayout": klayout}
@@ -26,10 +27,11 @@ def main(argv=None):
             if name not in CELLS:
                 raise SizeError(f"unknown cell {name}, known cells: {', '.join(CELLS)}")
             layout = CELLS[name](kit)
+            check(kit, layout)
             gds = writer.write(kit, layout, Path(args.out or f"build/{kit.name}"))
             x0, y0, x1, y1 = layout.bbox()
             print(f"{name}: {gds} {x1 - x0:.3f} x {y1 - y0:.3f} um")
-    except (KitError, SizeError, magic.MagicError, klayout.KlayoutError) as error:
+    except (KitError, SizeError, RingError, magic.MagicError, klayout.KlayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
