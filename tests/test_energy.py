@@ -11,6 +11,8 @@ from farsen.analysis.netlist import NetlistError
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "sa_latch_extracted.spice"
 HELPERS = CASES / "energy_helpers.sp"
+LOAD = CASES / "energy_load.toml"
+BENCH = ["--helpers", str(HELPERS), "--load", str(LOAD)]
 
 # sa_latch_extracted.spice at 1.8 V, worked by hand net by net as the total fF of each row, with the
 # falling qb less the channel that it gates in the nmos pair
@@ -40,7 +42,7 @@ def added(tmp_path, line):
 
 
 def run(path, vdd=1.8):
-    return estimate(read_netlist(path), read_bench(HELPERS), vdd)
+    return estimate(read_netlist(path), read_bench(HELPERS, LOAD), vdd)
 
 
 def test_hand_case():
@@ -98,7 +100,7 @@ def test_missing_netlist(tmp_path):
 
 
 def test_missing_netlist_on_the_command_line(tmp_path, capsys):
-    assert energy.main([str(tmp_path / "sa_latch.spice"), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 1
+    assert energy.main([str(tmp_path / "sa_latch.spice"), "--vdd", "1.8", *BENCH]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
@@ -179,7 +181,7 @@ def test_units_and_forms_of_the_same_netlist(tmp_path, rewrite):
 
 
 def test_supply_at_the_thresholds():
-    netlist, bench = read_netlist(NETLIST), read_bench(HELPERS)
+    netlist, bench = read_netlist(NETLIST), read_bench(HELPERS, LOAD)
     with pytest.raises(EnergyError, match="does not lift the nets above the thresholds"):
         estimate(netlist, bench, max(energy.THRESHOLD.values()))
     assert estimate(netlist, bench, max(energy.THRESHOLD.values()) + 0.001).total_fj > 0
@@ -187,20 +189,37 @@ def test_supply_at_the_thresholds():
 
 def test_missing_bench_helpers(tmp_path):
     with pytest.raises(NetlistError, match="no such file"):
-        read_bench(tmp_path / "helpers.sp")
+        read_bench(tmp_path / "helpers.sp", LOAD)
 
 
-def test_bench_helpers_without_the_load(tmp_path):
-    text = HELPERS.read_text().replace(".subckt fo4_load", ".subckt other_load")
-    with pytest.raises(EnergyError, match="has no .subckt fo4_load"):
-        read_bench(write(tmp_path, text, "helpers.sp"))
+def test_missing_load_statement(tmp_path):
+    with pytest.raises(NetlistError, match="no such file"):
+        read_bench(HELPERS, tmp_path / "load.toml")
 
 
-def test_bench_helpers_with_an_unnamed_output(tmp_path):
-    text = HELPERS.read_text().replace("sae_driver IN OUT", "sae_driver IN SAE").replace("Xsecond_n OUT", "Xsecond_n SAE").replace(
-        "Xsecond_p OUT", "Xsecond_p SAE")
-    with pytest.raises(EnergyError, match="sae_driver has no port OUT"):
-        read_bench(write(tmp_path, text, "helpers.sp"))
+def test_load_statement_beside_the_helpers_by_default(tmp_path):
+    helpers = write(tmp_path, HELPERS.read_text(), "helpers.sp")
+    with pytest.raises(NetlistError, match="load.toml: no such file"):
+        read_bench(helpers)
+    write(tmp_path, LOAD.read_text(), "load.toml")
+    assert read_bench(helpers).output_load == read_bench(HELPERS, LOAD).output_load
+
+
+def test_output_load_is_the_statement_not_the_helpers(tmp_path):
+    # three inverters in the helpers leave the estimate's load as stated, so the ratio to the bench moves
+    text = re.sub(r"Xload4_[np] .*\n", "", HELPERS.read_text())
+    assert text.count("Xload") == 6
+    three = read_bench(write(tmp_path, text, "helpers.sp"), LOAD)
+    assert three.output_load == read_bench(HELPERS, LOAD).output_load
+
+
+def test_stated_load_gives_the_hand_value():
+    # per inverter, nmos 0.42 x 0.15 um at 8.3248 fF/um2 (0.5245 fF) with two overlaps of 0.42 um at
+    # 0.2463 fF/um (0.2069 fF), pmos 0.84 x 0.15 um at 8.1634 fF/um2 (1.0286 fF) with two of 0.84 um at
+    # 0.0645 fF/um (0.1083 fF), 1.8683 fF, and four of them
+    load = read_bench(HELPERS, LOAD).output_load
+    assert load.total * 1e15 == pytest.approx(7.4732, abs=2e-4)
+    assert load.junction == 0.0
 
 
 def test_project_bench_helpers_read():
@@ -209,13 +228,13 @@ def test_project_bench_helpers_read():
 
 
 def test_command_line(capsys):
-    assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "150"]) == 0
+    assert energy.main([str(NETLIST), "--vdd", "1.8", *BENCH, "--simulated", "150"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-2:] == ["e_est_fj = 148.3", "estimate_ratio = 0.9885"]
 
 
 def test_command_line_outside_the_band(capsys):
-    assert energy.main([str(NETLIST), "--vdd", "1.8", "--helpers", str(HELPERS), "--simulated", "50"]) == 1
+    assert energy.main([str(NETLIST), "--vdd", "1.8", *BENCH, "--simulated", "50"]) == 1
     output = capsys.readouterr()
     assert "outside 0.67 to 1.5" in output.out
     assert output.out.splitlines()[-1] == "estimate_ratio = 2.965"
@@ -229,7 +248,7 @@ def run_folder(tmp_path, log):
 
 def test_bench_run_inside_the_band(tmp_path, capsys):
     folder = run_folder(tmp_path, "start_bl = 1e-9\ne_sense_fj = 1.5e+02\ne_sa_fj = 7.0e+01\ne_pre_fj = 7.0\ne_next_fj = 150.15\n")
-    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", *BENCH]) == 0
     assert capsys.readouterr().out.splitlines()[-4:] == ["estimate_ratio = 0.9885", "estimate_ok = 1",
                                                          "cycle_change = 0.000999", "steady_ok = 1"]
 
@@ -238,7 +257,7 @@ def test_bench_run_inside_the_band(tmp_path, capsys):
 @pytest.mark.parametrize("simulated, ok", [("98.9", 1), ("98.8", 0), ("221.2", 1), ("221.4", 0)])
 def test_bench_run_just_past_the_band(tmp_path, capsys, simulated, ok):
     folder = run_folder(tmp_path, f"e_sense_fj = {simulated}\ne_next_fj = {simulated}\n")
-    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", *BENCH]) == 0
     assert capsys.readouterr().out.splitlines()[-3] == f"estimate_ok = {ok}"
 
 
@@ -247,17 +266,17 @@ def test_bench_run_just_past_the_band(tmp_path, capsys, simulated, ok):
                                  "e_sense_fj = 1e2\ne_next_fj = lots\n"])
 def test_bench_run_without_one_figure_fails(tmp_path, log):
     folder = run_folder(tmp_path, log)
-    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 1
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", *BENCH]) == 1
 
 
 def test_bench_run_without_a_log_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(NETLIST.read_text())
-    assert energy.main(["--run", str(tmp_path), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 1
+    assert energy.main(["--run", str(tmp_path), "--vdd", "1.8", *BENCH]) == 1
 
 
 def test_missing_supply_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert energy.main([str(NETLIST), "--helpers", str(HELPERS)]) == 1
+    assert energy.main([str(NETLIST), *BENCH]) == 1
 
 
 # the next cycle at 100 fJ, where 2 % either side passes and a little more fails
@@ -282,5 +301,5 @@ def test_bench_run_from_a_reset_start_is_not_steady(tmp_path, capsys):
     # the draw from the operating point to the first SAE fall, against a whole cycle, as the extracted
     # sa_latch gave them at tt with every window of the energy bench started at the operating point
     folder = run_folder(tmp_path, "e_sense_fj = 105.51\ne_next_fj = 164.74\n")
-    assert energy.main(["--run", str(folder), "--vdd", "1.8", "--helpers", str(HELPERS)]) == 0
+    assert energy.main(["--run", str(folder), "--vdd", "1.8", *BENCH]) == 0
     assert capsys.readouterr().out.splitlines()[-2:] == ["cycle_change = 0.3595", "steady_ok = 0"]

@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from farsen.analysis.bench_load import input_load, read_statement
 from farsen.analysis.figures import FigureError, compare, logged_value
 from farsen.analysis.netlist import MODELS, Load, NetlistError, channel, loads, read_cell, read_subcircuits
 
@@ -80,16 +81,18 @@ def read_netlist(path):
     return read_cell(path, CELL, PORTS, INNER)
 
 
-def read_bench(path=HELPERS):
-    """The SAE driver and the output load of the benches, which add to SAE and to the rising output.
-    The PRE_N driver is left out, as the bench takes off its draw with nothing attached."""
-    found = read_subcircuits(path, wanted={"sae_driver", "fo4_load"}, geometry=False)
-    for name, ports in (("sae_driver", ("in", "out")), ("fo4_load", ("in",))):
-        if name not in found:
-            raise EnergyError(f"{path}: has no .subckt {name}")
-        missing = [port.upper() for port in ports if port not in found[name].ports]
-        if missing:
-            raise EnergyError(f"{path}: {name} has no port {', '.join(missing)}")
+def read_bench(path=HELPERS, load=None):
+    """The SAE driver of the benches, which adds to SAE, and their output load, which adds to the
+    rising output. The load is taken as the statement beside the helpers gives it (or load), not from
+    the helpers, so that a load drawn otherwise in the benches moves the estimate's ratio. The PRE_N
+    driver is left out, as the bench takes off its draw with nothing attached."""
+    path = Path(path)
+    found = read_subcircuits(path, wanted={"sae_driver"}, geometry=False)
+    if "sae_driver" not in found:
+        raise EnergyError(f"{path}: has no .subckt sae_driver")
+    missing = [port.upper() for port in ("in", "out") if port not in found["sae_driver"].ports]
+    if missing:
+        raise EnergyError(f"{path}: sae_driver has no port {', '.join(missing)}")
     driver = found["sae_driver"]
     driver_loads = loads(driver)
     inner = [net for net in sorted(driver.nets()) if net not in driver.ports]
@@ -98,7 +101,8 @@ def read_bench(path=HELPERS):
     driver_inner = Load()
     for net in inner:
         driver_inner = driver_inner + driver_loads[net]
-    return Bench(driver_inner, driver_loads["out"], loads(found["fo4_load"])["in"])
+    statement = read_statement(load if load is not None else path.parent / "load.toml")
+    return Bench(driver_inner, driver_loads["out"], input_load(statement))
 
 
 def pair_channel(netlist, node):
@@ -175,7 +179,8 @@ def main(argv=None):
                                      description="Hand estimate of the energy of sa_latch per sense.")
     parser.add_argument("netlist", type=Path, nargs="?", help="extracted sa_latch, as signoff extract writes it")
     parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
-    parser.add_argument("--helpers", type=Path, default=HELPERS, help="bench helpers with sae_driver and fo4_load")
+    parser.add_argument("--helpers", type=Path, default=HELPERS, help="bench helpers with sae_driver")
+    parser.add_argument("--load", type=Path, help="the stated output load (default load.toml beside the helpers)")
     parser.add_argument("--simulated", type=float, metavar="FJ", help="the energy bench's e_sense_fj, to compare with")
     parser.add_argument("--run", type=Path, metavar="DIR",
                         help="an energy bench run: its cells.spice and the e_sense_fj and e_next_fj of its run.log")
@@ -193,7 +198,7 @@ def main(argv=None):
             following = logged_value(args.run / "run.log", "e_next_fj")
         if netlist is None:
             raise EnergyError("no netlist: give one or --run")
-        result = estimate(read_netlist(netlist), read_bench(args.helpers), vdd)
+        result = estimate(read_netlist(netlist), read_bench(args.helpers, args.load), vdd)
     except (NetlistError, ValueError) as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
