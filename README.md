@@ -35,11 +35,12 @@ A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templ
 | farsen/primitives | mos_row, diffpair, xcpair, precharge and guardring |
 | farsen/writers | the Magic writer of SKY130 and the klayout.db writer of SG13G2 |
 | farsen/blocks | the floor plan (rows, tracks, metal2 columns, rings and rails) and the cells |
-| farsen/analysis | hand estimates compared with simulation, and the balance check of q and qb |
+| farsen/analysis | hand estimates compared with simulation, the balance check of q and qb, and the check of the benches' output load |
+| farsen/ring_taps.py | the check that every side of every drawn tap ring carries its contacts |
 | studies/sizing | the sizing script of sa_latch, its cases and its tables |
 | designs/KIT | sizes of each cell |
 | cells/KIT | rendered schematics, generated and committed |
-| benches | ngspice decks, and benches/KIT/helpers.sp with the kit devices of the benches |
+| benches | ngspice decks, benches/KIT/helpers.sp with the kit devices of the benches, and benches/KIT/load.toml with the stated size of the output load |
 | signoff | configurations, locked limits and the pending list |
 | tests | unit tests, own cases, fixtures and the planted faults |
 | doc | design review, timing of CI and datasheets |
@@ -64,6 +65,8 @@ The layout model names layers by level, so that both metal stacks fit one plan. 
 | nwell | nwell | NWell 31/0 |
 
 A row of devices is drawn with its gate bars on one side and its diffusion strips reaching the other side in local interconnect. Each net of a row side gets its own metal1 track, and the tracks of one net are joined by a metal2 column. A row side that faces its guard ring joins its supply strips straight to the ring. NMOS regions lie in a p+ ring to VSS with the VSS rail along the bottom, and PMOS regions in an n+ ring in the n-well with the VDD rail along the top.
+
+A ring that lost its contacts on one side would still pass DRC and LVS, as it stays one net through its diffusion and local metal, and the extraction has no wire resistance. `python3 -m farsen.layout` therefore checks the drawn shape list of every cell before it writes the GDS, and `python3 -m farsen.ring_taps KIT all` prints the same check. Each tap ring must be closed and of one width, and each side must carry as many contacts as its run allows at the kit's contact pitch (licon.1 and licon.2 on SKY130, Cnt.a and Cnt.b on SG13G2), kept the tap enclosure from each end of the run, with no gap wider than the pitch. A side's run lies between the two sides that it meets, and a contact in a corner counts for neither.
 
 ## Results
 
