@@ -9,8 +9,9 @@ Each fault is a patch in tests/faults that signoff's faults check applies to a c
 | outputs_shorted | a metal strap joins DOUT and DOUTB | layout of sa_latch | lvs:sa_latch | yes |
 | energy_from_reset | the energy bench's window starts at the operating point, already in reset | none | spec:energy_steady | yes |
 | delay_one_sign | the delay bench watches the wrong output in one sign | none | spec:delay | yes |
+| precharge_long | the three precharge devices of sa_latch at L 0.50 in place of 0.15 in the schematic and the layout | schematic and layout of sa_latch | spec:energy_held_ff_cold | yes, 240.2 fJ against at most 225.9 fJ |
 
-The catches are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
+The catches of the first five are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. precharge_long was caught in `signoff run signoff/sky130.toml` at commit cd1fc47, where the faults check passed 6 of 6 and the other five were caught as before. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
 
 SG13G2 lists the same five faults in signoff/sg13g2.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
 
@@ -41,3 +42,25 @@ The specification runs the offset samples at tt only, so the faults check sees t
 The fault fails offset_3sigma at every corner by far more than the spread, and it fails offset_sigma too. The narrow fingers of side B have half the gate area and, with the short-channel factor, about 1.8 times the threshold sigma, so the spread grows from about 5.3 mV to about 8.4 mV. No corner lets it pass, so signoff/pending lists no corner under it.
 
 At ss_hot the offset bench left the last trial of 6 of the design's 40 samples and 12 of the fault's undecided at its read, because the bisection probed within a millivolt or two of the sample's offset and the latch regenerates more slowly there than the 2 ns hold allows. The bench then prints no vos_mv. The study reads such a sample at that trial's input, which lies inside the bracket of the trials before it, so each is off by less than its bracket, at most 0.40 mV for the design and 3.16 mV for the fault. The rows are held at tt only, where none of the 80 samples was undecided, and none of the 80 at ff_cold, so no row is affected. The weakness stands in signoff/pending as miss:offset_undecided_at_ss_hot.
+
+## Design errors that passed every check
+
+Ten design errors were drawn at random and each was applied to a copy of the project at commit c86945f and taken through `make test`, `make layout`, `signoff run` on the kit that it touched and `make estimates`. Three passed every one of these checks. The figures in the first table are those of that draw, which was not repeated here. Each of the three is now kept as a patch in tests/faults whose first lines say that it is a deliberate test bug, and each is caught by a check that runs in CI.
+
+| patch | error | kit | what the draw found |
+|---|---|---|---|
+| ring_taps_right_side.patch | no tap contacts on the right side of every guard ring | both | 14 of 72 p+ and 13 of 70 n+ ring contacts of the SKY130 sa_latch gone, and 26 of 240 Cont shapes on SG13G2. DRC and LVS passed, as the ring stays one net through its diffusion and local metal, and every figure was unchanged, as the extraction has no wire resistance. |
+| precharge_long.patch | the three precharge devices of sa_latch at L 0.50 in place of 0.15 | SKY130 | energy rose to 240.2, 195.8 and 157.0 fJ at ff_cold, tt and ss_hot from 223.7, 181.9 and 145.6 fJ, and the offset sigma from 5.28 to 6.07 mV. The run stayed OPEN, as the pending row of the energy covers the row whatever its figure. |
+| load_three_inverters.patch | the fan-out-of-four load of the benches drawn with three inverters | SKY130 | delay fell from 328.0 to 311.6 ps at ss_hot and energy from 181.9 to 176.6 fJ at tt. The energy estimate read its load from the same helpers file, and no test held the load to four inverters. |
+
+| patch | check | where it runs | how it is caught |
+|---|---|---|---|
+| ring_taps_right_side.patch | farsen/ring_taps.py holds every side of every tap ring to as many contacts as its run allows at the kit's contact pitch, with no gap wider than the pitch | in `python3 -m farsen.layout` before each GDS is written, and in tests/test_ring_taps.py over every cell of both kits | tests/test_ring_taps.py applies the patch to a copy of the project and runs `python3 -m farsen.ring_taps KIT all` there for both kits, which must exit 1 naming the right side and not the left |
+| precharge_long.patch | the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot of signoff/sky130.toml hold the energy at 225.9, 183.7 and 147.0 fJ, the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % rounded down, while the energy row stands in signoff/pending | signoff's spec check, and the faults check with the patch | a [[fault]] that fails spec:energy_held_ff_cold, caught at 240.2 fJ |
+| load_three_inverters.patch | farsen/analysis/bench_load.py holds fo4_load of benches/KIT/helpers.sp to four inverters of the size that benches/KIT/load.toml states, n 0.42 and p 0.84 at 0.15 um on SKY130 and n 0.30 and p 0.60 at 0.13 um on SG13G2 | tests/test_bench_load.py on both kits | tests/test_bench_load.py applies the patch to a copy of the project and runs `python3 -m farsen.analysis.bench_load sky130` there, which must exit 1 with three inverters found |
+
+The held rows move only down, in the commit that improves a figure. tests/test_held_rows.py reads each binding row of signoff/pending whose reason starts with a measured figure, and holds that each figure has one project row at its corner whose limit lies no more than 1 % above it. A new measured pending row without its held rows therefore fails `make test`.
+
+The energy estimate now takes the output load from benches/KIT/load.toml and not from the helpers that the benches include, so a load drawn otherwise in the benches moves the ratio of estimate to bench. Its figures are unchanged, as the statement gives the sizes that the helpers draw (estimate ratio 0.9784 at tt on SKY130 at commit cd1fc47, as before). The delay estimate is the regeneration of q and qb and takes no output load, so a changed load moves the delay bench alone, and with it the ratio.
+
+In the draw, the offset sigma of precharge_long, 6.07 mV against 5.28 mV, stayed within offset_sigma and offset_3sigma, so of the rows only the held energy rows see that error.
