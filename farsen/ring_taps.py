@@ -113,6 +113,20 @@ def side(name, start, stop, positions, cut, keep, pitch):
     return Side(name, start, stop, allowed(stop - start, cut, keep, pitch), contacts, gap, pitch)
 
 
+def position(contact, name, outer, inner):
+    """Where a contact lies along the run of one side, or None where it lies off that side or on a corner."""
+    x0, y0, x1, y1 = outer
+    ix0, iy0, ix1, iy1 = inner
+    if name in ("bottom", "top"):
+        low, high = (y0, iy0) if name == "bottom" else (iy1, y1)
+        across, along, run = (contact.y0, contact.y1), (contact.x0 + contact.x1) / 2, (ix0, ix1)
+    else:
+        low, high = (x0, ix0) if name == "left" else (ix1, x1)
+        across, along, run = (contact.x0, contact.x1), (contact.y0 + contact.y1) / 2, (iy0, iy1)
+    inside = low - SLACK <= across[0] and across[1] <= high + SLACK and run[0] - SLACK <= along <= run[1] + SLACK
+    return along if inside else None
+
+
 def rings(kit, rects):
     """Every tap ring of a flat shape list with the contacts on each side. A side's run lies between
     the two sides that it meets, and a contact in a corner counts for neither."""
@@ -123,23 +137,14 @@ def rings(kit, rects):
     for tap in TAPS:
         contacts = [r for r in rects if r.layer == f"cut0:{tap}"]
         for group in groups([r for r in rects if r.layer == tap]):
-            (x0, y0, x1, y1), width = frame(tap, group)
-            ix0, iy0, ix1, iy1 = x0 + width, y0 + width, x1 - width, y1 - width
-
-            def centres(band, across, along, lo, hi):
-                a0, a1 = band
-                return [along(c) for c in contacts
-                        if a0 - SLACK <= across(c)[0] and across(c)[1] <= a1 + SLACK and lo - SLACK <= along(c) <= hi + SLACK]
-
-            horizontal = (lambda c: (c.y0, c.y1), lambda c: (c.x0 + c.x1) / 2, ix0, ix1)
-            vertical = (lambda c: (c.x0, c.x1), lambda c: (c.y0 + c.y1) / 2, iy0, iy1)
-            bands = {"bottom": ((y0, iy0), *horizontal), "top": ((iy1, y1), *horizontal),
-                     "left": ((x0, ix0), *vertical), "right": ((ix1, x1), *vertical)}
+            outer, width = frame(tap, group)
+            inner = (outer[0] + width, outer[1] + width, outer[2] - width, outer[3] - width)
             sides = []
             for name in SIDES:
-                band, across, along, lo, hi = bands[name]
-                sides.append(side(name, lo, hi, centres(band, across, along, lo, hi), cut, keep, pitch))
-            found.append(Ring(tap, (x0, y0, x1, y1), width, sides))
+                start, stop = (inner[0], inner[2]) if name in ("bottom", "top") else (inner[1], inner[3])
+                places = [position(contact, name, outer, inner) for contact in contacts]
+                sides.append(side(name, start, stop, [p for p in places if p is not None], cut, keep, pitch))
+            found.append(Ring(tap, outer, width, sides))
     return found
 
 

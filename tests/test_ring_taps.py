@@ -8,7 +8,7 @@ from farsen.geometry import Layout, Rect
 from farsen.kits import load_kit
 from farsen.primitives.guardring import guardring
 from farsen.primitives.mos import rules
-from farsen.ring_taps import RingError, check, rings
+from farsen.ring_taps import RingError, check, main, rings
 
 KITS = ("sky130", "sg13g2")
 # rings of each cell, one a region
@@ -152,3 +152,14 @@ def test_the_right_side_left_bare_is_caught(tmp_path):
         assert done.returncode == 1, done.stdout + done.stderr
         assert "on its right side" in done.stderr
         assert "on its left side" not in done.stderr
+
+
+def test_command_line_on_the_project(capsys):
+    assert main(["sky130", "all"]) == 0
+    assert "sa_latch: ntap ring at" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("args, text", [(["sky130", "nocell"], "unknown cell nocell"), (["nokit", "all"], "unknown kit 'nokit'")])
+def test_command_line_with_a_wrong_name_fails(capsys, args, text):
+    assert main(args) == 1
+    assert text in capsys.readouterr().err
