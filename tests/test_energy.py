@@ -205,6 +205,12 @@ def test_load_statement_beside_the_helpers_by_default(tmp_path):
     assert read_bench(helpers).output_load == read_bench(HELPERS, LOAD).output_load
 
 
+def test_load_statement_of_another_kit_fails():
+    other = Path(__file__).resolve().parent.parent / "benches" / "sg13g2" / "load.toml"
+    with pytest.raises(EnergyError, match="states a load of sg13g2"):
+        read_bench(HELPERS, other)
+
+
 def test_output_load_is_the_statement_not_the_helpers(tmp_path):
     # three inverters in the helpers leave the estimate's load as stated, so the ratio to the bench moves
     text = re.sub(r"Xload4_[np] .*\n", "", HELPERS.read_text())

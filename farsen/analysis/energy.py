@@ -102,6 +102,9 @@ def read_bench(path=HELPERS, load=None):
     for net in inner:
         driver_inner = driver_inner + driver_loads[net]
     statement = read_statement(load if load is not None else path.parent / "load.toml")
+    models = sorted({device.model for device in driver.devices})
+    if statement.nmos not in models or statement.pmos not in models:
+        raise EnergyError(f"{statement.path} states a load of {statement.kit}, and {path} drives SAE with {', '.join(models)}")
     return Bench(driver_inner, driver_loads["out"], input_load(statement))
 
 
