@@ -70,7 +70,7 @@ A ring that lost its contacts on one side would still pass DRC and LVS, as it st
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit d85f710, on the extracted layouts. They equal those of the run at commit fdad809. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit a48e7e9, on the extracted layouts. They equal those of the run at commit fdad809. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | SKY130 area (um2) | SG13G2 area (um2) |
 |---|---|---|---|---|---|

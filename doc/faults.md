@@ -11,7 +11,7 @@ Each fault is a patch in tests/faults that signoff's faults check applies to a c
 | delay_one_sign | the delay bench watches the wrong output in one sign | none | spec:delay | yes |
 | precharge_long | the three precharge devices of sa_latch at L 0.50 in place of 0.15 in the schematic and the layout | schematic and layout of sa_latch | spec:energy_held_ff_cold | yes, 240.2 fJ against at most 225.9 fJ |
 
-The catches of the first five are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. precharge_long was caught in `signoff run signoff/sky130.toml` at commit cd1fc47, where the faults check passed 6 of 6 and the other five were caught as before. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
+The catches of the first five are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. precharge_long was caught in the same run in .ci/run on a clean clone of commit a48e7e9, where the faults check passed 6 of 6 and the other five were caught as before. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
 
 SG13G2 lists the same five faults in signoff/sg13g2.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
 
@@ -61,6 +61,6 @@ Ten design errors were drawn at random and each was applied to a copy of the pro
 
 The held rows move only down, in the commit that improves a figure. tests/test_held_rows.py reads each binding row of signoff/pending whose reason starts with a measured figure, and holds that each figure has one project row at its corner whose limit lies no more than 1 % above it. A new measured pending row without its held rows therefore fails `make test`.
 
-The energy estimate now takes the output load from benches/KIT/load.toml and not from the helpers that the benches include, so a load drawn otherwise in the benches moves the ratio of estimate to bench. Its figures are unchanged, as the statement gives the sizes that the helpers draw (estimate ratio 0.9784 at tt on SKY130 at commit cd1fc47, as before). The delay estimate is the regeneration of q and qb and takes no output load, so a changed load moves the delay bench alone, and with it the ratio.
+The energy estimate now takes the output load from benches/KIT/load.toml and not from the helpers that the benches include, so a load drawn otherwise in the benches moves the ratio of estimate to bench. Its figures are unchanged, as the statement gives the sizes that the helpers draw (estimate ratio 0.9784 at tt on SKY130 and 1.303 on SG13G2 in .ci/run on a clean clone of commit a48e7e9, as before). The delay estimate is the regeneration of q and qb and takes no output load, so a changed load moves the delay bench alone, and with it the ratio.
 
 In the draw, the offset sigma of precharge_long, 6.07 mV against 5.28 mV, stayed within offset_sigma and offset_3sigma, so of the rows only the held energy rows see that error.
