@@ -2,8 +2,8 @@
 
 CI must end within 60 minutes on a machine with 2 cores. The whole of .ci/run is timed on a clean clone, restricted to two cores, with an empty folder as HOME.
 
-    git clone /work/main /tmp/ciclone && cd /tmp/ciclone
-    env HOME=/tmp/emptyhome taskset -c 0,1 /usr/bin/time -v .ci/run
+    git clone . ../ciclone && cd ../ciclone
+    env HOME="$(mktemp -d)" taskset -c 0,1 /usr/bin/time -v bash .ci/run
 
 | commit | benches | wall clock | peak memory | verdicts |
 |---|---|---|---|---|
