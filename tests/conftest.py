@@ -12,6 +12,7 @@ from farsen.geometry import Layout
 from farsen.kits import load_kit
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture
@@ -40,9 +41,6 @@ def case_layout(name):
     for text, layer, *box in data["labels"]:
         layout.label(text, layer, *box)
     return layout
-
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def patched_copy(tmp_path, patch, paths):
