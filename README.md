@@ -97,6 +97,6 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 
 The project adds nine rows of its own to the specification's on SKY130 and four on SG13G2, all met in the same runs. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). On SKY130 only, offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
 
-A row that stands in signoff/pending with a measured figure still may not grow unseen. On SKY130 the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot hold the energy at the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % (at most 225.9, 183.7 and 147.0 fJ), and the run gave 223.73, 181.86 and 145.65 fJ. A commit that improves a figure moves its row down, and tests/test_held_rows.py holds that every measured figure in signoff/pending has such a row no more than 1 % above it. The output load of the benches, four inverters on each output, is stated in benches/KIT/load.toml. tests/test_bench_load.py holds fo4_load of benches/KIT/helpers.sp to that statement on both kits, and the energy estimate takes the load from the statement, not from the helpers.
+A row that stands in signoff/pending with a measured figure still may not grow unseen. On SKY130 the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot hold the energy at the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % (at most 225.9, 183.7 and 147.0 fJ), and the run gave 223.73, 181.86 and 145.65 fJ. A commit that improves a figure moves its row down. farsen/held_rows.py, which tests/test_held_rows.py runs on the project, holds that every measured figure in signoff/pending has such a row no more than 1 % past it, a max for a row with a greatest value and a min for a row with a least value. The output load of the benches, four inverters on each output, is stated in benches/KIT/load.toml. tests/test_bench_load.py holds fo4_load of benches/KIT/helpers.sp to that statement on both kits, and the energy estimate takes the load from the statement, not from the helpers.
 
 The planted faults were caught on both kits, six on SKY130 and five on SG13G2. Side B of the nmos pair at half width fails offset_3sigma at 122.5 mV on SKY130 and 115.6 mV on SG13G2. The guard rings of sa_latch removed and DOUT joined to DOUTB are caught by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign by the delay row, which then has no figure. On SKY130 the three precharge devices at L 0.50 fail energy_held_ff_cold at 240.2 fJ. Two more patches are applied to a copy of the project by the unit tests, because a project check catches them and no signoff item does. The right side of every guard ring drawn without tap contacts is refused by the ring tap check on both kits, and the benches' load drawn with three inverters by the load check. The faults and the half-width fault's margin at each corner of SKY130 are given in *The planted faults*. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.

@@ -59,7 +59,7 @@ Ten design errors were drawn at random and each was applied to a copy of the pro
 | precharge_long.patch | the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot of signoff/sky130.toml hold the energy at 225.9, 183.7 and 147.0 fJ, the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % rounded down, while the energy row stands in signoff/pending | signoff's spec check, and the faults check with the patch | a [[fault]] that fails spec:energy_held_ff_cold, caught at 240.2 fJ |
 | load_three_inverters.patch | farsen/analysis/bench_load.py holds fo4_load of benches/KIT/helpers.sp to four inverters of the size that benches/KIT/load.toml states, n 0.42 and p 0.84 at 0.15 um on SKY130 and n 0.30 and p 0.60 at 0.13 um on SG13G2 | tests/test_bench_load.py on both kits | tests/test_bench_load.py applies the patch to a copy of the project and runs `python3 -m farsen.analysis.bench_load sky130` there, which must exit 1 with three inverters found |
 
-The held rows move only down, in the commit that improves a figure. tests/test_held_rows.py reads each binding row of signoff/pending whose reason starts with a measured figure, and holds that each figure has one project row at its corner whose limit lies no more than 1 % above it. A new measured pending row without its held rows therefore fails `make test`.
+The held rows move only down, in the commit that improves a figure. farsen/held_rows.py (`python3 -m farsen.held_rows`) reads each binding row of signoff/pending whose reason gives a figure as N UNIT at CORNER in its first clause, or says measured there, and holds that each figure has one project row at its corner on the side of the binding limit, no more than 1 % past the figure. A row bounded on both sides, such as offset_3sigma, is refused, because a held row holds one side. tests/test_held_rows.py runs it on the project, so a new measured pending row without its held rows fails `make test`.
 
 The energy estimate now takes the output load from benches/KIT/load.toml and not from the helpers that the benches include, so a load drawn otherwise in the benches moves the ratio of estimate to bench. Its figures are unchanged, as the statement gives the sizes that the helpers draw (estimate ratio 0.9784 at tt on SKY130 and 1.303 on SG13G2 in .ci/run on a clean clone of commit a48e7e9, as before). The delay estimate is the regeneration of q and qb and takes no output load, so a changed load moves the delay bench alone, and with it the ratio.
 
