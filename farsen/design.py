@@ -46,6 +46,11 @@ def path(kit_name, cell):
     return Path("designs") / kit_name / f"{cell}.toml"
 
 
+def sized(kit_name, cells, root=ROOT):
+    """The cells that have sizes on a kit, in the order given; a cell not yet ported to a kit has none."""
+    return [cell for cell in cells if (Path(root) / path(kit_name, cell)).is_file()]
+
+
 def load(kit, cell, root=ROOT):
     """The sizes of one cell on one kit, from designs/KIT/CELL.toml."""
     relative = path(kit.name, cell)

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from farsen import design
 from farsen.blocks.cells import CELLS
 from farsen.kits import KitError, load_kit
 from farsen.primitives import SizeError
@@ -14,7 +15,7 @@ WRITERS = {"magic": magic, "klayout": klayout}
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m farsen.layout", description="draw cells and write their GDS")
     parser.add_argument("kit")
-    parser.add_argument("cells", nargs="+", help="cell names, or all")
+    parser.add_argument("cells", nargs="+", help="cell names, or all that have sizes on the kit")
     parser.add_argument("--out", default=None, help="folder for the GDS, and the .mag where Magic writes it (default build/KIT)")
     args = parser.parse_args(argv)
     try:
@@ -22,7 +23,7 @@ def main(argv=None):
         writer = WRITERS.get(kit.data.get("writer"))
         if writer is None:
             raise KitError(f"kit {kit.name} names writer {kit.data.get('writer')!r}, known writers: {', '.join(WRITERS)}")
-        names = list(CELLS) if args.cells == ["all"] else args.cells
+        names = design.sized(kit.name, CELLS) if args.cells == ["all"] else args.cells
         for name in names:
             if name not in CELLS:
                 raise SizeError(f"unknown cell {name}, known cells: {', '.join(CELLS)}")

@@ -58,13 +58,13 @@ def render(kit_name, cell, junctions=False, root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m farsen.render", description="Render cell schematics from their sizes.")
     parser.add_argument("kit")
-    parser.add_argument("cell", help="a cell name, or all")
+    parser.add_argument("cell", help="a cell name, or all that have sizes on the kit")
     parser.add_argument("--out", type=Path, help="output folder (default cells/KIT/)")
     parser.add_argument("--junctions", action="store_true", help="give each device its drain and source junctions")
     args = parser.parse_args(argv)
 
     try:
-        cells = known_cells() if args.cell == "all" else [args.cell]
+        cells = design.sized(load_kit(args.kit).name, known_cells()) if args.cell == "all" else [args.cell]
         texts = {cell: render(args.kit, cell, junctions=args.junctions) for cell in cells}
         out = args.out if args.out is not None else ROOT / "cells" / load_kit(args.kit).name
     except (KitError, RenderError) as error:

@@ -165,17 +165,18 @@ def check(kit, layout):
 
 
 def main(argv=None):
+    from farsen import design
     from farsen.blocks.cells import CELLS
 
     parser = argparse.ArgumentParser(prog="python3 -m farsen.ring_taps",
                                      description="check that every side of every tap ring carries its contacts")
     parser.add_argument("kit")
-    parser.add_argument("cells", nargs="+", help="cell names, or all")
+    parser.add_argument("cells", nargs="+", help="cell names, or all that have sizes on the kit")
     args = parser.parse_args(argv)
     failed = False
     try:
         kit = load_kit(args.kit)
-        names = list(CELLS) if args.cells == ["all"] else args.cells
+        names = design.sized(kit.name, CELLS) if args.cells == ["all"] else args.cells
         for name in names:
             if name not in CELLS:
                 raise SizeError(f"unknown cell {name}, known cells: {', '.join(CELLS)}")

@@ -4,6 +4,7 @@ from farsen.blocks.cells import CELLS
 from farsen.primitives import SizeError
 from farsen.primitives.diffpair import diffpair
 from farsen.primitives.guardring import guardring
+from farsen.primitives.mirror import mirror, reference_groups
 from farsen.primitives.mos import mos_row
 from farsen.primitives.precharge import precharge
 from farsen.primitives.xcpair import xcpair
@@ -110,6 +111,62 @@ def test_precharge_below_the_minimum(kit, name, value, rule):
         precharge(kit, **params)
 
 
+MIRROR = dict(type="p", w=0.42, l=0.15, fingers=2, ratio=2, dummies=1, reference="R", output="O", source="S")
+
+
+def test_mirror_of_one_to_two_puts_the_reference_in_the_middle(kit):
+    island, = mirror(kit, **MIRROR)
+    assert island.kind == "p"
+    assert island.strips == ["S", "S", "O", "S", "R", "S", "O", "S", "S"]
+    assert island.gates == ["S"] + ["R"] * 6 + ["S"]
+
+
+def test_mirror_counts_fingers_at_its_ratio(kit):
+    island, = mirror(kit, **MIRROR | {"fingers": 4, "ratio": 3})
+    drains = island.strips[2:-2:2]
+    assert drains.count("R") == 2 and drains.count("O") == 6
+
+
+@pytest.mark.parametrize("groups, ratio, pattern", [
+    (2, 1, "ROOR"), (1, 2, "ORO"), (2, 2, "OROORO"), (4, 1, "ROROOROR"), (2, 3, "OROOOORO"),
+])
+def test_mirror_pattern_reads_the_same_from_either_end(groups, ratio, pattern):
+    places = reference_groups(groups, ratio)
+    assert "".join("R" if i in places else "O" for i in range(groups * (1 + ratio))) == pattern
+
+
+def test_mirror_of_one_to_one_and_one_group_a_side_leans_right():
+    assert reference_groups(1, 1) == [1]
+
+
+def test_mirror_ties_dummies_apart_from_the_source(kit):
+    island, = mirror(kit, **MIRROR | {"tie": "VSS", "type": "n"})
+    assert island.strips[0] == island.strips[-1] == "VSS"
+    assert island.gates[0] == island.gates[-1] == "VSS"
+
+
+@pytest.mark.parametrize("name, value, text", [
+    ("w", 0.415, "mirror: w = 0.415 um is below difftap.2"),
+    ("l", 0.145, "mirror: l = 0.145 um is below poly.1a"),
+    ("fingers", 3, "mirror: fingers = 3 must be a multiple of 2"),
+    ("fingers", 0, "mirror: fingers = 0 must be a whole number of at least 2"),
+    ("ratio", 0, "mirror: ratio = 0 must be a whole number of at least 1"),
+    ("ratio", 1.5, "mirror: ratio = 1.5 must be a whole number"),
+    ("dummies", 0, "mirror: dummies = 0 must be a whole number of at least 1"),
+    ("type", "x", "mirror: type = 'x' must be 'n' or 'p'"),
+])
+def test_mirror_below_the_minimum(kit, name, value, text):
+    with pytest.raises(SizeError, match=text):
+        mirror(kit, **MIRROR | {name: value})
+
+
+def test_mirror_needs_its_ratio(kit):
+    params = dict(MIRROR)
+    del params["ratio"]
+    with pytest.raises(SizeError, match="parameter 'ratio' is missing"):
+        mirror(kit, **params)
+
+
 def test_guardring_at_the_minimum(kit):
     rects, outer = guardring(kit, kind="p", box=(0.0, 0.0, 2.0, 2.0), width=0.29, pitch=0.34)
     assert outer == (-0.29, -0.29, 2.29, 2.29)
@@ -131,6 +188,11 @@ def test_cells_lay_out(kit, name):
     layout = CELLS[name](kit)
     assert layout.area() > 0
     assert layout.labels and all(label.layer == "metal1" for label in layout.labels)
+
+
+def test_sa_mirror_ports_are_labelled(kit):
+    layout = CELLS["sa_mirror"](kit)
+    assert sorted(label.text for label in layout.labels) == sorted(["BL", "BLB", "SAE", "DATA", "DATAB", "VDD", "VSS"])
 
 
 def test_sa_latch_ports_are_labelled(kit):

@@ -3,6 +3,7 @@ import os
 import pytest
 
 from conftest import patched_copy, run_module
+from farsen import design
 from farsen.blocks.cells import CELLS
 from farsen.geometry import Layout, Rect
 from farsen.kits import load_kit
@@ -12,7 +13,7 @@ from farsen.ring_taps import RingError, check, main, rings
 
 KITS = ("sky130", "sg13g2")
 # rings of each cell, one a region
-RINGS = {"prim_diffpair": 1, "prim_xcpair": 1, "prim_precharge": 1, "sa_latch": 2}
+RINGS = {"prim_diffpair": 1, "prim_xcpair": 1, "prim_precharge": 1, "prim_mirror": 1, "sa_latch": 2, "sa_mirror": 2}
 
 
 @pytest.fixture(params=KITS)
@@ -139,10 +140,16 @@ def test_a_layout_with_no_tap_has_no_ring(any_kit):
     assert check(any_kit, layout_of([Rect("ndiff", 0.0, 0.0, 1.0, 1.0)])) == []
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_every_ring_of_every_cell_is_full(any_kit, name):
-    found = check(any_kit, CELLS[name](any_kit))
+@pytest.mark.parametrize("kit_name, name", [(kit, name) for kit in KITS for name in design.sized(kit, sorted(CELLS))])
+def test_every_ring_of_every_cell_is_full(kit_name, name):
+    kit = load_kit(kit_name)
+    found = check(kit, CELLS[name](kit))
     assert len(found) == RINGS[name]
+
+
+def test_each_kit_draws_the_first_release_cells_it_has_sizes_for():
+    assert design.sized("sky130", sorted(CELLS)) == sorted(CELLS)
+    assert set(design.sized("sg13g2", sorted(CELLS))) == {"prim_diffpair", "prim_xcpair", "prim_precharge", "sa_latch"}
 
 
 def test_the_right_side_left_bare_is_caught(tmp_path):

@@ -1,5 +1,6 @@
 import pytest
 
+from farsen import design
 from farsen.blocks.cells import CELLS
 from farsen.blocks.floorplan import assign_tracks
 from farsen.kits import load_kit
@@ -15,7 +16,7 @@ def sg13g2(tmp_path):
     return load_kit("sg13g2", pdk_root=str(tmp_path))
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", design.sized("sg13g2", sorted(CELLS)))
 def test_every_cell_draws_with_whole_contacts(sg13g2, cell):
     regions, labels = klayout.shapes(sg13g2, CELLS[cell](sg13g2))
     sizes = {(box.width(), box.height()) for box in (p.bbox() for p in regions["Cont"].each())}

@@ -1,6 +1,7 @@
 from farsen import design
 from farsen.blocks.floorplan import Region, Row, build
 from farsen.primitives.diffpair import diffpair
+from farsen.primitives.mirror import mirror
 from farsen.primitives.mos import Island, mirrored, mos_row
 from farsen.primitives.precharge import precharge
 from farsen.primitives.xcpair import xcpair
@@ -33,6 +34,27 @@ def prim_precharge(kit):
     size = design.load(kit, "prim_precharge").precharge
     islands = reset(kit, size, "L", "LB", "EN", "VDD")
     return build(kit, "prim_precharge", [Region("p", [Row(islands)])], ["L", "LB", "EN", "VDD"])
+
+
+def prim_mirror(kit):
+    size = design.load(kit, "prim_mirror").mirror
+    islands = mirror(kit, type="p", w=size.w, l=size.l, fingers=size.fingers, ratio=size.ratio, dummies=size.dummies,
+                     reference="IN", output="OUT", source="VDD")
+    return build(kit, "prim_mirror", [Region("p", [Row(islands)])], ["IN", "OUT", "VDD"])
+
+
+def sa_mirror(kit):
+    s = design.load(kit, "sa_mirror")
+    tail, pair, load = s.tail, s.input, s.load
+    n_rows = [
+        Row(islands=[mos_row(kit, type="n", w=tail.w, l=tail.l, fingers=tail.fingers, d="tail", g="SAE", s="VSS")]),
+        Row(flip=True, islands=diffpair(kit, w=pair.w, l=pair.l, fingers=pair.fingers, dummies=pair.dummies,
+                                        gate_a="BL", gate_b="BLB", drain_a="DATAB", drain_b="DATA", tail="tail")),
+    ]
+    p_rows = [Row(islands=mirror(kit, type="p", w=load.w, l=load.l, fingers=load.fingers, ratio=load.ratio,
+                                 dummies=load.dummies, reference="DATAB", output="DATA", source="VDD"))]
+    return build(kit, "sa_mirror", [Region("n", n_rows), Region("p", p_rows)],
+                 ["BL", "BLB", "SAE", "DATA", "DATAB", "VDD", "VSS"], pairs={"BL": "BLB", "DATA": "DATAB"})
 
 
 def sa_latch(kit):
@@ -77,4 +99,5 @@ def sa_latch(kit):
                  links=[("q", "q~far")])
 
 CELLS = {"prim_diffpair": prim_diffpair, "prim_xcpair": prim_xcpair,
-         "prim_precharge": prim_precharge, "sa_latch": sa_latch}
+         "prim_precharge": prim_precharge, "prim_mirror": prim_mirror,
+         "sa_latch": sa_latch, "sa_mirror": sa_mirror}

@@ -48,3 +48,14 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ wid
 {{ mos(name ~ "_b", line_bar, enable, supply, supply, device, size, share="d") }}
 {{ mos(name ~ "_equal", line, enable, line_bar, supply, device, size, share="ds") }}
 {% endmacro %}
+
+{% macro mirror(name, size, device, reference, output, source, bulk, tie=none) %}
+{{ dummies(name ~ "_dummy_left", size, device, source, bulk, tie) -}}
+{% for i in range(1, size.fingers + 1) %}
+{{ mos(name ~ "_reference" ~ i, reference, reference, source, bulk, device, size, share="ds") }}
+{% endfor %}
+{% for i in range(1, size.fingers * size.ratio + 1) %}
+{{ mos(name ~ "_output" ~ i, output, reference, source, bulk, device, size, share="ds") }}
+{% endfor %}
+{{ dummies(name ~ "_dummy_right", size, device, source, bulk, tie) -}}
+{% endmacro %}
