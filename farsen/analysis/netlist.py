@@ -272,10 +272,10 @@ def read_subcircuits(path, wanted=None, geometry=True):
     return found
 
 
-def read_cell(path, cell, ports=(), nets=()):
+def read_cell(path, cell, ports=(), nets=(), geometry=True):
     """The one subcircuit of an extracted netlist, as `signoff extract` writes it, with the ports
-    and inner nets that its user needs."""
-    found = read_subcircuits(path)
+    and inner nets that its user needs; without geometry a device may lack its junctions."""
+    found = read_subcircuits(path, geometry=geometry)
     if len(found) != 1:
         raise NetlistError(f"{path}: holds {len(found)} subcircuits, and an extracted netlist holds one")
     (netlist,) = found.values()
