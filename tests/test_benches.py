@@ -18,7 +18,8 @@ STANDINS = Path(__file__).parent / "cases" / "bench_standins.sp"
 VDD = 1.8
 C_OUT = 100e-15
 STANDIN_PARAMS = {"r_dout": 1e3, "r_doutb": 1e3, "i_dout": 10e-6, "i_doutb": 10e-6, "i_pre": 10e-6,
-                  "r_bitline": 1e6, "offset": 0.0, "memory": 0.0, "pre_n_reset": 0, "i_push": 0.0}
+                  "r_bitline": 1e6, "offset": 0.0, "memory": 0.0, "pre_n_reset": 0, "i_push": 0.0,
+                  "gain_bl": 3.0, "gain_blb": 3.0, "sense": 1, "i_mirror": 30e-6}
 
 # one 2.5 ns cycle, in which SAE lies above half VDD for 0.65 ns and PRE_N for 1.5 ns, each from the
 # middle of its 50 ps rise to the middle of its 50 ps fall
@@ -186,3 +187,36 @@ def test_offset_senses_the_opposite_sign_before_each_trial(tmp_path, offset):
 def test_offset_reads_the_decision_before_pre_n_resets_the_latch(tmp_path):
     log = run_deck(tmp_path, "offset", offset=0.0312, pre_n_reset=1)
     assert figure(log, "vos_mv") == pytest.approx(31.2, abs=RESOLUTION_MV)
+
+
+# the mirror decision: a split of at least the 100 mV input, in the input's sense, in both signs
+@pytest.mark.parametrize("gain_bl, gain_blb", [(3.0, 1.5), (1.5, 3.0)])
+def test_mirror_decision_prints_the_lesser_split(tmp_path, gain_bl, gain_blb):
+    log = run_deck(tmp_path, "mirror_decision", gain_bl=gain_bl, gain_blb=gain_blb)
+    assert figure(log, "split_mv") == pytest.approx(150.0, rel=1e-3)
+    assert figure(log, "decision_ok") == 1
+
+
+@pytest.mark.parametrize("gain, ok", [(0.99, 0), (1.01, 1)])
+def test_mirror_decision_just_either_side_of_the_input(tmp_path, gain, ok):
+    log = run_deck(tmp_path, "mirror_decision", gain_blb=gain)
+    assert figure(log, "split_mv") == pytest.approx(gain * 100, rel=1e-3)
+    assert figure(log, "decision_ok") == ok
+
+
+def test_mirror_decision_of_the_wrong_sense_fails(tmp_path):
+    log = run_deck(tmp_path, "mirror_decision", sense=-1)
+    assert figure(log, "split_mv") == pytest.approx(-300.0, rel=1e-3)
+    assert figure(log, "decision_ok") == 0
+
+
+def test_mirror_decision_reads_the_current_of_one_amplifier(tmp_path):
+    log = run_deck(tmp_path, "mirror_decision", i_mirror=40e-6)
+    assert figure(log, "i_sense_ua") == pytest.approx(40.0, rel=1e-3)
+
+
+def test_mirror_decision_of_an_amplifier_never_enabled_fails(tmp_path):
+    log = run_deck(tmp_path, "mirror_decision", standins=STANDINS.read_text().replace(
+        "Benable on VSS V = u(v(SAE) - v(VDD) / 2)", "Benable on VSS V = 0"))
+    assert figure(log, "split_mv") == pytest.approx(0.0, abs=1e-3)
+    assert figure(log, "decision_ok") == 0

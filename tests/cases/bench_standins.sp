@@ -52,3 +52,13 @@ Rbl BL VSS {r_bitline}
 Bpush VDD BL I = i_push * u(v(SAE) - v(VDD) / 2)
 Rblb BLB VSS {r_bitline}
 .ends sa_latch
+
+* while SAE lies above half VDD, DATA and DATAB part about 1 V by gain_bl times BL less BLB when BL lies
+* above BLB and by gain_blb times it when BLB lies above BL, each sign taking half, and the amplifier
+* draws i_mirror from VDD; sense at -1 turns the outputs round
+.subckt sa_mirror BL BLB SAE DATA DATAB VDD VSS
+Benable on VSS V = u(v(SAE) - v(VDD) / 2)
+Bdata DATA VSS V = 1 + sense * v(on) * (v(BL) - v(BLB)) * (gain_bl * u(v(BL) - v(BLB)) + gain_blb * u(v(BLB) - v(BL))) / 2
+Bdatab DATAB VSS V = 1 - sense * v(on) * (v(BL) - v(BLB)) * (gain_bl * u(v(BL) - v(BLB)) + gain_blb * u(v(BLB) - v(BL))) / 2
+Bdraw VDD VSS I = i_mirror * v(on)
+.ends sa_mirror
