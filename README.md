@@ -32,12 +32,13 @@ A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templ
 |---|---|
 | farsen/kits | kit tables: device names, layer map, every rule value a generator uses with the kit's rule names, each cut as a record of its size, spacing and the enclosures of the layers below and above it, and the floor plan's own margins |
 | farsen/geometry.py | the shape list: rectangles on abstract layers, labels, ports, instances and bounding box |
-| farsen/primitives | mos_row, diffpair, xcpair, precharge and guardring |
+| farsen/primitives | mos_row, diffpair, xcpair, mirror, precharge and guardring |
 | farsen/writers | the Magic writer of SKY130 and the klayout.db writer of SG13G2 |
 | farsen/blocks | the floor plan (rows, tracks, metal2 columns, rings and rails) and the cells |
-| farsen/analysis | hand estimates compared with simulation, the balance check of q and qb, and the check of the benches' output load |
+| farsen/analysis | hand estimates compared with simulation, the balance check of q and qb, the check of the benches' output load, and the cmrr bench of sa_mirror with Eq. 27 |
 | farsen/ring_taps.py | the check that every side of every drawn tap ring carries its contacts |
 | studies/sizing | the sizing script of sa_latch, its cases and its tables |
+| studies/mirror | the sizing script of sa_mirror, its cases and its table |
 | designs/KIT | sizes of each cell |
 | cells/KIT | rendered schematics, generated and committed |
 | benches | ngspice decks, benches/KIT/helpers.sp with the kit devices of the benches, and benches/KIT/load.toml with the stated size of the output load |
@@ -70,14 +71,16 @@ A ring that lost its contacts on one side would still pass DRC and LVS, as it st
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit a48e7e9, on the extracted layouts. They equal those of the run at commit fdad809. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit CIRUN, on the extracted layouts. The sa_latch figures equal those of the runs at commits fdad809 and a48e7e9. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | SKY130 area (um2) | SG13G2 area (um2) |
 |---|---|---|---|---|---|
 | prim_diffpair | pass | pass | pass | 30.7 | 39.9 |
 | prim_xcpair | pass | pass | pass | 16.7 | 23.3 |
 | prim_precharge | pass | pass | pass | 9.6 | 11.5 |
+| prim_mirror | pass | pass | pass | 17.7 | not drawn yet |
 | sa_latch | pass | pass | pass | 103.6 | 126.0 |
+| sa_mirror | pass | pass | pass | 92.8 | not drawn yet |
 
 | SKY130 sa_latch row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
@@ -87,6 +90,12 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 | energy (fJ) | at most 150 | 181.9 | 145.6 | 223.7 | missed |
 | area (um2) | at most 150 | 103.6 | | | met |
 
+| SKY130 sa_mirror row | limit | tt | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|
+| cmrr_eq27, stretch (ratio) | 0.5 to 2 | 0.924 | 0.973 | 0.904 | met |
+| mirror_decision, project (split in mV) | at least 100 | 210.1 | 187.1 | 162.7 | met |
+| cmrr_nodal, project | gains within 10 % of the node equations | 1 | 1 | 1 | met |
+
 | SG13G2 sa_latch row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
 | offset_sigma (mV) | at most 8 | 5.60 | | | met |
@@ -95,8 +104,8 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 | energy (fJ) | at most 150 | 98.8 | 75.1 | 128.8 | met |
 | area (um2) | at most 150 | 126.0 | | | met |
 
-The project adds nine rows of its own to the specification's on SKY130 and four on SG13G2, all met in the same runs. q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). On SKY130 only, offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
+The project adds eleven rows of its own to the specification's on SKY130 and four on SG13G2, all met in the same runs. On sa_mirror, mirror_decision holds a split of at least the 100 mV input in the input's sense 2 ns after SAE, in both signs, and cmrr_nodal holds the gains of the cmrr bench to the node equations of the same operating point (*The mirror sense amplifier on SKY130*). q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). On SKY130 only, offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
 
 A row that stands in signoff/pending with a measured figure still may not grow unseen. On SKY130 the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot hold the energy at the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % (at most 225.9, 183.7 and 147.0 fJ), and the run gave 223.73, 181.86 and 145.65 fJ. A commit that improves a figure moves its row down. farsen/held_rows.py, which tests/test_held_rows.py runs on the project, holds that every measured figure in signoff/pending has such a row no more than 1 % past it, a max for a row with a greatest value and a min for a row with a least value. The output load of the benches, four inverters on each output, is stated in benches/KIT/load.toml. tests/test_bench_load.py holds fo4_load of benches/KIT/helpers.sp to that statement on both kits, and the energy estimate takes the load from the statement, not from the helpers.
 
-The planted faults were caught on both kits, six on SKY130 and five on SG13G2. Side B of the nmos pair at half width fails offset_3sigma at 122.5 mV on SKY130 and 115.6 mV on SG13G2. The guard rings of sa_latch removed and DOUT joined to DOUTB are caught by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign by the delay row, which then has no figure. On SKY130 the three precharge devices at L 0.50 fail energy_held_ff_cold at 240.2 fJ. Two more patches are applied to a copy of the project by the unit tests, because a project check catches them and no signoff item does. The right side of every guard ring drawn without tap contacts is refused by the ring tap check on both kits, and the benches' load drawn with three inverters by the load check. The faults and the half-width fault's margin at each corner of SKY130 are given in *The planted faults*. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
+The planted faults were caught on both kits, seven on SKY130 and five on SG13G2. Side B of the nmos pair at half width fails offset_3sigma at 122.5 mV on SKY130 and 115.6 mV on SG13G2. The guard rings of sa_latch removed and DOUT joined to DOUTB are caught by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign by the delay row, which then has no figure. On SKY130 the three precharge devices at L 0.50 fail energy_held_ff_cold at 240.2 fJ, and the inputs of sa_mirror swapped in the schematic and the layout alike fail mirror_decision with a split of -494.8 mV at tt. Two more patches are applied to a copy of the project by the unit tests, because a project check catches them and no signoff item does. The right side of every guard ring drawn without tap contacts is refused by the ring tap check on both kits, and the benches' load drawn with three inverters by the load check. The faults and the half-width fault's margin at each corner of SKY130 are given in *The planted faults*. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
