@@ -1,15 +1,13 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
 from farsen.analysis.figures import one_value
 from farsen.analysis.netlist import MODELS, NetlistError, read_cell
-from farsen.analysis.operating import read_header, simulate, vector
+from farsen.analysis.operating import command_arguments, command_inputs, read_header, simulate, vector
 
 CELL = "sa_mirror"
 PORTS = ("bl", "blb", "sae", "data", "datab", "vdd", "vss")
@@ -257,25 +255,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m farsen.analysis.eq27",
                                      description="Simulated CMRR of the extracted sa_mirror at DATAB against the article's "
                                                  "Eq. 27, with the CMRR at DATA.")
-    parser.add_argument("netlist", type=Path, nargs="?", help="extracted sa_mirror (default SIGNOFF_NETLIST)")
-    parser.add_argument("--header", type=Path, help="models, temperature and supply (default SIGNOFF_HEADER)")
-    parser.add_argument("--dir", type=Path, help="run folder (default SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
+    command_arguments(parser, CELL)
     args = parser.parse_args(argv)
 
     try:
-        netlist_path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-        header = args.header or os.environ.get("SIGNOFF_HEADER")
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if not (netlist_path and header and folder and vdd):
-            raise Eq27Error("give the netlist, --header, --dir and --vdd, or run under signoff")
-        vdd = float(vdd)
-        netlist_path = Path(netlist_path)
+        netlist_path, header, folder, vdd = command_inputs(args)
         netlist = read_cell(netlist_path, CELL, ports=PORTS, nets=("tail",), geometry=False)
         groups = devices_of(netlist)
         text = deck(read_header(header, whole=True), netlist_path.read_text(), netlist, groups, vdd)
-        log = simulate(text, Path(folder) / "cmrr", name="cmrr")
+        log = simulate(text, folder / "cmrr", name="cmrr")
         output = log.read_text(errors="replace")
         result = study(point_of(output, groups, log), gains_of(output, log))
     except (NetlistError, ValueError) as error:

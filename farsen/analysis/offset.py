@@ -11,7 +11,7 @@ from farsen.analysis.delay import pair_devices as latch_pairs
 from farsen.analysis.energy import PORTS
 from farsen.analysis.figures import one_value
 from farsen.analysis.netlist import MODELS, NetlistError, junction, loads, read_cell
-from farsen.analysis.operating import points, read_header, simulate, vector
+from farsen.analysis.operating import command_arguments, command_inputs, points, read_header, simulate, vector
 
 CELL = "sa_latch"
 INNER = ("q", "qb", "tail")
@@ -331,25 +331,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m farsen.analysis.offset",
                                      description="Offset estimate of sa_latch from each device's threshold share, "
                                                  "and the estimate of the half-width fault's offset.")
-    parser.add_argument("netlist", type=Path, nargs="?", help="extracted sa_latch (default SIGNOFF_NETLIST)")
-    parser.add_argument("--header", type=Path, help="models, temperature and supply (default SIGNOFF_HEADER)")
-    parser.add_argument("--dir", type=Path, help="run folder (default SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
+    command_arguments(parser, CELL)
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
 
     try:
-        netlist_path = args.netlist or os.environ.get("SIGNOFF_NETLIST")
-        header = args.header or os.environ.get("SIGNOFF_HEADER")
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if not (netlist_path and header and folder and vdd):
-            raise OffsetError("give the netlist, --header, --dir and --vdd, or run under signoff")
-        vdd = float(vdd)
-        netlist_path, header, folder = Path(netlist_path).resolve(), Path(header).resolve(), Path(folder).resolve()
-        if not header.is_file():
-            raise OffsetError(f"{header}: no such file")
+        netlist_path, header, folder, vdd = command_inputs(args)
         netlist = read_netlist(netlist_path)
         rows = shares_of(netlist, Mismatch.of_kit(args.kit))
         nominal = simulate_shares(rows, netlist_path, header, folder / "shares", args.workers)

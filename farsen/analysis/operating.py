@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -121,3 +122,29 @@ def read_values(path, names):
 def points(header, text, netlist, vdd, folder, values):
     """The values that the operating points give, with metastable among them."""
     return read_values(simulate(deck(header, text, netlist, vdd, values), folder), ["metastable", *values])
+
+
+def command_arguments(parser, cell):
+    """The inputs of a command bench, each of which signoff sets in the environment."""
+    parser.add_argument("netlist", type=Path, nargs="?", help=f"extracted {cell} (default SIGNOFF_NETLIST)")
+    parser.add_argument("--header", type=Path, help="models, temperature and supply (default SIGNOFF_HEADER)")
+    parser.add_argument("--dir", type=Path, help="run folder (default SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
+
+
+def command_inputs(args):
+    """The netlist, header and run folder of a command bench as whole paths, and its supply in volts."""
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if not (netlist and header and folder and vdd):
+        raise OperatingError("give the netlist, --header, --dir and --vdd, or run under signoff")
+    try:
+        vdd = float(vdd)
+    except ValueError:
+        raise OperatingError(f"the supply {vdd!r} is not a number") from None
+    header = Path(header).resolve()
+    if not header.is_file():
+        raise OperatingError(f"{header}: no such file")
+    return Path(netlist).resolve(), header, Path(folder).resolve(), vdd
