@@ -233,6 +233,13 @@ def test_a_negative_conductance_fails():
         eq27.point_of(device_log({("tail", "gds"): -1e-6}), groups(), "log")
 
 
+@pytest.mark.parametrize("garbled", ["nan", "1.2.3e-6", "inf"])
+def test_a_garbled_device_value_fails(garbled):
+    log = device_log({}).replace("driver_x1_gm = 1e-06", f"driver_x1_gm = {garbled}")
+    with pytest.raises(FigureError, match="driver_x1_gm .* is not a number"):
+        eq27.point_of(log, groups(), "log")
+
+
 def test_a_missing_device_value_fails():
     with pytest.raises(FigureError, match="0 lines of tail_x3_gds"):
         eq27.point_of(device_log({}).replace("tail_x3_gds", "tail_x3_lost"), groups(), "log")
