@@ -42,7 +42,7 @@ Findings of the plan's review
      - high
      - Eq. 27 of the article holds at the mirror's diode-connected node. At the high-gain output the simulated CMRR is about g_m r_o times Eq. 27, so a correct eq27.py would fail and a factor of 2 would go unseen.
      - The cmrr figure is taken at DATAB, with r_dss as 1/g_ds of the SAE tail at the same operating point. The CMRR at DATA is a datasheet figure only.
-     - On SKY130, tests/test_eq27.py holds Eq. 27 and the node equations of farsen/analysis/eq27.py against an operating point worked by hand, where a factor of 2 or g_md and g_ds swapped misses it, and the AC gains against a second simulation of the committed schematic by small steps. The cmrr bench gave ratio_eq27 of 0.924, 0.973 and 0.904 at tt, ss_hot and ff_cold on the extracted sa_mirror, and the project row cmrr_nodal held each gain within 10 % of the node equations, in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit 2c6e916 (*The mirror sense amplifier on SKY130*, section Eq. 27). The finding needed a condition that the plan did not state, given as P12. On SG13G2 it is held by unbuilt:sg13g2:sa_mirror and stretch:sg13g2:cmrr_eq27.
+     - On SKY130, tests/test_eq27.py holds Eq. 27 and the node equations of farsen/analysis/eq27.py against an operating point worked by hand, where a factor of 2 or g_md and g_ds swapped misses it, and the AC gains against a second simulation of the committed schematic by small steps. The cmrr bench gave ratio_eq27 of 0.924, 0.973 and 0.904 at tt, ss_hot and ff_cold on the extracted sa_mirror, and the project row cmrr_nodal held each gain within 10 % of the node equations, in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit c1baefd (*The mirror sense amplifier on SKY130*, section Eq. 27). The finding needed a condition that the plan did not state, given as P12. On SG13G2 it is held by unbuilt:sg13g2:sa_mirror and stretch:sg13g2:cmrr_eq27.
    * - DR6
      - high
      - The sense amplifier's own supply draw counted toward the ripple depth, so a decoder too weak for the row passed it. Phases set at the decoder trigger let the dip arrive after the decision at ss_hot. Corner runs carry no mismatch, so a worst-case offset sample with ripple on top was never simulated.
@@ -206,7 +206,7 @@ Findings of the project's own runs
      - medium
      - Eq. 27 held at DATAB only while the mirror output carried most of the conductance on DATA. Where the BLB device's drain conductance takes part of DATA's current, a differential input moves the tail, and the CMRR at DATAB is about 1/2 + a (g_m + g_mb) r_dss, with a the mirror output's share of DATA's conductance. A load at L 0.50 um put the input pair in its linear region at the bitline common mode near VDD, left a near 0.01 and gave ratio_eq27 of 0.08 to 0.24 on the schematic. This was found by working the node equations and shown by the sizing study of sa_mirror.
      - The load is drawn at L 0.15 um, which keeps the pair in saturation and a between 0.74 and 0.82. eq27.py prints the share beside the ratio and solves the node equations, and the row cmrr_nodal holds the AC gains to them.
-     - studies/mirror/table.md at commit c106990, case long_load against committed, and cmrr_nodal and the stretch row cmrr_eq27 in `signoff run signoff/sky130.toml` at commit 2c6e916.
+     - studies/mirror/table.md at commit c106990, case long_load against committed, and cmrr_nodal and the stretch row cmrr_eq27 in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit c1baefd.
    * - P13
      - medium
      - The first sizes of sa_mirror, a pair of 0.42 um with a tail of 0.42 / 1.00 um, left the pair 21 mV inside saturation at ff_cold, with a gain of 1.84 at DATA and a split of 128 mV for the 100 mV input, 28 mV above the decision row's limit. The tail's current sets the load's V_SG and with it the pair's margin.

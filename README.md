@@ -71,7 +71,7 @@ A ring that lost its contacts on one side would still pass DRC and LVS, as it st
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit CIRUN, on the extracted layouts. The sa_latch figures equal those of the runs at commits fdad809 and a48e7e9. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit c1baefd, on the extracted layouts. The sa_latch figures equal those of the runs at commits fdad809 and a48e7e9. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | SKY130 area (um2) | SG13G2 area (um2) |
 |---|---|---|---|---|---|

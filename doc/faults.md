@@ -12,7 +12,7 @@ Each fault is a patch in tests/faults that signoff's faults check applies to a c
 | precharge_long | the three precharge devices of sa_latch at L 0.50 in place of 0.15 in the schematic and the layout | schematic and layout of sa_latch | spec:energy_held_ff_cold | yes, 240.2 fJ against at most 225.9 fJ |
 | mirror_inputs_swapped | BLB on the diode side and BL on the output side of the sa_mirror pair, in the schematic and the layout | schematic and layout of sa_mirror | spec:mirror_decision | yes, split_mv -494.8 mV at tt, -568.7 mV at ss_hot and -447.0 mV at ff_cold, decision_ok 0 at every corner |
 
-The catches of the first five are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. precharge_long was caught in the same run in .ci/run on a clean clone of commit a48e7e9, where the faults check passed 6 of 6 and the other five were caught as before. mirror_inputs_swapped was caught in `signoff run signoff/sky130.toml` on the tree of commit 2c6e916, where the faults check passed 7 of 7. The faulted copy passed LVS, since the schematic and the layout swap the inputs alike, and reached its row. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
+The catches of the first five are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. precharge_long was caught in the same run in .ci/run on a clean clone of commit a48e7e9, where the faults check passed 6 of 6 and the other five were caught as before. mirror_inputs_swapped was caught in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit c1baefd, where the faults check passed 7 of 7. The faulted copy passed LVS, since the schematic and the layout swap the inputs alike, and reached its row. At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
 
 SG13G2 lists the same five faults in signoff/sg13g2.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
 

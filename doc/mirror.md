@@ -2,7 +2,7 @@
 
 sa_mirror is the current-mirror-loaded differential sense amplifier of the article's Fig. 5 (*SRAM Chips*, section The Sense Amplifier). An NMOS pair takes BL and BLB, a PMOS current mirror loads the pair, and an NMOS tail gated by SAE sets the current. DATAB is the mirror's diode-connected node and DATA is the high-gain output. The amplifier is static. It draws its tail current for as long as SAE is high, and DATA follows the input difference without latching, so a memory designer places it where a latch would be too slow to set up or as the first stage before one.
 
-The figures below come from `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit 2c6e916, on the extracted layout, unless a table names another run.
+The figures below come from `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit c1baefd, on the extracted layout, unless a table names another run.
 
 ## Ports
 
