@@ -17,7 +17,7 @@ The machine needs Python 3.11, Magic 8.3, netgen, ngspice, KLayout, GNU patch an
 
 | make target | what it does |
 |---|---|
-| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws every cell of the kit into build/KIT/CELL.gds, with Magic on SKY130 (which also writes CELL.mag) and with klayout.db on SG13G2 |
+| `make layout KIT=sky130` | renders cells/KIT/*.spice into build/KIT/cells and draws every cell that has sizes in designs/KIT into build/KIT/CELL.gds, with Magic on SKY130 (which also writes CELL.mag) and with klayout.db on SG13G2 |
 | `make signoff KIT=sky130` | `signoff run signoff/KIT.toml` |
 | `make estimates KIT=sky130` | the offset and fault-offset estimates against the samples of the last whole `signoff run` (farsen/analysis/agree.py) |
 | `make klayout-lvs KIT=sg13g2` | the kit's KLayout LVS deck on every SG13G2 cell; the run of the deck is not written yet, so the target fails |
