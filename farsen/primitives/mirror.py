@@ -1,5 +1,5 @@
 from farsen.primitives import need, whole
-from farsen.primitives.mos import Island, check_mos
+from farsen.primitives.mos import check_mos, grouped
 
 
 def reference_groups(groups, ratio):
@@ -33,10 +33,6 @@ def mirror(kit, **params):
     groups = params["fingers"] // 2
     places = set(reference_groups(groups, params["ratio"]))
 
-    strips, gates = [tie] * params["dummies"] + [source], [tie] * params["dummies"]
-    for group in range(groups * (1 + params["ratio"])):
-        strips += [reference if group in places else params["output"], source]
-        gates += [reference] * 2
-    strips += [tie] * params["dummies"]
-    gates += [tie] * params["dummies"]
-    return [Island(params["type"], params["w"], params["l"], strips, gates)]
+    drains = [reference if group in places else params["output"] for group in range(groups * (1 + params["ratio"]))]
+    return [grouped(params["type"], params["w"], params["l"], source, tie, params["dummies"],
+                    [(drain, reference) for drain in drains])]

@@ -35,6 +35,18 @@ class Drawn:
     width: float = 0.0
 
 
+def grouped(kind, w, l, source, tie, dummies, groups):
+    """Two-finger groups on one diffusion, each around its own drain strip with the source outside, and
+    dummies at each end whose gates and outer strips go to tie; groups gives each group's drain and gate."""
+    strips, gates = [tie] * dummies + [source], [tie] * dummies
+    for drain, gate in groups:
+        strips += [drain, source]
+        gates += [gate] * 2
+    strips += [tie] * dummies
+    gates += [tie] * dummies
+    return Island(kind, w, l, strips, gates)
+
+
 def check_mos(kit, primitive, kind, w, l):
     if kind not in ("n", "p"):
         raise SizeError(f"{primitive}: type = {kind!r} must be 'n' or 'p'")

@@ -1,5 +1,5 @@
 from farsen.primitives import SizeError, need, whole
-from farsen.primitives.mos import Island, check_mos
+from farsen.primitives.mos import Island, check_mos, grouped
 
 
 def groups(fingers):
@@ -31,13 +31,7 @@ def xcpair(kit, **params):
     if params["source_a"] == params["source_b"] and not params.get("split", False):
         source = params["source_a"]
         tie = params.get("tie") or source
-        strips, gates = [tie] * dummies + [source], [tie] * dummies
-        for side in groups(fingers):
-            strips += [drain[side], source]
-            gates += [gate[side]] * 2
-        strips += [tie] * dummies
-        gates += [tie] * dummies
-        return [Island(kind, w, l, strips, gates)]
+        return [grouped(kind, w, l, source, tie, dummies, [(drain[side], gate[side]) for side in groups(fingers)])]
 
     islands = []
     for side in ("a", "b"):
