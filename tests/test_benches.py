@@ -19,7 +19,9 @@ VDD = 1.8
 C_OUT = 100e-15
 STANDIN_PARAMS = {"r_dout": 1e3, "r_doutb": 1e3, "i_dout": 10e-6, "i_doutb": 10e-6, "i_pre": 10e-6,
                   "r_bitline": 1e6, "offset": 0.0, "memory": 0.0, "pre_n_reset": 0, "i_push": 0.0,
-                  "gain_bl": 3.0, "gain_blb": 3.0, "sense": 1, "i_mirror": 30e-6}
+                  "gain_bl": 3.0, "gain_blb": 3.0, "sense": 1, "i_mirror": 30e-6,
+                  "r_rail": 100.0, "c_rail": 0.16e-12, "i_rise": 2e-3, "i_fall": 1e-3, "dip_delay": 200e-12,
+                  "dip_width": 50e-12, "droop_gain": 0.0}
 
 # one 2.5 ns cycle, in which SAE lies above half VDD for 0.65 ns and PRE_N for 1.5 ns, each from the
 # middle of its 50 ps rise to the middle of its 50 ps fall
@@ -220,3 +222,104 @@ def test_mirror_decision_of_an_amplifier_never_enabled_fails(tmp_path):
         "Benable on VSS V = u(v(SAE) - v(VDD) / 2)", "Benable on VSS V = 0"))
     assert figure(log, "split_mv") == pytest.approx(0.0, abs=1e-3)
     assert figure(log, "decision_ok") == 0
+
+
+# the ripple bench: the stand-in decoder draws a set current for dip_width, dip_delay after the address
+# edge's middle, and the stand-in rail is r_rail with c_rail, so the dip falls as 1 - exp(-t / RC)
+RAIL_TAU = STANDIN_PARAMS["r_rail"] * STANDIN_PARAMS["c_rail"]
+EDGE_MIDDLE_PS = 10.0
+PHASE = re.compile(r"^phase (\S+) ps placed (\S+) after (\d+) corrections BL above BLB right (\d) dip error (\S+) ps "
+                   r"BLB above BL right (\d) dip error (\S+) ps\s*$", re.M)
+# the deck's steps are at most 5 ps, so a time read from a run lies within a step of its hand value
+STEP_PS = 5.0
+
+
+def ripple_pct(amps):
+    dip = amps * STANDIN_PARAMS["r_rail"] * (1 - math.exp(-STANDIN_PARAMS["dip_width"] / RAIL_TAU))
+    return dip / VDD * 100
+
+
+def phases(log):
+    return {int(phase): (int(placed), int(tries), int(right_bl), float(error_bl), int(right_blb), float(error_blb))
+            for phase, placed, tries, right_bl, error_bl, right_blb, error_blb in PHASE.findall(log)}
+
+
+def lagging_sae(lag):
+    # the stand-in SAE lags its input by lag once its supply has fallen 50 mV below vdd, as a driver
+    # slowed by a dip before SAE, so the run without ripple sees no lag and the runs with it do
+    text = STANDINS.read_text()
+    old = "Bsae OUT VSS V = v(IN)"
+    assert text.count(old) == 1
+    new = "\n".join([f"Tlag IN VSS lagged VSS Z0=1k TD={lag:g}", "Rlag lagged VSS 1k",
+                     "Bseen VSS seen I = 1e-3 * u(vdd - 0.05 - v(VDDD))", "Cseen seen VSS 1f", "Rseen seen VSS 1e12",
+                     "Bsae OUT VSS V = v(IN) * u(0.5 - v(seen)) + v(lagged) * u(v(seen) - 0.5)"])
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("i_rise, i_fall", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_ripple_prints_the_worse_direction(tmp_path, i_rise, i_fall):
+    log = run_deck(tmp_path, "ripple", i_rise=i_rise, i_fall=i_fall)
+    assert figure(log, "rise_pct") == pytest.approx(ripple_pct(i_rise), rel=0.02)
+    assert figure(log, "fall_pct") == pytest.approx(ripple_pct(i_fall), rel=0.02)
+    assert figure(log, "ripple_pct") == pytest.approx(ripple_pct(2e-3), rel=0.02)
+
+
+def test_ripple_times_the_dip_from_the_address_edge(tmp_path):
+    log = run_deck(tmp_path, "ripple", dip_delay=300e-12)
+    hand_ps = EDGE_MIDDLE_PS + 300 + STANDIN_PARAMS["dip_width"] * 1e12
+    assert figure(log, "dip_ps") == pytest.approx(hand_ps, abs=STEP_PS)
+
+
+def test_ripple_places_the_dip_at_each_phase_and_decides_right(tmp_path):
+    log = run_deck(tmp_path, "ripple")
+    found = phases(log)
+    assert sorted(found) == [-100, 0, 100]
+    for placed, tries, right_bl, error_bl, right_blb, error_blb in found.values():
+        assert (placed, tries, right_bl, right_blb) == (1, 0, 1, 1)
+        assert abs(error_bl) <= STEP_PS and abs(error_blb) <= STEP_PS
+    assert figure(log, "decision_ok") == 1
+
+
+@pytest.mark.parametrize("gain, wrong_side", [(1.0, 3), (-1.0, 5)])
+def test_ripple_with_one_wrong_decision_fails(tmp_path, gain, wrong_side):
+    # a droop of about 0.19 V at SAE moves the stand-in's offset by gain times it, past the 50 mV input of
+    # one sign, and only the dip that lands at SAE reaches the decision
+    log = run_deck(tmp_path, "ripple", droop_gain=gain)
+    found = phases(log)
+    assert found[0][wrong_side - 1] == 0
+    assert found[0][7 - wrong_side] == 1
+    assert all(found[phase][2] == 1 and found[phase][4] == 1 for phase in (-100, 100))
+    assert figure(log, "decision_ok") == 0
+
+
+@pytest.mark.parametrize("lag, tries", [(20e-12, 0), (30e-12, 1)])
+def test_ripple_places_again_a_dip_just_past_the_window(tmp_path, lag, tries):
+    # SAE that lags by 20 ps under a dip leaves the dip 20 ps early, inside the 25 ps window, and by 30 ps
+    # leaves it outside, so the edge is placed once more by the error; the dip after SAE sees no lag
+    log = run_deck(tmp_path, "ripple", standins=lagging_sae(lag))
+    found = phases(log)
+    for phase in (-100, 0):
+        placed, found_tries, _, error_bl, _, error_blb = found[phase]
+        assert (placed, found_tries) == (1, tries)
+        expected = -lag * 1e12 if tries == 0 else 0.0
+        assert error_bl == pytest.approx(expected, abs=STEP_PS)
+        assert error_blb == pytest.approx(expected, abs=STEP_PS)
+    assert found[100][:2] == (1, 0)
+    assert figure(log, "decision_ok") == 1
+
+
+def test_ripple_with_the_latch_drawing_the_deepest_dip_fails(tmp_path):
+    # the stand-in latch draws 3 mA from SAE on, 0.3 V on its rail against the decoder's 0.19 V, so the
+    # rail's minimum lies where no placement of the address edge can put it
+    log = run_deck(tmp_path, "ripple", i_dout=3e-3, i_doutb=3e-3)
+    found = phases(log)
+    assert any(placed == -1 for placed, *_ in found.values())
+    assert figure(log, "decision_ok") == 0
+
+
+def test_ripple_with_sae_that_never_rises_prints_no_decision(tmp_path):
+    stuck = STANDINS.read_text().replace("Bsae OUT VSS V = v(IN)", "Bsae OUT VSS V = 0")
+    log = run_deck(tmp_path, "ripple", standins=stuck)
+    assert "decision_ok" not in figures(log)
+    assert "the decisions are not judged because SAE did not cross half VDD" in log
+    assert figure(log, "ripple_pct") == pytest.approx(ripple_pct(2e-3), rel=0.02)

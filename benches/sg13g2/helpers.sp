@@ -25,3 +25,92 @@ Xload3_p out3 IN VDDL VDDL sg13_lv_pmos w=0.60u l=0.13u
 Xload4_n out4 IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 Xload4_p out4 IN VDDL VDDL sg13_lv_pmos w=0.60u l=0.13u
 .ends fo4_load
+
+* the two address bits as the predecoder's latch drives them, from the clean supply
+.subckt address_driver IN OUT VDDD VSS
+Xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+Xfirst_p middle IN VDDD VDDD sg13_lv_pmos w=0.60u l=0.13u
+Xsecond_n OUT middle VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+Xsecond_p OUT middle VDDD VDDD sg13_lv_pmos w=2.40u l=0.13u
+.ends address_driver
+
+* the kit's models hold no metal resistor, so the rail and the word lines take the sheet resistance of
+* Metal1 and the resistance of Via1 from the kit's extraction (typical 110 mohm and 9 ohm, high 135 mohm
+* and 20 ohm, low 85 mohm and 5 ohm) in the passive corner that rsh_rsil of its resistor section names
+.param metal1_sheet = {rsh_rsil < 6.5 ? 0.085 : (rsh_rsil > 7.5 ? 0.135 : 0.110)}
+.param via1_resistance = {rsh_rsil < 6.5 ? 5 : (rsh_rsil > 7.5 ? 20 : 9)}
+
+* local VDD rail of Metal1, 320 um long and 0.36 um wide in four pieces, fed from the grid through two
+* vias at its far end; each piece carries its wire capacitance
+.subckt supply_rail GRID LOCAL VSS
+Rvia1 GRID tap {via1_resistance}
+Rvia2 GRID tap {via1_resistance}
+Rpiece1 tap rail1 {metal1_sheet * 80 / 0.36}
+Cpiece1 rail1 VSS 7.5f
+Rpiece2 rail1 rail2 {metal1_sheet * 80 / 0.36}
+Cpiece2 rail2 VSS 7.5f
+Rpiece3 rail2 rail3 {metal1_sheet * 80 / 0.36}
+Cpiece3 rail3 VSS 7.5f
+Rpiece4 rail3 LOCAL {metal1_sheet * 80 / 0.36}
+Cpiece4 LOCAL VSS 7.5f
+.ends supply_rail
+
+* word line of a 128-cell row in four pieces of 32 cells, each 80 um of Metal1 at 0.16 um with the
+* access gates of its cells; the side that holds 0 forms a channel as the line rises, and the side
+* that holds 1 does not, so each is one device of 32 fingers with its source and drain on that level
+.subckt row WL HIGH VSS
+Rpiece1 WL wl1 {metal1_sheet * 80 / 0.16}
+Cpiece1 wl1 VSS 11.4f
+Xzero1 VSS wl1 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xone1 HIGH wl1 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Rpiece2 wl1 wl2 {metal1_sheet * 80 / 0.16}
+Cpiece2 wl2 VSS 11.4f
+Xzero2 VSS wl2 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xone2 HIGH wl2 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Rpiece3 wl2 wl3 {metal1_sheet * 80 / 0.16}
+Cpiece3 wl3 VSS 11.4f
+Xzero3 VSS wl3 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xone3 HIGH wl3 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Rpiece4 wl3 wl4 {metal1_sheet * 80 / 0.16}
+Cpiece4 wl4 VSS 11.4f
+Xzero4 VSS wl4 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xone4 HIGH wl4 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+.ends row
+
+* two-input NAND of the row decoder, the nmos in series
+.subckt decoder_nand A B OUT VDDR VSS
+Xpull_up_a OUT A VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u
+Xpull_up_b OUT B VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u
+Xpull_down_a OUT A series VSS sg13_lv_nmos w=3.4u l=0.13u
+Xpull_down_b series B VSS VSS sg13_lv_nmos w=3.4u l=0.13u
+.ends decoder_nand
+
+* inverting word-line driver, the pmos drawn as four fingers of 2.5 um and the nmos as two
+.subckt word_line_driver IN WL VDDR VSS
+Xpull_up WL IN VDDR VDDR sg13_lv_pmos w=10u l=0.13u ng=4
+Xpull_down WL IN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+.ends word_line_driver
+
+* 2-to-4 NAND row decoder of the article's Fig. 10 on the local rail VDDR, with its four rows;
+* HIGH is the level of the cells' stored 1
+.subckt row_decoder A0 A1 WL0 WL1 WL2 WL3 VDDR HIGH VSS
+Xinvert0_n a0b A0 VSS VSS sg13_lv_nmos w=1.7u l=0.13u
+Xinvert0_p a0b A0 VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u
+Xinvert1_n a1b A1 VSS VSS sg13_lv_nmos w=1.7u l=0.13u
+Xinvert1_p a1b A1 VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u
+
+Xnand0 a0b a1b select0 VDDR VSS decoder_nand
+Xnand1 A0 a1b select1 VDDR VSS decoder_nand
+Xnand2 a0b A1 select2 VDDR VSS decoder_nand
+Xnand3 A0 A1 select3 VDDR VSS decoder_nand
+
+Xdriver0 select0 WL0 VDDR VSS word_line_driver
+Xdriver1 select1 WL1 VDDR VSS word_line_driver
+Xdriver2 select2 WL2 VDDR VSS word_line_driver
+Xdriver3 select3 WL3 VDDR VSS word_line_driver
+
+Xrow0 WL0 HIGH VSS row
+Xrow1 WL1 HIGH VSS row
+Xrow2 WL2 HIGH VSS row
+Xrow3 WL3 HIGH VSS row
+.ends row_decoder

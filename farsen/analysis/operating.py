@@ -91,11 +91,11 @@ def deck(header, text, netlist, vdd, values):
     return "\n".join(lines)
 
 
-def simulate(text, folder, name="op", timeout=TIMEOUT):
+def simulate(text, folder, name="op", timeout=TIMEOUT, init=SPICEINIT):
     """Runs a deck as NAME.sp in its own folder, one thread, and gives the path of its output NAME.log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(init)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     try:

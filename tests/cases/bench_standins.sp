@@ -19,8 +19,8 @@ Bsupply VDDD VSS I = i(Vsense) + 50u * u(v(IN) - v(VDDD) / 2)
 Rload IN VSS 1e9
 .ends fo4_load
 
-* while SAE is low the decision follows u(v(BL) - v(BLB) - offset + memory * previous / (VDD / 2)), and
-* while SAE is high it holds, as in an isolated latch. previous is the input held at the last sense, 0 before
+* while SAE is low the decision follows u(v(BL) - v(BLB) - offset - droop_gain * droop + memory * previous / (VDD / 2)),
+* where droop is how far the VDD pin lies below vdd, and while SAE is high it holds, as in an isolated latch. previous is the input held at the last sense, 0 before
 * the first, so that after a full-range input the latch favours that input's sign by memory.
 * While SAE lies above half VDD, DOUT rises through r_dout or DOUTB through r_doutb, and the latch
 * draws i_dout or i_doutb from VDD. With pre_n_reset at 1 both outputs are also held low while PRE_N
@@ -31,7 +31,7 @@ Rload IN VSS 1e9
 Bsample input VSS I = -1e-4 * (v(BL) - v(BLB) - v(input)) * u(v(VDD) / 2 - v(SAE))
 Cinput input VSS 1f
 Rinput input VSS 1e12
-Bdecide decision VSS I = -1e-4 * (u(v(input) - offset + memory * v(previous) * 2 / v(VDD)) - v(decision)) * u(v(VDD) / 2 - v(SAE))
+Bdecide decision VSS I = -1e-4 * (u(v(input) - offset - droop_gain * (vdd - v(VDD)) + memory * v(previous) * 2 / v(VDD)) - v(decision)) * u(v(VDD) / 2 - v(SAE))
 Cdecision decision VSS 1f
 Rdecision decision VSS 1e12
 Bremember previous VSS I = -1e-4 * (v(input) - v(previous)) * u(v(SAE) - v(VDD) / 2)
@@ -62,3 +62,24 @@ Bdata DATA VSS V = 1 + sense * v(on) * (v(BL) - v(BLB)) * (gain_bl * u(v(BL) - v
 Bdatab DATAB VSS V = 1 - sense * v(on) * (v(BL) - v(BLB)) * (gain_bl * u(v(BL) - v(BLB)) + gain_blb * u(v(BLB) - v(BL))) / 2
 Bdraw VDD VSS I = i_mirror * v(on)
 .ends sa_mirror
+
+* the address follows its input with no delay
+.subckt address_driver IN OUT VDDD VSS
+Baddress OUT VSS V = v(IN)
+.ends address_driver
+
+* the local rail is r_rail from the grid with c_rail on it
+.subckt supply_rail GRID LOCAL VSS
+Rrail GRID LOCAL {r_rail}
+Crail LOCAL VSS {c_rail}
+.ends supply_rail
+
+* the decoder draws i_rise from VDDR from dip_delay after A0 rises past half VDD for dip_width, and
+* i_fall likewise after A0 falls, so the rail's minimum lies dip_delay plus dip_width after the edge
+.subckt row_decoder A0 A1 WL0 WL1 WL2 WL3 VDDR HIGH VSS
+Tlate A0 VSS late VSS Z0=1k TD={dip_delay}
+Rlate late VSS 1k
+Tlater A0 VSS later VSS Z0=1k TD={dip_delay + dip_width}
+Rlater later VSS 1k
+Bdraw VDDR VSS I = i_rise * u(v(late) - vdd / 2) * u(vdd / 2 - v(later)) + i_fall * u(vdd / 2 - v(late)) * u(v(later) - vdd / 2)
+.ends row_decoder
