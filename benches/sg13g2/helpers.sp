@@ -46,13 +46,13 @@ Xsecond_p OUT middle VDDD VDDD sg13_lv_pmos w=2.40u l=0.13u
 Rvia1 GRID tap {via1_resistance}
 Rvia2 GRID tap {via1_resistance}
 Rpiece1 tap rail1 {metal1_sheet * 80 / 0.36}
-Cpiece1 rail1 VSS 7.5f
+Cpiece1 rail1 VSS 7.37f
 Rpiece2 rail1 rail2 {metal1_sheet * 80 / 0.36}
-Cpiece2 rail2 VSS 7.5f
+Cpiece2 rail2 VSS 7.37f
 Rpiece3 rail2 rail3 {metal1_sheet * 80 / 0.36}
-Cpiece3 rail3 VSS 7.5f
+Cpiece3 rail3 VSS 7.37f
 Rpiece4 rail3 LOCAL {metal1_sheet * 80 / 0.36}
-Cpiece4 LOCAL VSS 7.5f
+Cpiece4 LOCAL VSS 7.37f
 .ends supply_rail
 
 * word line of a 128-cell row in four pieces of 32 cells, each 80 um of Metal1 at 0.16 um with the
