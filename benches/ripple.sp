@@ -1,12 +1,10 @@
 sa_latch decisions at 50 mV under ripple from a row decoder on its VDD rail
 
-* supplies; the grid, the bitlines, the output loads and the address drivers are clean, and the
-* sense amplifier, its SAE and PRE_N drivers and the row decoder of each group share a local rail
+* supplies, with the sense amplifier, its drivers and the row decoder of each group on a local rail
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* PRE_N low for the reset until 0.5 ns with the lowered bitline falling as it rises, and SAE from
-* 1.5 ns past the read at 2.6 ns; the control below holds SAE low or moves the address edge
+* reset until 0.5 ns, SAE from 1.5 ns, outputs read at 2.6 ns
 Vprecharge precharge 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Venable enable 0 pulse(0 {vdd} 1.5n 50p 50p 2n 10n)
 Vhigh high 0 {vdd}
@@ -46,15 +44,15 @@ set high_level = $&high_level
 set low_level = $&low_level
 destroy all
 
-* decoder alone with SAE held low; both address bits of the BL group rise from 00 to 11 at 0.8 ns and
-* those of the BLB group fall from 11 to 00, each group on its own rail from the ideal grid, so each
-* direction is timed as in a run of its own
+* decoder alone, SAE held low
+* the BL group's address rises from 00 to 11 and the BLB group's falls from 11 to 00, each on a rail
+* of its own from the ideal grid, so that each direction is timed as in a run of its own
 alter @venable[pulse] = [ 0 0 1.5n 50p 50p 2n 10n ]
 alter @vaddress_bl[pulse] = [ 0 $supply 0.8n 20p 20p 10n 20n ]
 alter @vaddress_blb[pulse] = [ $supply 0 0.8n 20p 20p 10n 20n ]
 tran 1p 2.0n 0 5p
 
-* a measure that fails leaves its value at -1, and no figure is printed after it
+* a measure that fails leaves its value at -1
 let rise_top = -1
 let rise_bottom = -1
 let rise_at = -1
@@ -72,7 +70,7 @@ if rise_bottom > 0 & rise_at > 0 & fall_bottom > 0 & fall_at > 0
   set failed = 0
 end
 
-* the worse direction sets ripple_pct and the address edge of the decisions
+* worse direction
 if $failed = 0
   let rise_pct = (rise_top - rise_bottom) / $supply * 100
   let fall_pct = (fall_top - fall_bottom) / $supply * 100
@@ -97,7 +95,7 @@ else
 end
 destroy all
 
-* SAE alone with the address held, for the time at which SAE crosses half VDD
+* SAE time without ripple
 if $failed = 0
   alter @venable[pulse] = [ 0 $supply 1.5n 50p 50p 2n 10n ]
   alter @vaddress_bl[pulse] = [ $before $before 10n 20p 20p 10n 20n ]
@@ -117,8 +115,9 @@ if $failed = 0
   destroy all
 end
 
-* the address edge of each group placed so that the dip's minimum lands at SAE plus the phase, and
-* placed once more by its error when SAE moves under the dip by more than a quarter of the step
+* decisions at three phases of the dip
+* SAE moves under the dip, so a minimum more than 25 ps from its phase moves the edge by that error
+* and the run is repeated once
 set wrong = 0
 foreach phase -100 0 100
   if $failed = 0
@@ -166,7 +165,7 @@ foreach phase -100 0 100
       end
     end
 
-    * a right decision has the right output above 3/4 of VDD and the other below 1/4
+    * right output above 3/4 of VDD, the other below 1/4
     if $failed = 0
       meas tran dout_bl_at find v(dout_bl) at=2.6n
       meas tran doutb_bl_at find v(doutb_bl) at=2.6n

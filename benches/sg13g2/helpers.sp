@@ -26,7 +26,7 @@ Xload4_n out4 IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 Xload4_p out4 IN VDDL VDDL sg13_lv_pmos w=0.60u l=0.13u
 .ends fo4_load
 
-* the two address bits as the predecoder's latch drives them, from the clean supply
+* address bits from the predecoder's latch, on the clean supply
 .subckt address_driver IN OUT VDDD VSS
 Xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 Xfirst_p middle IN VDDD VDDD sg13_lv_pmos w=0.60u l=0.13u
@@ -34,14 +34,13 @@ Xsecond_n OUT middle VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 Xsecond_p OUT middle VDDD VDDD sg13_lv_pmos w=2.40u l=0.13u
 .ends address_driver
 
-* the kit's models hold no metal resistor, so the rail and the word lines take the sheet resistance of
-* Metal1 and the resistance of Via1 from the kit's extraction (typical 110 mohm and 9 ohm, high 135 mohm
-* and 20 ohm, low 85 mohm and 5 ohm) in the passive corner that rsh_rsil of its resistor section names
+* the kit's models hold no metal resistor, so Metal1 and Via1 take the values of the kit's extraction
+* (110 mohm and 9 ohm typical, 135 mohm and 20 ohm high, 85 mohm and 5 ohm low) at the passive corner
+* that rsh_rsil of the kit's resistor section selects
 .param metal1_sheet = {rsh_rsil < 6.5 ? 0.085 : (rsh_rsil > 7.5 ? 0.135 : 0.110)}
 .param via1_resistance = {rsh_rsil < 6.5 ? 5 : (rsh_rsil > 7.5 ? 20 : 9)}
 
-* local VDD rail of Metal1, 320 um long and 0.36 um wide in four pieces, fed from the grid through two
-* vias at its far end; each piece carries its wire capacitance
+* local VDD rail of Metal1, 320 um by 0.36 um in four pieces, fed through two vias at its far end
 .subckt supply_rail GRID LOCAL VSS
 Rvia1 GRID tap {via1_resistance}
 Rvia2 GRID tap {via1_resistance}
@@ -55,9 +54,9 @@ Rpiece4 rail3 LOCAL {metal1_sheet * 80 / 0.36}
 Cpiece4 LOCAL VSS 7.37f
 .ends supply_rail
 
-* word line of a 128-cell row in four pieces of 32 cells, each 80 um of Metal1 at 0.16 um with the
-* access gates of its cells; the side that holds 0 forms a channel as the line rises, and the side
-* that holds 1 does not, so each is one device of 32 fingers with its source and drain on that level
+* word line of a 128-cell row in four pieces of 32 cells
+* each piece's access gates are two devices of 32 fingers, one on the side that holds 0, whose channel
+* forms as the line rises, and one on the side that holds 1, whose channel does not
 .subckt row WL HIGH VSS
 Rpiece1 WL wl1 {metal1_sheet * 80 / 0.16}
 Cpiece1 wl1 VSS 11.4f
@@ -77,7 +76,7 @@ Xzero4 VSS wl4 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
 Xone4 HIGH wl4 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
 .ends row
 
-* two-input NAND of the row decoder, the nmos in series
+* two-input NAND, nmos in series
 .subckt decoder_nand A B OUT VDDR VSS
 Xpull_up_a OUT A VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u
 Xpull_up_b OUT B VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u
@@ -85,14 +84,13 @@ Xpull_down_a OUT A series VSS sg13_lv_nmos w=3.4u l=0.13u
 Xpull_down_b series B VSS VSS sg13_lv_nmos w=3.4u l=0.13u
 .ends decoder_nand
 
-* inverting word-line driver, the pmos drawn as four fingers of 2.5 um and the nmos as two
+* inverting word-line driver
 .subckt word_line_driver IN WL VDDR VSS
 Xpull_up WL IN VDDR VDDR sg13_lv_pmos w=10u l=0.13u ng=4
 Xpull_down WL IN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 .ends word_line_driver
 
-* 2-to-4 NAND row decoder of the article's Fig. 10 on the local rail VDDR, with its four rows;
-* HIGH is the level of the cells' stored 1
+* 2-to-4 NAND row decoder of the article's Fig. 10 with its rows, HIGH at the cells' stored 1
 .subckt row_decoder A0 A1 WL0 WL1 WL2 WL3 VDDR HIGH VSS
 Xinvert0_n a0b A0 VSS VSS sg13_lv_nmos w=1.7u l=0.13u
 Xinvert0_p a0b A0 VDDR VDDR sg13_lv_pmos w=3.4u l=0.13u

@@ -23,7 +23,7 @@ Xload4_n out4 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xload4_p out4 IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 .ends fo4_load
 
-* the two address bits as the predecoder's latch drives them, from the clean supply
+* address bits from the predecoder's latch, on the clean supply
 .subckt address_driver IN OUT VDDD VSS
 Xfirst_n middle IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xfirst_p middle IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
@@ -31,8 +31,7 @@ Xsecond_n OUT middle VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15
 Xsecond_p OUT middle VDDD VDDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15
 .ends address_driver
 
-* local VDD rail of met1, 400 um long and 0.48 um wide in four pieces, fed from the grid through two
-* vias at its far end; each piece carries its wire and the n-well of the 32 cells along it
+* local VDD rail of met1, 400 um by 0.48 um in four pieces, fed through two vias at its far end
 .subckt supply_rail GRID LOCAL VSS
 Rvia1 GRID tap mrcvia
 Rvia2 GRID tap mrcvia
@@ -46,9 +45,9 @@ Rpiece4 rail3 LOCAL sky130_fd_pr__res_generic_m1 w=0.48 l=100
 Cpiece4 LOCAL VSS 18.6f
 .ends supply_rail
 
-* word line of a 128-cell row in four pieces of 32 cells, each 100 um of met1 at 0.14 um with the
-* access gates of its cells; the side that holds 0 forms a channel as the line rises, and the side
-* that holds 1 does not, so each is one device of 32 fingers with its source and drain on that level
+* word line of a 128-cell row in four pieces of 32 cells
+* each piece's access gates are two devices of 32 fingers, one on the side that holds 0, whose channel
+* forms as the line rises, and one on the side that holds 1, whose channel does not
 .subckt row WL HIGH VSS
 Rpiece1 WL wl1 sky130_fd_pr__res_generic_m1 w=0.14 l=100
 Cpiece1 wl1 VSS 17.3f
@@ -68,7 +67,7 @@ Xzero4 VSS wl4 VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32
 Xone4 HIGH wl4 HIGH VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32
 .ends row
 
-* two-input NAND of the row decoder, the nmos in series
+* two-input NAND, nmos in series
 .subckt decoder_nand A B OUT VDDR VSS
 Xpull_up_a OUT A VDDR VDDR sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.55 as=1.55 pd=11.24 ps=11.24
 Xpull_up_b OUT B VDDR VDDR sky130_fd_pr__pfet_01v8 w=5.33 l=0.15 ad=1.55 as=1.55 pd=11.24 ps=11.24
@@ -76,14 +75,13 @@ Xpull_down_a OUT A series VSS sky130_fd_pr__nfet_01v8 w=5.33 l=0.15 ad=1.55 as=1
 Xpull_down_b series B VSS VSS sky130_fd_pr__nfet_01v8 w=5.33 l=0.15 ad=1.55 as=1.55 pd=11.24 ps=11.24
 .ends decoder_nand
 
-* inverting word-line driver, the pmos drawn as four fingers of 4 um and the nmos as two of 4 um
+* inverting word-line driver
 .subckt word_line_driver IN WL VDDR VSS
 Xpull_up WL IN VDDR VDDR sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xpull_down WL IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends word_line_driver
 
-* 2-to-4 NAND row decoder of the article's Fig. 10 on the local rail VDDR, with its four rows;
-* HIGH is the level of the cells' stored 1
+* 2-to-4 NAND row decoder of the article's Fig. 10 with its rows, HIGH at the cells' stored 1
 .subckt row_decoder A0 A1 WL0 WL1 WL2 WL3 VDDR HIGH VSS
 Xinvert0_n a0b A0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.67 l=0.15 ad=0.77 as=0.77 pd=5.92 ps=5.92
 Xinvert0_p a0b A0 VDDR VDDR sky130_fd_pr__pfet_01v8 w=5.34 l=0.15 ad=1.55 as=1.55 pd=11.26 ps=11.26
