@@ -47,7 +47,7 @@ Findings of the plan's review
      - high
      - The sense amplifier's own supply draw counted toward the ripple depth, so a decoder too weak for the row passed it. Phases set at the decoder trigger let the dip arrive after the decision at ss_hot. Corner runs carry no mismatch, so a worst-case offset sample with ripple on top was never simulated.
      - ripple_pct comes from a run with SAE held low. The decoder is timed so that the dip's minimum lands 100 ps before SAE, at SAE and 100 ps after SAE. The binding row ripple_ok_mismatch repeats the decisions in every mismatch sample.
-     - The ripple bench's decoder-only run and ripple_ok_mismatch. Neither is built. They are held by sky130:spec:ripple_depth, sky130:spec:ripple_ok and sky130:spec:ripple_ok_mismatch, and by the sg13g2 rows of the same names.
+     - The ripple bench, benches/ripple.sp with the row decoder, its rows and the local rail in benches/KIT/helpers.sp (*The ripple bench*). ripple_pct comes from its decoder-alone run with SAE held low, in which each address direction is timed on a rail of its own. The address edge of each decision run is placed from that timing and from SAE's crossing, and each decision run reads the rail's minimum and SAE again, moves the edge once by its error, and fails a phase whose minimum still lies more than 25 ps out. In `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 84be3b5, ripple_depth was 16.44, 18.63 and 16.10 % on SKY130 and 14.79, 12.39 and 16.70 % on SG13G2 at tt, ss_hot and ff_cold, ripple_ok was 1 at every corner, and ripple_ok_mismatch was 1 in all 40 samples of each kit. The fault decoder_on_clean_supply, which feeds the decoder from the clean supply, fails ripple_depth on both kits, and the project row ripple_estimate holds the dip against the driver's current through the rail's resistance at tt. tests/test_benches.py runs the deck on stand-ins: the worse direction in both orders, a wrong decision at one phase in either sign, SAE that lags a dip by 20 ps and by 30 ps, a rail whose deepest point is the latch's own draw, and SAE that never rises.
    * - DR7
      - medium
      - Forty samples leave the sample sigma and mean uncertain enough that a design at exactly the sigma limit often fails offset_3sigma. Counting only the input pair also left out the latch devices, beta mismatch and the SG13G2 dl term, which push such a design past the limit.
@@ -212,3 +212,8 @@ Findings of the project's own runs
      - The first sizes of sa_mirror, a pair of 0.42 um with a tail of 0.42 / 1.00 um, left the pair 21 mV inside saturation at ff_cold, with a gain of 1.84 at DATA and a split of 128 mV for the 100 mV input, 28 mV above the decision row's limit. The tail's current sets the load's V_SG and with it the pair's margin.
      - The tail at L 2.00 um halves the current, and the pair at 0.84 um keeps its g_m. The pair then keeps 59 mV at ff_cold, with a gain of 3.52 and a split of 163 mV on the schematic.
      - studies/mirror/table.md at commit c106990, case first_tried against committed, and the row mirror_decision at every corner.
+   * - P14
+     - medium
+     - The SAE driver of the ripple bench sits on the rippling rail, so a dip before or at SAE slows it, and an address edge placed from SAE's time without ripple put the rail's minimum 18.9 ps early at the phase of 100 ps before SAE and more than 25 ps off at the phase at SAE on the extracted SKY130 sa_latch at tt, and more than 25 ps off in 24 of the 120 placements of its 40 samples. A bench that placed the edge once and judged the decision would have judged a phase other than the one it names, and one that took the dip's timing from the decoder trigger alone, as in DR6, more so.
+     - Each decision run reads SAE's crossing and the rail's minimum, and when the minimum lies more than 25 ps from its phase it moves the edge by the error and runs once more. A minimum still more than 25 ps out fails the phase.
+     - The ripple bench in `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 84be3b5, where the largest error that stood was 24.97 ps on SKY130 and 23.53 ps on SG13G2, and tests/test_benches.py with SAE that lags a dip by 20 ps and by 30 ps and a rail whose deepest point no edge can move.
