@@ -55,25 +55,26 @@ Cpiece4 LOCAL VSS 7.37f
 .ends supply_rail
 
 * word line of a 128-cell row in four pieces of 32 cells
-* each piece's access gates are two devices of 32 fingers, one on the side that holds 0, whose channel
-* forms as the line rises, and one on the side that holds 1, whose channel does not
+* each piece's access gates are 32 devices in parallel through the kit's multiplier on the side that
+* holds 0, whose channel forms as the line rises, and 32 on the side that holds 1, whose channel does
+* not; one device of 32 fingers would give about a fifth less gate capacitance
 .subckt row WL HIGH VSS
 Rpiece1 WL wl1 {metal1_sheet * 80 / 0.16}
 Cpiece1 wl1 VSS 11.4f
-Xzero1 VSS wl1 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
-Xone1 HIGH wl1 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xzero1 VSS wl1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32
+Xone1 HIGH wl1 HIGH VSS sg13_lv_nmos w=0.3u l=0.13u m=32
 Rpiece2 wl1 wl2 {metal1_sheet * 80 / 0.16}
 Cpiece2 wl2 VSS 11.4f
-Xzero2 VSS wl2 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
-Xone2 HIGH wl2 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xzero2 VSS wl2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32
+Xone2 HIGH wl2 HIGH VSS sg13_lv_nmos w=0.3u l=0.13u m=32
 Rpiece3 wl2 wl3 {metal1_sheet * 80 / 0.16}
 Cpiece3 wl3 VSS 11.4f
-Xzero3 VSS wl3 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
-Xone3 HIGH wl3 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xzero3 VSS wl3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32
+Xone3 HIGH wl3 HIGH VSS sg13_lv_nmos w=0.3u l=0.13u m=32
 Rpiece4 wl3 wl4 {metal1_sheet * 80 / 0.16}
 Cpiece4 wl4 VSS 11.4f
-Xzero4 VSS wl4 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
-Xone4 HIGH wl4 HIGH VSS sg13_lv_nmos w=9.6u l=0.13u ng=32
+Xzero4 VSS wl4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u m=32
+Xone4 HIGH wl4 HIGH VSS sg13_lv_nmos w=0.3u l=0.13u m=32
 .ends row
 
 * two-input NAND, nmos in series
