@@ -47,7 +47,7 @@ Findings of the plan's review
      - high
      - The sense amplifier's own supply draw counted toward the ripple depth, so a decoder too weak for the row passed it. Phases set at the decoder trigger let the dip arrive after the decision at ss_hot. Corner runs carry no mismatch, so a worst-case offset sample with ripple on top was never simulated.
      - ripple_pct comes from a run with SAE held low. The decoder is timed so that the dip's minimum lands 100 ps before SAE, at SAE and 100 ps after SAE. The binding row ripple_ok_mismatch repeats the decisions in every mismatch sample.
-     - The ripple bench, benches/ripple.sp with the row decoder, its rows and the local rail in benches/KIT/helpers.sp (*The ripple bench*). ripple_pct comes from its decoder-alone run with SAE held low, in which each address direction is timed on a rail of its own. The address edge of each decision run is placed from that timing and from SAE's crossing, and each decision run reads the rail's minimum and SAE again, moves the edge once by its error, and fails a phase whose minimum still lies more than 25 ps out. In `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 84be3b5, ripple_depth was 16.44, 18.63 and 16.10 % on SKY130 and 14.79, 12.39 and 16.70 % on SG13G2 at tt, ss_hot and ff_cold, ripple_ok was 1 at every corner, and ripple_ok_mismatch was 1 in all 40 samples of each kit. The fault decoder_on_clean_supply, which feeds the decoder from the clean supply, fails ripple_depth on both kits, and the project row ripple_estimate holds the dip against the driver's current through the rail's resistance at tt. tests/test_benches.py runs the deck on stand-ins: the worse direction in both orders, a wrong decision at one phase in either sign, SAE that lags a dip by 20 ps and by 30 ps, a rail whose deepest point is the latch's own draw, and SAE that never rises.
+     - The ripple bench, benches/ripple.sp with the row decoder, its rows and the local rail in benches/KIT/helpers.sp (*The ripple bench*). ripple_pct comes from its decoder-alone run with SAE held low, in which each address direction is timed on a rail of its own. The address edge of each decision run is placed from that timing and from SAE's crossing, and each decision run reads the rail's minimum and SAE again, moves the edge once by its error, and fails a phase whose minimum still lies more than 25 ps out. In `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 096a3b7, ripple_depth was 16.44, 18.63 and 16.10 % on SKY130 and 14.87, 12.47 and 16.79 % on SG13G2 at tt, ss_hot and ff_cold, ripple_ok was 1 at every corner, and ripple_ok_mismatch was 1 in all 40 samples of each kit. The fault decoder_on_clean_supply, which feeds the decoder from the clean supply, fails ripple_depth on both kits, and the project row ripple_estimate holds the dip against the driver's current through the rail's resistance at tt. tests/test_benches.py runs the deck on stand-ins: the worse direction in both orders, a wrong decision at one phase in either sign, SAE that lags a dip by 20 ps and by 30 ps, a rail whose deepest point is the latch's own draw, and SAE that never rises.
    * - DR7
      - medium
      - Forty samples leave the sample sigma and mean uncertain enough that a design at exactly the sigma limit often fails offset_3sigma. Counting only the input pair also left out the latch devices, beta mismatch and the SG13G2 dl term, which push such a design past the limit.
@@ -216,4 +216,9 @@ Findings of the project's own runs
      - medium
      - The SAE driver of the ripple bench sits on the rippling rail, so a dip before or at SAE slows it, and an address edge placed from SAE's time without ripple put the rail's minimum 18.9 ps early at the phase of 100 ps before SAE and more than 25 ps off at the phase at SAE on the extracted SKY130 sa_latch at tt, and more than 25 ps off in 24 of the 120 placements of its 40 samples. A bench that placed the edge once and judged the decision would have judged a phase other than the one it names, and one that took the dip's timing from the decoder trigger alone, as in DR6, more so.
      - Each decision run reads SAE's crossing and the rail's minimum, and when the minimum lies more than 25 ps from its phase it moves the edge by the error and runs once more. A minimum still more than 25 ps out fails the phase.
-     - The ripple bench in `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 84be3b5, where the largest error that stood was 24.97 ps on SKY130 and 23.53 ps on SG13G2, and tests/test_benches.py with SAE that lags a dip by 20 ps and by 30 ps and a rail whose deepest point no edge can move.
+     - The ripple bench in `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 096a3b7, where the largest error that stood was 24.97 ps on SKY130 and 24.91 ps on SG13G2, and tests/test_benches.py with SAE that lags a dip by 20 ps and by 30 ps and a rail whose deepest point no edge can move.
+   * - P15
+     - medium
+     - The first SG13G2 rows of the ripple bench lumped the access gates of 32 cells into one sg13_lv_nmos of 32 fingers. The kit's model gives that device 15.9 fF with the gate at VDD against 19.5 fF for 32 single devices of 0.30 um, so each row carried about a fifth less gate load than its cells, while on SKY130 a device of 32 fingers agrees with 32 devices within 0.2 %. ripple_pct on SG13G2 was 14.79, 12.39 and 16.70 % at tt, ss_hot and ff_cold with the fingers in .ci/run on a clean clone of commit 84be3b5. This was found by the test written to hold the lumping.
+     - The SG13G2 rows take 32 devices in parallel through the kit's multiplier m, which the kit's subcircuit passes to the model.
+     - tests/test_ripple.py, each lumped side of both kits against 32 single devices within 1 % and the SG13G2 device of 32 fingers more than 10 % under them, and the SG13G2 ripple rows at commit 096a3b7.

@@ -177,3 +177,11 @@ def test_a_device_of_32_fingers_is_no_lumped_row_piece_on_sg13g2(tmp_path, compi
     log = ripple.simulate("\n".join(lines) + "\n", tmp_path, "fingers", init=ripple.spice_init())
     found = figures(log.read_text())
     assert found["fingers_ff"] < 0.9 * found["many_ff"]
+
+
+def test_a_start_up_folder_without_its_file_fails(tmp_path, capsys, monkeypatch):
+    (tmp_path / "init").mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "init"))
+    folder = run_folder(tmp_path, "sg13g2", sg13g2_header())
+    assert ripple.main(["--run", str(folder), "--vdd", "1.2"]) == 1
+    assert "ripple_estimate_ok" not in capsys.readouterr().out

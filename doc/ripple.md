@@ -2,7 +2,7 @@
 
 The users place the sense amplifier right beside decoder and word-line-driver logic, which shares its supply. The ripple bench puts sa_latch on a local VDD rail together with a transistor-level row decoder and its rows, lets the decoder switch, and judges the decisions of sa_latch at a 50 mV input while the rail dips. It runs on the extracted sa_latch of both kits. The deck is benches/ripple.sp, the same on both kits, and the decoder, the rows and the rail are in benches/KIT/helpers.sp.
 
-The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 84be3b5.
+The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 096a3b7.
 
 ## Rows
 
@@ -27,7 +27,7 @@ The deck holds two groups, one for each input sign. In each group the sense ampl
 | sense amplifier | sa_latch | the local rail | the extracted cell |
 | output loads | fo4_load | clean | four inverters on each output |
 
-Both address bits of a group switch together, so one word line rises and another falls at each edge. From 00 to 11 the NAND gate of row 3 falls and its driver pulls WL3 up from the rail, and from 11 to 00 the driver of row 0 does. Each access gate of a row whose cell holds 0 forms a channel as the word line rises, and the gate on the side that holds 1 does not, because its source and drain lie at VDD. Each piece of a row therefore carries one device of 32 fingers with its source and drain at VSS and one with them at the cells' stored 1, on the clean supply. A lumped device of 32 fingers gave the gate capacitance of 32 single devices within 0.1 % in an AC run at tt on SKY130.
+Both address bits of a group switch together, so one word line rises and another falls at each edge. From 00 to 11 the NAND gate of row 3 falls and its driver pulls WL3 up from the rail, and from 11 to 00 the driver of row 0 does. Each access gate of a row whose cell holds 0 forms a channel as the word line rises, and the gate on the side that holds 1 does not, because its source and drain lie at VDD. Each piece of a row therefore carries the access gates of its 32 cells lumped on each side, with source and drain at VSS on the side that holds 0 and at the cells' stored 1, on the clean supply, on the other. On SKY130 each side is one device of 32 fingers. On SG13G2 a device of 32 fingers of 0.30 um gave 15.9 fF against 19.5 fF for 32 single devices with the gate at VDD, so each side is 32 devices in parallel through the kit's multiplier m. tests/test_ripple.py holds each lumped side of both kits to 32 single devices within 1 % in an AC run at tt, with the gate at VDD on the side that holds 0 and at half VDD on the other.
 
 ## Values
 
@@ -42,7 +42,7 @@ The bitcell of each kit is not drawn yet. The rows take the access device of the
 | rail capacitance a piece | 18.6 fF, which is 9.39 fF of wire at 25.78 aF/um2 and 40.57 aF/um and 9.22 fF of n-well under 32 cells at 2.4 um2 a cell and 120 aF/um2 | 7.37 fF of wire at 35.015 aF/um2 and 39.585 aF/um | the area and fringe constants of the kit's Magic extraction, and no n-well on SG13G2, whose extraction and models give no n-well capacitance |
 | word line | met1, 100 um by 0.14 um a piece, the kit's res_generic_m1 | Metal1, 80 um by 0.16 um a piece, at the sheet resistance of the rail | the least width of the metal, strapped along the row |
 | word-line capacitance a piece | 17.3 fF of area and fringe with 44 aF/um to each neighbouring line | 11.4 fF of area and fringe with 28.7 aF/um to each neighbouring line | the kit's Magic extraction constants, with the neighbours taken as still |
-| access gates a piece | two nfet_01v8 of 32 fingers, 13.44 / 0.15 um | two sg13_lv_nmos of 32 fingers, 9.6 / 0.13 um | 32 cells of 0.42 / 0.15 and 0.30 / 0.13 um access devices |
+| access gates a piece | two nfet_01v8 of 32 fingers, 13.44 / 0.15 um | two sg13_lv_nmos of 0.30 / 0.13 um with m = 32 | 32 cells of 0.42 / 0.15 and 0.30 / 0.13 um access devices |
 | input inverters | n 2.67, p 5.34 / 0.15 um | n 1.7, p 3.4 / 0.13 um | the schematic study on SKY130, and the same ratios on SG13G2 |
 | NAND gates | n 5.33 in series, p 5.33 / 0.15 um | n 3.4 in series, p 3.4 / 0.13 um | as above |
 | word-line drivers | p 16 in four fingers, n 8 in two / 0.15 um | p 10 in four fingers, n 5 in two / 0.13 um | the schematic study on SKY130, and on SG13G2 a driver of the same ratio whose current through the rail dips it by more than 10 % at ss_hot |
@@ -67,13 +67,13 @@ decision_ok is 1 only when all six decisions are right and every minimum lies wi
 | SKY130 | tt | 16.44 | 11.02 | 16.44 | 14.34 | 317.5 | 1 |
 | SKY130 | ss_hot | 18.63 | 12.50 | 18.63 | 16.14 | 447.5 | 1 |
 | SKY130 | ff_cold | 16.10 | 10.16 | 16.10 | 14.33 | 227.5 | 1 |
-| SG13G2 | tt | 14.79 | 10.24 | 14.79 | 12.93 | 322.5 | 1 |
-| SG13G2 | ss_hot | 12.39 | 8.60 | 12.39 | 10.88 | 497.5 | 1 |
-| SG13G2 | ff_cold | 16.70 | 11.65 | 16.70 | 14.60 | 222.5 | 1 |
+| SG13G2 | tt | 14.87 | 10.51 | 14.87 | 13.03 | 322.5 | 1 |
+| SG13G2 | ss_hot | 12.47 | 8.85 | 12.47 | 10.97 | 497.5 | 1 |
+| SG13G2 | ff_cold | 16.79 | 11.96 | 16.79 | 14.72 | 222.5 | 1 |
 
-In the 40 mismatch samples at tt, ripple_pct lay between 16.31 % and 16.71 % on SKY130 and between 14.37 % and 15.24 % on SG13G2, and every sample decided right at every phase. The edge was moved once in 24 of the 120 placements on SKY130 and in 3 of 120 on SG13G2, and the largest placement error that stood was 24.97 ps on SKY130 and 23.53 ps on SG13G2, within the window of 25 ps.
+In the 40 mismatch samples at tt, ripple_pct lay between 16.31 % and 16.71 % on SKY130 and between 14.43 % and 15.32 % on SG13G2, and every sample decided right at every phase. The edge was moved once in 24 of the 120 placements on SKY130 and in 3 of 120 on SG13G2, and the largest placement error that stood was 24.97 ps on SKY130 and 24.91 ps on SG13G2, within the window of 25 ps.
 
-The rise from 00 to 11 is the worse direction at every corner of both kits. Its peak-to-peak swing holds 1.5 % to 2.5 % of VDD above VDD, which the rail reaches 90 ps to 210 ps after the address edge's start and 130 ps to 300 ps before the dip's minimum, while the address bits rise at the decoder's inputs. The address bits come from the clean supply and drive the gates of PMOS devices whose sources and n-wells lie on the rail, and their coupling is taken to lift the rail. No run separated that coupling from the other currents on the rail. The dip below VDD alone is given beside the peak-to-peak figure.
+The rise from 00 to 11 is the worse direction at every corner of both kits. Its peak-to-peak swing holds 1.5 % to 2.5 % of VDD above VDD, which the rail reaches 85 ps to 210 ps after the address edge's start and 130 ps to 300 ps before the dip's minimum, while the address bits rise at the decoder's inputs. The address bits come from the clean supply and drive the gates of PMOS devices whose sources and n-wells lie on the rail, and their coupling is taken to lift the rail. No run separated that coupling from the other currents on the rail. The dip below VDD alone is given beside the peak-to-peak figure.
 
 ## Hand estimate
 
@@ -84,9 +84,9 @@ The dip is the word-line driver's current through the rail's resistance, because
 | SKY130 | tt | 114.7 | 2.051 | 13.07 | 16.44 | 0.795 |
 | SKY130 | ss_hot | 187.3 | 1.349 | 15.59 | 18.63 | 0.837 |
 | SKY130 | ff_cold | 72.33 | 3.131 | 11.44 | 16.10 | 0.711 |
-| SG13G2 | tt | 102.3 | 1.424 | 12.13 | 14.79 | 0.820 |
-| SG13G2 | ss_hot | 130 | 0.842 | 10.14 | 12.39 | 0.818 |
-| SG13G2 | ff_cold | 78.06 | 2.392 | 14.15 | 16.70 | 0.847 |
+| SG13G2 | tt | 102.3 | 1.424 | 12.13 | 14.87 | 0.816 |
+| SG13G2 | ss_hot | 130 | 0.842 | 10.14 | 12.47 | 0.813 |
+| SG13G2 | ff_cold | 78.06 | 2.392 | 14.15 | 16.79 | 0.843 |
 
 The estimate leaves out the swing above VDD and the current of the NAND gates and input inverters on the same rail, and lies under the bench at every corner.
 
