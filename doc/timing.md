@@ -21,6 +21,7 @@ CI must end within 60 minutes on a machine with 2 cores. The whole of .ci/run is
 | b7c947f | the same, with the command benches' inputs read in one place and three more tests | 19 min 45 s | 418 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 7 of 7 and 5 of 5, the estimates within their band |
 | 84be3b5 | the same, with the ripple bench and its estimate at three corners and 40 samples on both kits, the planted fault decoder_on_clean_supply on both kits, and the tests of the ripple deck and the estimate | 29 min 36 s | 415 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band |
 | 096a3b7 | the same, with the SG13G2 rows of the ripple bench lumping 32 access gates through the kit's multiplier, and the tests of the lumped rows | 33 min 37 s | 418 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band |
+| 079a5c6 | the same, with the docs of the ripple bench and a test of the estimate's start-up folder | 37 min 25 s | 417 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band, spec/values.csv of both kits equal to that at 096a3b7 |
 
 The run makes the Python environment, runs the unit tests, renders the schematics, draws the layouts of both kits (the four SKY130 layouts only, before commit fdad809) and runs `signoff run` on both kits, faults included. At commit 464c8f3 that is three planted faults on SKY130, and at commit 3001b18 four. At commit e1ecf6c the offset bench adds 40 mismatch samples of 16 trials at tt on the extracted sa_latch, and the spec check took 132 s of the run on two cores, and 137 s at commit 7f1cf80. At commit e3a355b the spec check took 191 s with the offset estimate, and the faults check 222 s, most of it the 40 samples of latch_w_half. At commit fdad809 the SG13G2 run adds its own spec check, 240 s on two cores, and its faults check, 440 s, where its latch_w_half simulates 40 offset samples, while the SKY130 spec and faults checks took 185 s and 232 s. The run at 464c8f3 took less time than the one at beecd6c although its energy bench simulates one more cycle. How much of the difference between those two runs lies in setting up the Python environment, which fetches packages from PyPI, was not measured. The lock check is not applicable in a clone that has no ../shared/lock beside it, and signoff reports the lock check as not applicable with that reason.
 
@@ -29,3 +30,5 @@ The run at a48e7e9 was started together with a run of commit c86945f on a clean 
 The run at 84be3b5 ran on cores 0 and 1, while unit tests of the ripple bench ran on cores 4 to 7 for 16 s in its first minutes. Its SKY130 spec and faults checks took 389 s and 305 s, and its SG13G2 ones 545 s and 500 s. The ripple bench's own share was read from its run folders, as the time from each run's deck being written to its log and post log being complete. The 43 runs of the SKY130 bench, three corners and 40 samples with the estimate at the corners, took 292 s and the three runs of its fault 45 s, about 2.8 min on two cores. On SG13G2 they took 439 s and 51 s, about 4.1 min on two cores. Both lie within the plan's allotment of 5 minutes a kit for the ripple bench. The rest of the growth of those checks over b7c947f, about 0.6 min on SKY130 and 2.2 min on SG13G2, lies within the spread between runs on this machine that the earlier rows show.
 
 The run at 096a3b7 ran on cores 0 and 1, while unit tests of the ripple estimate ran on cores 2 to 7 for 25 s in its first minutes. Its SKY130 spec and faults checks took 421 s and 323 s, and its SG13G2 ones 609 s and 606 s. The 43 runs of the SKY130 ripple bench took 311 s and the three runs of its fault 37 s, about 2.9 min on two cores, and on SG13G2 497 s and 62 s, about 4.7 min on two cores, within the plan's allotment of 5 minutes a kit. The SG13G2 faults check has no more ripple work than at 84be3b5 and took 106 s longer, and the SKY130 checks 50 s longer with the same benches, so the machine ran slower during this run. How much of the SG13G2 ripple bench's 69 s over 84be3b5 the 32 devices in place of one take, and how much the slower machine, was not measured apart.
+
+The run at 079a5c6 ran alone on cores 0 and 1, with nothing else started on the machine but reads of its log. It has the benches and faults of 096a3b7, and its SKY130 spec and faults checks took 445 s and 368 s, and its SG13G2 ones 677 s and 694 s, against 421 s, 323 s, 609 s and 606 s there, so the spread between runs of the same benches on this machine reaches about 4 minutes.
