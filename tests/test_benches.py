@@ -280,15 +280,13 @@ def test_ripple_places_the_dip_at_each_phase_and_decides_right(tmp_path):
     assert figure(log, "decision_ok") == 1
 
 
-@pytest.mark.parametrize("gain, wrong_side", [(1.0, 3), (-1.0, 5)])
-def test_ripple_with_one_wrong_decision_fails(tmp_path, gain, wrong_side):
+@pytest.mark.parametrize("gain, right_at_sae", [(1.0, (0, 1)), (-1.0, (1, 0))])
+def test_ripple_with_one_wrong_decision_fails(tmp_path, gain, right_at_sae):
     # a droop of about 0.19 V at SAE moves the stand-in's offset by gain times it, past the 50 mV input of
     # one sign, and only the dip that lands at SAE reaches the decision
     log = run_deck(tmp_path, "ripple", droop_gain=gain)
-    found = phases(log)
-    assert found[0][wrong_side - 1] == 0
-    assert found[0][7 - wrong_side] == 1
-    assert all(found[phase][2] == 1 and found[phase][4] == 1 for phase in (-100, 100))
+    right = {phase: (values[2], values[4]) for phase, values in phases(log).items()}
+    assert right == {-100: (1, 1), 0: right_at_sae, 100: (1, 1)}
     assert figure(log, "decision_ok") == 0
 
 

@@ -143,40 +143,45 @@ def test_a_mismatch_sample_takes_no_estimate(tmp_path, capsys, monkeypatch):
     assert not (folder / "estimate").exists()
 
 
+def gate_ff(tmp_path, header, gate, level, groups):
+    """The gate capacitance in fF of each group of devices, each a list of device cards whose gates
+    share one AC source at gate and whose sources and drains lie at level."""
+    lines = ["gate capacitance", *header, f"Vlevel level 0 {level}"]
+    for name, cards in groups.items():
+        lines += [f"V{name}{index} {name}{index} 0 dc {gate} ac 1" for index in range(len(cards))]
+        lines += [f"X{name}{index} level {name}{index} level 0 {card}" for index, card in enumerate(cards)]
+    lines += [".control", "ac lin 1 1meg 1meg"]
+    for name, cards in groups.items():
+        total = " + ".join(f"i(v{name}{index})" for index in range(len(cards)))
+        lines.append(f"let {name}_ff = -imag({total}) / (2 * pi * 1e6) * 1e15")
+    lines += ["print " + " ".join(f"{name}_ff" for name in groups), ".endc", ".end"]
+    log = ripple.simulate("\n".join(lines) + "\n", tmp_path, "gates", init=ripple.spice_init())
+    found = figures(log.read_text())
+    return {name: found[f"{name}_ff"] for name in groups}
+
+
 @pytest.mark.parametrize("kit, lumped, single, supply", [
     ("sky130", "sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32", "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", 1.8),
     ("sg13g2", "sg13_lv_nmos w=0.3u l=0.13u m=32", "sg13_lv_nmos w=0.3u l=0.13u", 1.2)])
 @pytest.mark.parametrize("side", ["zero", "one"])
 def test_a_lumped_row_piece_gives_the_gate_capacitance_of_its_cells(tmp_path, compiled_models, kit, lumped, single, supply,
                                                                    side):
-    # the rows of the helpers lump the access gates of 32 cells into one device, which an AC run compares
-    # with 32 single devices: on the side that holds 0 with the gate at VDD and the source and drain at
-    # VSS, and on the side that holds 1 with the gate at half VDD and the source and drain at VDD
+    # the rows of the helpers lump the access gates of 32 cells into one device, which is compared with
+    # 32 single devices: on the side that holds 0 with the gate at VDD and the source and drain at VSS,
+    # and on the side that holds 1 with the gate at half VDD and the source and drain at VDD
     gate, level = (supply, 0) if side == "zero" else (supply / 2, supply)
     header = sky130_header() if kit == "sky130" else sg13g2_header()
-    lines = ["lumped access gates", *header, f"Vlevel level 0 {level}",
-             f"Vlumped lumped 0 dc {gate} ac 1", f"Xlumped level lumped level 0 {lumped}"]
-    lines += [f"Vcell{index} cell{index} 0 dc {gate} ac 1" for index in range(32)]
-    lines += [f"Xcell{index} level cell{index} level 0 {single}" for index in range(32)]
-    total = " + ".join(f"i(vcell{index})" for index in range(32))
-    lines += [".control", "ac lin 1 1meg 1meg", "let lumped_ff = -imag(i(vlumped)) / (2 * pi * 1e6) * 1e15",
-              f"let cells_ff = -imag({total}) / (2 * pi * 1e6) * 1e15", "print lumped_ff cells_ff", ".endc", ".end"]
-    log = ripple.simulate("\n".join(lines) + "\n", tmp_path, "lumped", init=ripple.spice_init())
-    found = figures(log.read_text())
-    assert found["cells_ff"] > 1
-    assert found["lumped_ff"] == pytest.approx(found["cells_ff"], rel=0.01)
+    found = gate_ff(tmp_path, header, gate, level, {"lumped": [lumped], "cells": [single] * 32})
+    assert found["cells"] > 1
+    assert found["lumped"] == pytest.approx(found["cells"], rel=0.01)
 
 
 def test_a_device_of_32_fingers_is_no_lumped_row_piece_on_sg13g2(tmp_path, compiled_models):
     # the kit's model of 32 fingers of 0.30 um gives about a fifth less gate capacitance than 32 devices,
     # which is why the SG13G2 rows take the kit's multiplier and not fingers
-    lines = ["fingers", *sg13g2_header(), "Vfingers fingers 0 dc 1.2 ac 1", "Xfingers 0 fingers 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=32",
-             "Vmany many 0 dc 1.2 ac 1", "Xmany 0 many 0 0 sg13_lv_nmos w=0.3u l=0.13u m=32",
-             ".control", "ac lin 1 1meg 1meg", "let fingers_ff = -imag(i(vfingers)) / (2 * pi * 1e6) * 1e15",
-             "let many_ff = -imag(i(vmany)) / (2 * pi * 1e6) * 1e15", "print fingers_ff many_ff", ".endc", ".end"]
-    log = ripple.simulate("\n".join(lines) + "\n", tmp_path, "fingers", init=ripple.spice_init())
-    found = figures(log.read_text())
-    assert found["fingers_ff"] < 0.9 * found["many_ff"]
+    found = gate_ff(tmp_path, sg13g2_header(), 1.2, 0, {"fingers": ["sg13_lv_nmos w=9.6u l=0.13u ng=32"],
+                                                         "many": ["sg13_lv_nmos w=0.3u l=0.13u m=32"]})
+    assert found["fingers"] < 0.9 * found["many"]
 
 
 def test_a_start_up_folder_without_its_file_fails(tmp_path, capsys, monkeypatch):

@@ -19,9 +19,10 @@ Bsupply VDDD VSS I = i(Vsense) + 50u * u(v(IN) - v(VDDD) / 2)
 Rload IN VSS 1e9
 .ends fo4_load
 
-* while SAE is low the decision follows u(v(BL) - v(BLB) - offset - droop_gain * droop + memory * previous / (VDD / 2)),
-* where droop is how far the VDD pin lies below vdd, and while SAE is high it holds, as in an isolated latch. previous is the input held at the last sense, 0 before
-* the first, so that after a full-range input the latch favours that input's sign by memory.
+* while SAE is low the decision follows u(v(BL) - v(BLB) - offset - droop_gain * droop + memory * previous
+* / (VDD / 2)), where droop is how far the VDD pin lies below vdd, and while SAE is high it holds, as in an
+* isolated latch. previous is the input held at the last sense, 0 before the first, so that after a
+* full-range input the latch favours that input's sign by memory.
 * While SAE lies above half VDD, DOUT rises through r_dout or DOUTB through r_doutb, and the latch
 * draws i_dout or i_doutb from VDD. With pre_n_reset at 1 both outputs are also held low while PRE_N
 * is low, as in a latch whose precharge overpowers the enabled latch.
