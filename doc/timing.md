@@ -22,6 +22,7 @@ CI must end within 60 minutes on a machine with 2 cores. The whole of .ci/run is
 | 84be3b5 | the same, with the ripple bench and its estimate at three corners and 40 samples on both kits, the planted fault decoder_on_clean_supply on both kits, and the tests of the ripple deck and the estimate | 29 min 36 s | 415 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band |
 | 096a3b7 | the same, with the SG13G2 rows of the ripple bench lumping 32 access gates through the kit's multiplier, and the tests of the lumped rows | 33 min 37 s | 418 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band |
 | 079a5c6 | the same, with the docs of the ripple bench and a test of the estimate's start-up folder | 37 min 25 s | 417 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band, spec/values.csv of both kits equal to that at 096a3b7 |
+| 4262037 | the same, with the tests of the lumped rows on one deck builder and the ripple_estimate rows moved above a comment of the energy estimate | 36 min 46 s | 410 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 8 of 8 and 6 of 6, the estimates within their band, spec/values.csv of both kits equal to that at 096a3b7 |
 
 The run makes the Python environment, runs the unit tests, renders the schematics, draws the layouts of both kits (the four SKY130 layouts only, before commit fdad809) and runs `signoff run` on both kits, faults included. At commit 464c8f3 that is three planted faults on SKY130, and at commit 3001b18 four. At commit e1ecf6c the offset bench adds 40 mismatch samples of 16 trials at tt on the extracted sa_latch, and the spec check took 132 s of the run on two cores, and 137 s at commit 7f1cf80. At commit e3a355b the spec check took 191 s with the offset estimate, and the faults check 222 s, most of it the 40 samples of latch_w_half. At commit fdad809 the SG13G2 run adds its own spec check, 240 s on two cores, and its faults check, 440 s, where its latch_w_half simulates 40 offset samples, while the SKY130 spec and faults checks took 185 s and 232 s. The run at 464c8f3 took less time than the one at beecd6c although its energy bench simulates one more cycle. How much of the difference between those two runs lies in setting up the Python environment, which fetches packages from PyPI, was not measured. The lock check is not applicable in a clone that has no ../shared/lock beside it, and signoff reports the lock check as not applicable with that reason.
 
