@@ -59,3 +59,12 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device }} w={{ wid
 {% endfor %}
 {{ dummies(name ~ "_dummy_right", size, device, source, bulk, tie) -}}
 {% endmacro %}
+
+{% macro bitcell(suffix, size, nmos, pmos, line, line_bar, word, node, node_bar, supply, ground) %}
+{{ mos("access_a" ~ suffix, line, word, node, ground, nmos, size.access) }}
+{{ mos("access_b" ~ suffix, line_bar, word, node_bar, ground, nmos, size.access) }}
+{{ mos("pull_down_a" ~ suffix, node, node_bar, ground, ground, nmos, size.pull_down, share="s") }}
+{{ mos("pull_down_b" ~ suffix, node_bar, node, ground, ground, nmos, size.pull_down, share="s") }}
+{{ mos("pull_up_a" ~ suffix, node, node_bar, supply, supply, pmos, size.pull_up, share="s") }}
+{{ mos("pull_up_b" ~ suffix, node_bar, node, supply, supply, pmos, size.pull_up, share="s") }}
+{% endmacro %}
