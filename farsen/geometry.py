@@ -41,10 +41,12 @@ class Label:
 
 @dataclass
 class Instance:
+    """A cell placed in another, mirrored about the x axis first when flip is set, and then moved."""
     name: str
     layout: "Layout"
     dx: float = 0.0
     dy: float = 0.0
+    flip: bool = False
 
 
 @dataclass
@@ -53,6 +55,9 @@ class Layout:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    columns: dict = field(default_factory=dict)
+    half_width: float = 0.0
+    rails: dict = field(default_factory=dict)
 
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)
@@ -62,17 +67,27 @@ class Layout:
     def label(self, text, layer, x0, y0, x1, y1, port=True):
         self.labels.append(Label(text, layer, x0, y0, x1, y1, port))
 
-    def place(self, name, layout, dx=0.0, dy=0.0):
-        self.instances.append(Instance(name, layout, dx, dy))
+    def place(self, name, layout, dx=0.0, dy=0.0, flip=False):
+        self.instances.append(Instance(name, layout, dx, dy, flip))
 
     def flat(self, dx=0.0, dy=0.0, top=True):
         """Rectangles and labels of this cell and every instance, moved into the top cell."""
         rects = [r.moved(dx, dy) for r in self.rects]
         labels = [l.moved(dx, dy) for l in self.labels] if top else []
         for instance in self.instances:
-            inner_rects, _ = instance.layout.flat(dx + instance.dx, dy + instance.dy, top=False)
-            rects.extend(inner_rects)
+            inner_rects, _ = instance.layout.flat(top=False)
+            if instance.flip:
+                inner_rects = [Rect(r.layer, r.x0, -r.y1, r.x1, -r.y0) for r in inner_rects]
+            rects.extend(r.moved(dx + instance.dx, dy + instance.dy) for r in inner_rects)
         return rects, labels
+
+    def parts(self):
+        """This cell's own shapes as a cell, and each distinct cell placed in it, each once."""
+        found = [Layout(self.name, self.rects)]
+        for instance in self.instances:
+            if not any(instance.layout is part for part in found):
+                found.append(instance.layout)
+        return found
 
     def bbox(self):
         rects, labels = self.flat()

@@ -149,9 +149,15 @@ def rings(kit, rects):
 
 
 def check(kit, layout):
-    """The rings of a drawn cell, when every side carries contacts at the kit's pitch along its whole run."""
-    rects, _ = layout.flat()
-    found = rings(kit, rects)
+    """The rings of a drawn cell, when every side carries contacts at the kit's pitch along its whole run.
+
+    A cell built of placed cells is checked cell by cell, because neighbours placed by mirroring share
+    one ring side, which the merged shapes of the top would show as no ring of one width.
+    """
+    found = []
+    for part in layout.parts():
+        rects, _ = part.flat()
+        found += rings(kit, rects)
     short = []
     for ring in found:
         for s in ring.sides:

@@ -1,5 +1,6 @@
 from farsen import design
 from farsen.blocks.floorplan import Region, Row, build
+from farsen.geometry import Layout
 from farsen.primitives.diffpair import diffpair
 from farsen.primitives.mirror import mirror
 from farsen.primitives.mos import Island, mirrored, mos_row
@@ -98,6 +99,73 @@ def sa_latch(kit):
                  pairs={"q": "qb", "q~far": "qb~far", "DOUT": "DOUTB", "BL": "BLB"}, track_space=None,
                  links=[("q", "q~far")])
 
+def cell_layout(kit, name, ports, word="WL"):
+    """The 6T cell: access devices beside the pull-down pair, the pull-up pair above, with the
+    bitlines and the supplies in metal2 columns through the cell, so that mirrored cells join them."""
+    s = design.load(kit, "bitcell")
+    access, down, up = s.access, s.pull_down, s.pull_up
+
+    def access_device(line, node):
+        return mos_row(kit, type="n", w=access.w, l=access.l, fingers=1, d=node, g=word, s=line)
+
+    n_row = Row(islands=[
+        access_device("BL", "q"),
+        Island("n", down.w, down.l, ["q", "VSS", "qb"], ["qb", "q"]),
+        mirrored(access_device("BLB", "qb")),
+    ])
+    p_row = Row(islands=[Island("p", up.w, up.l, ["q", "VDD", "qb"], ["qb", "q"])])
+    return build(kit, name, [Region("n", [n_row]), Region("p", [p_row])], ports,
+                 pairs={"q": "qb", "BL": "BLB"}, through=("BL", "BLB", "VDD", "VSS"))
+
+
+def bitcell(kit):
+    return cell_layout(kit, "bitcell", ["BL", "BLB", "WL", "VDD", "VSS"])
+
+
+def column16(kit):
+    """16 cells stacked by mirroring, so that neighbours share a supply rail, cell 0 at the bottom next
+    to the sense amplifier, and the precharge group above cell 15."""
+    size = design.load(kit, "column16").precharge
+    cell = cell_layout(kit, "bitcell", ["BL", "BLB", "WL", "VDD", "VSS"])
+    x0, y0, x1, y1 = cell.bbox()
+    # neighbours share one ring and one rail, so the pitch runs from rail centre to rail centre
+    low, high = cell.rails["VSS"], cell.rails["VDD"]
+    pitch = high - low
+    layout = Layout("column16")
+
+    for index in range(16):
+        base = index * pitch
+        flip = bool(index % 2)
+        dy = kit.snap(base + high if flip else base - low)
+        layout.place(f"cell{index}", cell, 0.0, dy, flip)
+        for label in cell.labels:
+            y0_label, y1_label = (dy - label.y1, dy - label.y0) if flip else (dy + label.y0, dy + label.y1)
+            if label.text == "WL":
+                layout.label(f"WL{index}", label.layer, label.x0, kit.snap(y0_label), label.x1, kit.snap(y1_label))
+            elif index == 0:
+                layout.label(label.text, label.layer, label.x0, kit.snap(y0_label), label.x1, kit.snap(y1_label))
+
+    # precharge group, its n-well clear of the top cell's substrate ring
+    shared = ("BL", "BLB", "VDD")
+    group = build(kit, "column16_precharge",
+                  [Region("p", [Row(precharge(kit, w=size.w, l=size.l, line="BL", line_b="BLB", gate="PRE_N",
+                                              supply="VDD"))])],
+                  ["BL", "BLB", "PRE_N", "VDD"], pairs={"BL": "BLB"}, through=shared,
+                  fixed={net: cell.columns[net] for net in shared}, half_width=cell.half_width)
+    top = kit.snap(16 * pitch + low - y0)
+    bottom = kit.snap(top + kit.rule("ptap_well_space"))
+    dy = kit.snap(bottom - group.bbox()[1])
+    layout.place("precharge", group, 0.0, dy)
+    layout.labels += [l.moved(0, dy) for l in group.labels if l.text == "PRE_N"]
+
+    # metal2 of the shared columns across the gap
+    for net in shared:
+        for x in cell.columns[net]:
+            line = next(q for q in cell.rects if q.layer == "metal2" and q.x0 < x < q.x1 and q.y0 == y0)
+            layout.add("metal2", line.x0, kit.snap(top - 0.1), line.x1, kit.snap(bottom + 0.1))
+    return layout
+
+
 CELLS = {"prim_diffpair": prim_diffpair, "prim_xcpair": prim_xcpair,
          "prim_precharge": prim_precharge, "prim_mirror": prim_mirror,
-         "sa_latch": sa_latch, "sa_mirror": sa_mirror}
+         "sa_latch": sa_latch, "sa_mirror": sa_mirror, "bitcell": bitcell, "column16": column16}

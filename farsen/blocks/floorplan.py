@@ -79,11 +79,12 @@ def place_row(kit, r, row, ring_up=None, ring_down=None):
     return placed
 
 
-def columns(kit, r, placed_rows, pairs, left, right):
-    """Metal2 column slots of each net that spans more than one row side, as a list of x.
+def columns(kit, r, placed_rows, pairs, left, right, through=(), fixed=None):
+    """Metal2 column slots of each net that spans more than one row side, or runs through, as a list of x.
 
     A mirror pair takes mirror slots. Any other net takes the middle slot if it is free, and
-    otherwise two mirror slots, so that the floor plan stays symmetric.
+    otherwise two mirror slots, so that the floor plan stays symmetric. fixed gives some nets their
+    slots, so that a column lines up with the cell it abuts.
     """
     groups = {}
     for p in placed_rows:
@@ -91,12 +92,19 @@ def columns(kit, r, placed_rows, pairs, left, right):
             for pin in p.pins[side]:
                 groups.setdefault(pin.net, {}).setdefault((id(p), side), []).append(pin.x)
     needed = {net: sum(x for xs in g.values() for x in xs) / sum(len(xs) for xs in g.values())
-              for net, g in groups.items() if len(g) > 1 or net in ("VDD", "VSS")}
+              for net, g in groups.items() if len(g) > 1 or net in ("VDD", "VSS") or net in through}
+    needed.update({net: 0.0 for net in through if net not in needed})
     pitch = kit.snap(r["track"] + r["metal2_space"] + kit.margin("column_slack"))
     keep = kit.margin("column_ring")
     slots = [kit.snap(k * pitch) for k in range(-int(-left // pitch), int(right // pitch) + 1)]
     slots = [s for s in slots if left + keep <= s <= right - keep]
     taken, chosen = set(), {}
+    for net, xs in (fixed or {}).items():
+        for x in xs:
+            if x not in slots or x in taken:
+                raise SizeError(f"the metal2 column of {net} at x = {x} um is no free slot of this floor plan")
+        chosen[net] = list(xs)
+        taken |= set(xs)
     for net in sorted(needed, key=lambda n: (abs(needed[n]), n)):
         if net in chosen:
             continue
@@ -224,13 +232,18 @@ def stack(kit, r, rows):
     return placed
 
 
-def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
+def build(kit, name, regions, ports, pairs=None, track_space=None, links=None, through=(), fixed=None,
+          half_width=0.0):
     """Lay out regions bottom to top, ring each one, and join each net's tracks with metal2 columns.
 
     links joins the two halves of a crossed net, as (net, far half), in the gap between an NMOS region
     and the PMOS region above it. The link of each net and the link of its mirror partner lie on two
     levels between two VSS shields, one on the NMOS ring and one over the PMOS ring, so that both
     see the same neighbours.
+
+    through names nets whose metal2 columns run the whole height of the cell, so that cells stacked
+    above each other join them, and fixed gives some columns their slots. half_width is the least half
+    width inside the rings, so that a part can be as wide as the cell it abuts.
     """
     r = dict(rules(kit))
     if track_space is not None:
@@ -254,13 +267,15 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
         placed_regions.append(rows)
     all_rects = [q for rows in placed_regions for p in rows for q in p.rects]
     xs = extent(all_rects, {"ndiff", "pdiff", "poly", "local"}, "x")
+    least_half_width = half_width
     half_width = max(-xs[0], xs[1])
     ring_keep = kit.margin("device_ring")
     diffs = extent(all_rects, {"ndiff", "pdiff"}, "x")
     implant = max(kit.implant_space(region.kind) for region in regions)
     half_width = max(half_width + local_margin + ring_keep, max(-diffs[0], diffs[1]) + implant)
+    half_width = max(half_width, least_half_width)
     left, right = snap(-half_width), snap(half_width)
-    column_x = columns(kit, r, [p for rows in placed_regions for p in rows], pairs, left, right)
+    column_x = columns(kit, r, [p for rows in placed_regions for p in rows], pairs, left, right, through, fixed)
     gap = max(r["metal1_space"], track_space or 0.0) + kit.margin("track_slack")
     for turn, p in enumerate(p for rows in placed_regions for p in rows):
         assign_tracks(kit, r, p, column_x, gap, pairs, turn)
@@ -380,14 +395,18 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
     via_half = r["cut2_size"] / 2
     column_half = snap(via_half + r["metal2_cut2_enc"])
     via_end = snap(via_half + r["metal2_cut2_enc_end"])
+    low, high = extent(layout.rects, {q.layer for q in layout.rects}, "y")
     for net, slots in column_x.items():
         ys = sorted(t.y for t in tracks if t.net == net)
-        if len(ys) < 2:
+        if len(ys) < 2 and net not in through:
             continue
+        if not ys:
+            raise SizeError(f"the metal2 column of {net} runs through the cell and meets no track of its net")
         # a short column reaches past its end vias for the least metal2 area
         reach_out = max(via_end, (r["metal2_area"] / (2 * column_half) - (ys[-1] - ys[0])) / 2)
+        y0, y1 = (low, high) if net in through else (snap(ys[0] - reach_out), snap(ys[-1] + reach_out))
         for x in slots:
-            layout.add("metal2", snap(x - column_half), snap(ys[0] - reach_out), snap(x + column_half), snap(ys[-1] + reach_out))
+            layout.add("metal2", snap(x - column_half), y0, snap(x + column_half), y1)
             for y in ys:
                 layout.add("cut2", snap(x - via_half), snap(y - via_half), snap(x + via_half), snap(y + via_half))
 
@@ -401,4 +420,7 @@ def build(kit, name, regions, ports, pairs=None, track_space=None, links=None):
         x = left if net in rails else t.x0
         layout.label(net, "metal1", snap(x), snap(t.y - r["track"] / 2 + inset),
                      snap(x + length), snap(t.y + r["track"] / 2 - inset))
+    layout.columns = column_x
+    layout.half_width = right
+    layout.rails = rails
     return layout
