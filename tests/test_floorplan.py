@@ -96,3 +96,41 @@ def test_links_need_a_vss_column_for_the_upper_shield(kit):
     regions = [Region("n", [side("n", "VSS")]), Region("p", [side("p", "VDD")])]
     with pytest.raises(SizeError, match="VSS has none"):
         build(kit, "nocolumn", regions, ["A", "B"], pairs={"A": "B", "GA": "GB"}, links=[("A", "GA")])
+
+
+def test_a_fixed_slot_is_kept_and_a_slot_off_the_grid_is_refused(kit):
+    from farsen.primitives import SizeError
+    upper, lower = placed_with([("lat", -1.5), ("latb", 1.5)]), placed_with([("lat", 1.0), ("latb", -1.0)])
+    r = rules(kit)
+    pitch = kit.snap(r["track"] + r["metal2_space"] + kit.margin("column_slack"))
+    fixed = {"lat": [kit.snap(-3 * pitch)], "latb": [kit.snap(3 * pitch)]}
+    assert columns(kit, r, [upper, lower], PAIRS, -4.0, 4.0, fixed=fixed)["lat"] == fixed["lat"]
+    with pytest.raises(SizeError, match="no free slot"):
+        columns(kit, r, [upper, lower], PAIRS, -4.0, 4.0, fixed={"lat": [kit.snap(pitch / 2)]})
+
+
+def test_a_net_run_through_gets_a_column_from_one_row_side(kit):
+    placed = placed_with([("line", -1.5), ("line_bar", 1.5)])
+    chosen = columns(kit, rules(kit), [placed], {"line": "line_bar", "line_bar": "line"}, -4.0, 4.0,
+                     through=("line", "line_bar"))
+    assert chosen["line"] == [-x for x in chosen["line_bar"]]
+    assert columns(kit, rules(kit), [placed], {}, -4.0, 4.0) == {}
+
+
+def test_columns_run_through_reach_the_cell_edges(kit):
+    from farsen.blocks.cells import bitcell
+    layout = bitcell(kit)
+    x0, y0, x1, y1 = layout.bbox()
+    for net in ("BL", "BLB", "VDD", "VSS"):
+        for x in layout.columns[net]:
+            lines = [r for r in layout.rects if r.layer == "metal2" and r.x0 < x < r.x1]
+            assert [(r.y0, r.y1) for r in lines] == [(y0, y1)], net
+
+
+def test_a_column_run_through_with_no_track_of_its_net_is_refused(kit):
+    from farsen.blocks.floorplan import Region, Row, build
+    from farsen.primitives import SizeError
+    from farsen.primitives.mos import mos_row
+    row = Row([mos_row(kit, type="p", w=0.42, l=0.15, fingers=2, d="A", g="G", s="VDD")])
+    with pytest.raises(SizeError, match="meets no track of its net"):
+        build(kit, "nothrough", [Region("p", [row])], ["A", "VDD"], through=("VSS",))

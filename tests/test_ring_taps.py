@@ -13,7 +13,8 @@ from farsen.ring_taps import RingError, check, main, rings
 
 KITS = ("sky130", "sg13g2")
 # rings of each cell, one a region
-RINGS = {"prim_diffpair": 1, "prim_xcpair": 1, "prim_precharge": 1, "prim_mirror": 1, "sa_latch": 2, "sa_mirror": 2}
+RINGS = {"prim_diffpair": 1, "prim_xcpair": 1, "prim_precharge": 1, "prim_mirror": 1, "sa_latch": 2, "sa_mirror": 2,
+         "bitcell": 2, "column16": 3}
 
 
 @pytest.fixture(params=KITS)
