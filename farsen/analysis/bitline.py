@@ -1,0 +1,340 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from farsen.analysis.figures import FigureError, compare, logged_value
+from farsen.analysis.netlist import NetlistError
+from farsen.analysis.operating import read_header, simulate
+from farsen.analysis.ripple import spice_init
+
+COLUMN = "column16"
+LATCH = "sa_latch"
+PROBE = "bitline_latch"
+WRITE_DRIVER = "write_driver"
+COLUMN_PORTS = ["bl", "blb", *[f"wl{index}" for index in range(16)], "pre_n", "vdd", "vss"]
+LATCH_PORTS = ["bl", "blb", "sae", "pre_n", "dout", "doutb", "vdd", "vss"]
+
+# the point compared, the far cell read with data 0, where BL falls
+CELL = 15
+DATA = 0
+
+# a point of the test signal and of the isolation gate's sweep
+FREQUENCY = 1e6
+OFFSET = 0.01
+STEP = 0.01
+
+READ = re.compile(r"read cell (\d+) data (\d+) develop_ps (\S+) split_bl_mv (\S+) split_q_mv (\S+)")
+
+
+class BitlineError(NetlistError):
+    pass
+
+
+@dataclass
+class Read:
+    develop_ps: float
+    split_bl_mv: float
+    split_q_mv: float
+
+
+@dataclass
+class Line:
+    current: float
+    capacitance: float
+    node: float
+    levels: list
+    resistances: list
+
+    def resistance(self, level):
+        """The on-resistance of the isolation gate with both its sides at level."""
+        if not self.levels[0] <= level <= self.levels[-1]:
+            raise BitlineError(f"the level {level:.3f} V lies outside the gate's sweep from {self.levels[0]:.3f} V "
+                               f"to {self.levels[-1]:.3f} V, so the splits are beyond the estimate's range")
+        for index in range(1, len(self.levels)):
+            if level <= self.levels[index]:
+                low, high = self.levels[index - 1], self.levels[index]
+                part = (level - low) / (high - low)
+                return self.resistances[index - 1] + part * (self.resistances[index] - self.resistances[index - 1])
+        return self.resistances[-1]
+
+
+@dataclass
+class Estimate:
+    split_bl: float
+    split_q: float
+    tau: float
+    resistance: float
+    level: float
+
+
+def read_reads(path):
+    """The bench's reads by cell and data. Every line that opens with 'read cell' must hold the whole
+    form and finite numbers, since the bench prints a read that lacks a crossing in the same words."""
+    path = Path(path)
+    if not path.is_file():
+        raise BitlineError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not re.match(r"\s*read\s+cell\b", line):
+            continue
+        match = READ.fullmatch(line.strip())
+        if not match:
+            raise BitlineError(f"{path}: the read line '{line.strip()}' is not of the bench's form")
+        values = []
+        for text in match.groups()[2:]:
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise BitlineError(f"{path}: the read line '{line.strip()}' holds {text}, which is not a number")
+            values.append(value)
+        found.setdefault((int(match[1]), int(match[2])), []).append(Read(*values))
+    return found
+
+
+def read_point(path, cell=CELL, data=DATA):
+    """The one read of the compared cell and data."""
+    reads = read_reads(path).get((cell, data), [])
+    if len(reads) != 1:
+        raise BitlineError(f"{path}: {len(reads)} read lines of cell {cell} data {data}, not one")
+    return reads[0]
+
+
+def subcircuit(text, name, ports, source):
+    """The body lines of one subcircuit of a netlist, whose ports must be those given."""
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{name}(\s|$)", line, re.I)]
+    if len(heads) != 1:
+        raise BitlineError(f"{source}: {len(heads)} .subckt {name}, not one")
+    start = stop = heads[0]
+    words = lines[start].split()[2:]
+    while stop + 1 < len(lines) and lines[stop + 1].lstrip().startswith("+"):
+        stop += 1
+        words += lines[stop].lstrip()[1:].split()
+    end = next((index for index in range(stop + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise BitlineError(f"{source}: .subckt {name} has no .ends")
+    if [word.lower() for word in words] != ports:
+        raise BitlineError(f"{source}: {name} has the ports {' '.join(words)}, and the bench takes {' '.join(ports).upper()}")
+    return lines[stop + 1:end]
+
+
+def probe(text, source):
+    """A copy of sa_latch with q and qb as ports, so that the deck can hold q against its bitline."""
+    subcircuit(text, COLUMN, COLUMN_PORTS, source)
+    body = subcircuit(text, LATCH, LATCH_PORTS, source)
+    for node in ("q", "qb"):
+        if not any(re.search(rf"\s{node}(\s|$)", line, re.I) for line in body if not line.lstrip().startswith("*")):
+            raise BitlineError(f"{source}: {LATCH} has no node named {node} itself, which the estimate holds")
+    return "\n".join([f".subckt {PROBE} {' '.join(LATCH_PORTS).upper()} q qb", *body, f".ends {PROBE}", ""])
+
+
+def deck(header, cells, vdd):
+    """Three parts on the run's models and cells. The far cell is written to 0 through BL and read with
+    BL and its word line at VDD, and the current that BL then gives is the read current. A test signal
+    on BL, with the column, sa_latch and the bench's write driver idle at VDD, gives C_BL. A test signal
+    on q against its bitline gives the capacitance at q, and q held 10 mV above its bitline, swept in
+    level, gives the on-resistance of the isolation gate. C_BL is measured rather than summed from the
+    netlists, so that the junctions at their bias, the gates and the latch node behind its gate count as
+    the bench sees them, in schematic and extracted runs alike."""
+    low = ["vss"] * 16
+    read_lines = ["vss"] * 15 + ["read_word"]
+    steps = round(vdd / 2 / STEP)
+    return "\n".join([
+        "bitline estimate, read current, line capacitance and isolation gate",
+        header.rstrip(),
+        f'.include "{cells}"',
+        ".include probe.spice",
+        "",
+        f"Vsupply vdd 0 {vdd:g}",
+        "Vground vss 0 0",
+        "",
+        "* read current of the far cell after a write of 0",
+        f"Vread_word read_word 0 {vdd:g}",
+        f"Vread_bl read_bl 0 pwl(0 0 0.5n 0 0.7n {vdd:g})",
+        f"Vread_blb read_blb 0 {vdd:g}",
+        f"Xread read_bl read_blb {' '.join(read_lines)} vdd vdd vss {COLUMN}",
+        "",
+        "* the line at VDD",
+        f"Vline line 0 dc {vdd:g} ac 1",
+        f"Vline_b line_b 0 {vdd:g}",
+        f"Xline line line_b {' '.join(low)} vdd vdd vss {COLUMN}",
+        f"Xline_latch line line_b vss vdd line_dout line_doutb vdd vss line_q line_qb {PROBE}",
+        f"Xline_write vss line vdd vss {WRITE_DRIVER}",
+        "",
+        "* the latch node with its bitline held",
+        f"Vnode_bl node_bl 0 {vdd:g}",
+        "Vnode_q node_q node_bl dc 0 ac 1",
+        f"Vnode_blb node_blb 0 {vdd:g}",
+        f"Xnode node_bl node_blb vss vdd node_dout node_doutb vdd vss node_q node_qb {PROBE}",
+        "",
+        "* the isolation gate by level",
+        f"Vgate_level gate_bl 0 {vdd:g}",
+        f"Vgate_q gate_q gate_bl {OFFSET:g}",
+        f"Vgate_blb gate_blb 0 {vdd:g}",
+        f"Xgate gate_bl gate_blb vss vdd gate_dout gate_doutb vdd vss gate_q gate_qb {PROBE}",
+        "",
+        ".control",
+        "tran 10p 2n",
+        "meas tran read_amperes find i(vread_bl) at=2n",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        f"let line_farads = -imag(i(vline)) / (2 * pi * {FREQUENCY:g})",
+        f"let node_farads = -imag(i(vnode_q)) / (2 * pi * {FREQUENCY:g})",
+        "print line_farads node_farads",
+        f"dc vgate_level {vdd:g} {vdd - steps * STEP:g} {-STEP:g}",
+        "let gate_amperes = -i(vgate_q)",
+        "wrdata gate.txt gate_amperes",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_line(log, table):
+    """The read current, the capacitances and the gate's on-resistance by level from the deck's output."""
+    text = Path(log).read_text(errors="replace")
+    values = {}
+    for name in ("read_amperes", "line_farads", "node_farads"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BitlineError(f"{log}: {len(found)} lines of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise BitlineError(f"{log}: {name} = {found[0]} is not a number") from None
+    table = Path(table)
+    if not table.is_file():
+        raise BitlineError(f"{table}: no such file")
+    levels, resistances = [], []
+    for row in table.read_text().split("\n"):
+        if not row.strip():
+            continue
+        level, amperes = (float(word) for word in row.split())
+        if not amperes > 0:
+            raise BitlineError(f"{table}: the isolation gate passes {amperes:g} A at {level:.3f} V, and an open gate passes above zero")
+        levels.append(level + OFFSET / 2)
+        resistances.append(OFFSET / amperes)
+    if len(levels) < 2:
+        raise BitlineError(f"{table}: the gate's sweep holds {len(levels)} points")
+    order = sorted(range(len(levels)), key=lambda index: levels[index])
+    return Line(-values["read_amperes"], values["line_farads"], values["node_farads"],
+                [levels[index] for index in order], [resistances[index] for index in order])
+
+
+def splits(current, capacitance, node, resistance, time):
+    """The splits at the bitline and at q after a read current for a time, with the latch node behind
+    the isolation gate.
+
+    The bitline side C_b = C_BL - C_q takes the current and feeds q through R. The total charge gives
+    C_b dV_bl + C_q dV_q = I t, and the drop u = dV_bl - dV_q across the gate obeys
+    du/dt = I / C_b - u / tau with tau = R C_b C_q / C_BL, so u = (I R C_q / C_BL)(1 - exp(-t / tau)).
+    Hence dV_bl = (I / C_BL)(t + (C_q / C_b) tau (1 - exp(-t / tau))) and
+    dV_q = (I / C_BL)(t - tau (1 - exp(-t / tau))), which for t >> tau is I (t - tau) / C_BL."""
+    for name, value, unit in (("read current", current, "A"), ("capacitance C_BL", capacitance, "F"),
+                              ("capacitance at q", node, "F"), ("gate resistance", resistance, "ohm"),
+                              ("develop time", time, "s")):
+        if not value > 0 or not math.isfinite(value):
+            raise BitlineError(f"the {name} of {value:g} {unit} is not above zero")
+    line = capacitance - node
+    if not line > 0:
+        raise BitlineError(f"C_BL of {capacitance * 1e15:.4g} fF is not above the capacitance at q of {node * 1e15:.4g} fF")
+    tau = resistance * line * node / capacitance
+    settled = 1 - math.exp(-time / tau)
+    slope = current / capacitance
+    return slope * (time + node / line * tau * settled), slope * (time - tau * settled), tau
+
+
+def estimate(line, time, vdd, rounds=50):
+    """The splits with the gate's resistance taken at the mean level of its two sides over the read.
+
+    In its linear region a gate passes I = beta (V_q - |V_t| - u / 2) u, so its chord resistance is its
+    on-resistance at the mean of its sides, (V_q + V_bl) / 2. Both sides fall from VDD, so that mean is
+    taken as VDD - (dV_bl + dV_q) / 4, and the splits and the level are solved together."""
+    level = vdd
+    for _ in range(rounds):
+        resistance = line.resistance(level)
+        split_bl, split_q, tau = splits(line.current, line.capacitance, line.node, resistance, time)
+        if split_bl >= vdd:
+            raise BitlineError(f"the bitline split of {split_bl * 1e3:.4g} mV reaches the supply, where the read current "
+                               f"is no longer that of a cell in saturation")
+        following = vdd - (split_bl + split_q) / 4
+        if abs(following - level) < 1e-6:
+            return Estimate(split_bl, split_q, tau, resistance, level)
+        level = following
+    raise BitlineError(f"the level of the isolation gate did not settle within {rounds} rounds")
+
+
+def judge(estimate_mv, simulated_mv, name):
+    """The ratio of an estimated split to the bench's and whether it lies in the band. A bench split of
+    zero gives no ratio, so the check cannot run and is refused."""
+    if simulated_mv == 0:
+        raise BitlineError(f"the bench's {name} is zero, which gives no ratio")
+    try:
+        return compare(name, estimate_mv, simulated_mv), 1
+    except FigureError as error:
+        print(f"bitline: {error}")
+        return estimate_mv / simulated_mv, 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m farsen.analysis.bitline",
+                                     description="Hand estimate of the bitline split of the column_read bench.")
+    parser.add_argument("--run", type=Path, metavar="DIR", required=True,
+                        help="a column_read run: the header of its run.sp, its cells.spice and the read lines of its run.log")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    # the estimate takes no mismatch, and each sample would load the kit's models once more for it
+    if os.environ.get("SIGNOFF_SEED"):
+        print("bitline: the estimate is compared at the corners only, and this run is a mismatch sample")
+        return 0
+
+    vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    try:
+        if vdd is None:
+            raise BitlineError("no supply: give --vdd or set SIGNOFF_VDD")
+        vdd = float(vdd)
+        if not vdd > 0:
+            raise BitlineError(f"the supply {vdd} V is not above zero")
+        read = read_point(args.run / "run.log")
+        if not read.develop_ps > 0:
+            raise BitlineError(f"the develop time of {read.develop_ps} ps is not above zero")
+        header = read_header(args.run / "run.sp")
+        cells = (args.run / "cells.spice").resolve()
+        if not cells.is_file():
+            raise BitlineError(f"{cells}: no such file")
+        folder = args.run / "estimate"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "probe.spice").write_text(probe(cells.read_text(errors="replace"), cells))
+        log = simulate(deck(header, cells, vdd), folder, "bitline", init=spice_init())
+        line = read_line(log, folder / "gate.txt")
+        result = estimate(line, read.develop_ps * 1e-12, vdd)
+        split_bl_mv, split_q_mv = result.split_bl * 1e3, result.split_q * 1e3
+        ratio_bl, ok_bl = judge(split_bl_mv, read.split_bl_mv, "split_bl_mv")
+        ratio_q, ok_q = judge(split_q_mv, read.split_q_mv, "split_q_mv")
+    except (NetlistError, ValueError) as error:
+        print(f"bitline: {error}", file=sys.stderr)
+        return 1
+    print(f"read_ua = {line.current * 1e6:.4g}")
+    print(f"c_bl_ff = {line.capacitance * 1e15:.4g}")
+    print(f"c_q_ff = {line.node * 1e15:.4g}")
+    print(f"r_gate_kohm = {result.resistance * 1e-3:.4g}")
+    print(f"gate_level_v = {result.level:.4g}")
+    print(f"tau_ps = {result.tau * 1e12:.4g}")
+    print(f"split_bl_est_mv = {split_bl_mv:.4g}")
+    print(f"split_q_est_mv = {split_q_mv:.4g}")
+
+    # the run's verdict is a figure, so that signoff judges it like any other
+    print(f"ratio_bl = {ratio_bl:.4g}")
+    print(f"ratio_q = {ratio_q:.4g}")
+    print(f"bitline_estimate_ok = {ok_bl * ok_q}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
