@@ -307,3 +307,116 @@ def test_bump_estimate_against_the_tt_bump():
 def test_bump_estimate_needs_both_resistances(current, ohm):
     with pytest.raises(MarginError):
         margins.bump_estimate(current, ohm, 1.8)
+
+
+# drawn variants
+
+PMOS = "sky130_fd_pr__pfet_01v8"
+VALUES = {"kit": "sky130", "access": {"w": 0.42, "l": 0.15}, "pull_down": {"w": 0.84, "l": 0.15},
+          "pull_up": {"w": 0.42, "l": 0.15}}
+WIDE_ACCESS = CELL.replace("X4 q WL BL VSS sky130_fd_pr__nfet_01v8 ad=0.1197 pd=1.41 as=0.1197 ps=1.41 w=0.42",
+                           "X4 q WL BL VSS sky130_fd_pr__nfet_01v8 ad=0.2394 pd=2.25 as=0.2394 ps=2.25 w=0.84")
+
+
+def test_parts_by_connection(tmp_path):
+    netlist = cell(tmp_path)
+    assert margins.part(netlist, NMOS, PMOS, "access", "bl") == ["x4"]
+    assert margins.part(netlist, NMOS, PMOS, "access") == ["x1", "x4"]
+    assert margins.part(netlist, NMOS, PMOS, "pull_down") == ["x0", "x5"]
+    assert margins.part(netlist, NMOS, PMOS, "pull_up") == ["x2", "x3"]
+
+
+def test_an_unknown_part_or_a_line_without_one(tmp_path):
+    netlist = cell(tmp_path)
+    with pytest.raises(MarginError, match="no part driver"):
+        margins.part(netlist, NMOS, PMOS, "driver")
+    with pytest.raises(MarginError, match="no pull_down device on BL"):
+        margins.part(netlist, NMOS, PMOS, "pull_down", "bl")
+
+
+def test_variant_sizes_take_the_pull_down_width():
+    changed = margins.variant_sizes(VALUES, "pull_up")
+    assert changed["pull_up"] == {"w": 0.84, "l": 0.15}
+    assert changed["access"] == VALUES["access"]
+    assert VALUES["pull_up"]["w"] == 0.42
+
+
+@pytest.mark.parametrize("missing", ["pull_down", "pull_up"])
+def test_a_missing_size_stops_the_variant(missing):
+    values = {key: value for key, value in VALUES.items() if key != missing}
+    with pytest.raises(MarginError, match=f"has no size {missing}.w"):
+        margins.variant_sizes(values, "pull_up")
+
+
+def test_sizes_written_and_read_back():
+    assert margins.tomllib.loads(margins.toml_text(VALUES)) == VALUES
+    with pytest.raises(MarginError, match="neither a number nor a string"):
+        margins.toml_text(dict(VALUES, pull_up={"w": True}))
+
+
+def test_splice_takes_the_named_card_only():
+    wide = CELL.replace("w=0.42", "w=0.84")
+    lines = margins.splice(CELL, wide, ["x4"]).splitlines()
+    assert [line.split()[0] for line in lines if "w=0.84" in line] == ["X0", "X4", "X5"]
+    with pytest.raises(MarginError, match="x9 is not given once in each rendering"):
+        margins.splice(CELL, wide, ["x9"])
+
+
+def test_the_variant_that_was_meant_passes(tmp_path):
+    (tmp_path / "drawn").mkdir()
+    margins.check_variant(cell(tmp_path / "drawn"), cell(tmp_path, WIDE_ACCESS), ["x4"], 0.84e-6)
+
+
+@pytest.mark.parametrize("text, message", [
+    (CELL.replace("X1 BLB WL qb VSS sky130_fd_pr__nfet_01v8 ad=0.1197 pd=1.41 as=0.1197 ps=1.41 w=0.42",
+                  "X1 BLB WL qb VSS sky130_fd_pr__nfet_01v8 ad=0.2394 pd=2.25 as=0.2394 ps=2.25 w=0.84"),
+     "changes x1, not x4"),
+    (CELL.replace("X5 qb q VSS VSS sky130_fd_pr__nfet_01v8 ad=0.2394 pd=2.25 as=0.1176 ps=1.12 w=0.84",
+                  "X5 qb q VSS VSS sky130_fd_pr__nfet_01v8 ad=0.2394 pd=2.25 as=0.1176 ps=1.12 w=1.68"),
+     "changes x5, not x4"),
+    (CELL, "changes no device, not x4"),
+    (WIDE_ACCESS.replace("w=0.84 l=0.15\nX5", "w=0.63 l=0.15\nX5"), "draws x4 at 6.3e-07 m, not 8.4e-07 m"),
+])
+def test_a_variant_that_changes_the_wrong_device_fails(tmp_path, text, message):
+    (tmp_path / "drawn").mkdir()
+    with pytest.raises(MarginError, match=message):
+        margins.check_variant(cell(tmp_path / "drawn"), cell(tmp_path, text), ["x4"], 0.84e-6)
+
+
+def test_variant_row_reads_the_side_of_the_line():
+    corner = ("tt", "tt", 1.8, 27.0)
+    result = {"trips": {"q": 0.8, "qb": 0.7}, "bumps": {"q": 0.3, "qb": 0.1}, "write_ps": 41.25}
+    assert margins.variant_row("cell ratio 1", "bl", corner, result) == "| cell ratio 1 | tt | q | 0.800 | 0.300 | 0.500 | 41.2 |"
+    assert margins.variant_row("both", None, corner, result) == "| both | tt | q | 0.800 | 0.300 | 0.500 | 41.2 |"
+    result["trips"]["qb"] = 0.5
+    assert margins.variant_row("both", None, corner, result).startswith("| both | tt | qb | 0.500 | 0.100 | 0.400 |")
+
+
+def test_variant_row_of_a_write_that_never_flips():
+    corner = ("ss_hot", "ss", 1.62, 125.0)
+    result = {"trips": {"q": 0.8, "qb": 0.8}, "read_error": "the cell flipped", "write_error": "no flip", "no_flip": True}
+    assert margins.variant_row("wide", None, corner, result) == "| wide | ss_hot | | failed: the cell flipped | | | fails within 2 ns |"
+
+
+def test_a_write_that_never_flips_is_told_apart():
+    columns = write_columns(150e-12, 190e-12)
+    columns["v(write_q_q)"] = [1.8] * len(columns["time"])
+    columns["v(write_q_qb)"] = [0.0] * len(columns["time"])
+    with pytest.raises(margins.NoFlip):
+        margins.write_time(columns, 1.8)
+    with pytest.raises(MarginError) as raised:
+        margins.write_time(write_columns(150e-12, 190e-12, end_high=True), 1.8)
+    assert not isinstance(raised.value, margins.NoFlip)
+
+
+def test_variant_outcome_names_the_corners():
+    results = [(("tt",), {"bumps": {}, "write_ps": 40.0}),
+               (("ss_hot",), {"read_error": "flipped", "write_error": "no flip", "no_flip": True}),
+               (("ff_cold",), {"read_error": "flipped", "write_error": "no flip", "no_flip": True}),
+               (("weak_nmos_hot",), {"error": "no run"})]
+    assert margins.variant_outcome("cell ratio 1", results) == (
+        "The read flips the cell of the variant cell ratio 1 at ss_hot and ff_cold, and the write leaves it unflipped "
+        "within 2 ns at ss_hot and ff_cold.")
+    assert margins.variant_outcome("cell ratio 1", results[:1]) == (
+        "The read flips the cell of the variant cell ratio 1 at no corner, and the write leaves it unflipped within 2 ns "
+        "at no corner.")

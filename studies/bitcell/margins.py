@@ -1,5 +1,6 @@
 """Read margin and write time of the SKY130 bitcell at the CI corners and at the crossings of the ranges."""
 import argparse
+import json
 import math
 import shlex
 import subprocess
@@ -45,8 +46,17 @@ WORD_LINE_RISE = 20e-12
 WINDOW = 2e-9
 TRIP_STEP = 1e-3
 
+# each variant draws the devices of one size at the pull-down's width, on the line named or on both
+VARIANT_WIDTH = "pull_down"
+VARIANTS = (("cell ratio 1", "access", "bl"), ("pull-up at the pull-down's width", "pull_up", None))
+SIDES = {"bl": "q", "blb": "qb"}
+
 
 class MarginError(NetlistError):
+    pass
+
+
+class NoFlip(MarginError):
     pass
 
 
@@ -313,7 +323,7 @@ def write_time(columns, vdd):
         try:
             flip = falls_below(times, columns[written], columns[other], after=start)
         except MarginError:
-            raise MarginError(f"{written[2:-1]} never fell below {other[2:-1]} within {times[-1] * 1e9:g} ns") from None
+            raise NoFlip(f"{written[2:-1]} never fell below {other[2:-1]} within {times[-1] * 1e9:g} ns") from None
         if not columns[written][-1] < columns[other][-1]:
             raise MarginError(f"{written[2:-1]} fell below {other[2:-1]} and ended above it")
         found.append(flip - start)
@@ -349,6 +359,105 @@ def prepare(choice, kit):
     return path, probe(path.read_text(), netlist.ports, nodes), netlist.ports, capacitance
 
 
+def variant_sizes(values, size, source=VARIANT_WIDTH):
+    """A copy of the design file's values with one size drawn at the width of another."""
+    for name in (size, source):
+        if not isinstance(values.get(name), dict) or "w" not in values[name]:
+            raise MarginError(f"{design.path(KIT, CELL)} has no size {name}.w, which the variants need")
+    changed = {key: dict(value) if isinstance(value, dict) else value for key, value in values.items()}
+    changed[size]["w"] = values[source]["w"]
+    return changed
+
+
+def toml_text(values):
+    """The text of a design file whose values are numbers and strings, at the top or in tables of one level."""
+    def line(key, value):
+        if isinstance(value, str):
+            return f"{key} = {json.dumps(value)}"
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            return f"{key} = {value!r}"
+        raise MarginError(f"the size {key} = {value!r} is neither a number nor a string")
+
+    lines = [line(key, value) for key, value in values.items() if not isinstance(value, dict)]
+    for table, entries in values.items():
+        if isinstance(entries, dict):
+            lines += ["", f"[{table}]"] + [line(key, value) for key, value in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def part(netlist, nmos, pmos, size, line=None):
+    """The names of the devices that play one part of the cell, found by their connections: the
+    access devices have their gate on WL, the pull-downs are the other nmos, and the pull-ups the pmos."""
+    parts = {
+        "access": lambda device: device.model == nmos and device.gate == "wl",
+        "pull_down": lambda device: device.model == nmos and device.gate != "wl",
+        "pull_up": lambda device: device.model == pmos,
+    }
+    if size not in parts:
+        raise MarginError(f"the cell has no part {size}, only {', '.join(parts)}")
+    names = [device.name.lower() for device in netlist.devices
+             if parts[size](device) and (line is None or line in (device.drain, device.source))]
+    if not names:
+        raise MarginError(f"{netlist.name} has no {size} device{f' on {line.upper()}' if line else ''}")
+    return names
+
+
+def splice(drawn, wide, names):
+    """The drawn netlist with the cards of the named devices taken from the widened one."""
+    cards = {}
+    for source, text in enumerate((drawn, wide)):
+        for number, line in enumerate(text.splitlines()):
+            words = line.split()
+            if words and words[0].lower() in names:
+                cards.setdefault(words[0].lower(), []).append((source, number, line))
+    for name in names:
+        if [source for source, _, _ in cards.get(name, [])] != [0, 1]:
+            raise MarginError(f"the device {name} is not given once in each rendering")
+    lines = drawn.splitlines()
+    for (_, number, _), (_, _, line) in cards.values():
+        lines[number] = line
+    return "\n".join(lines) + "\n"
+
+
+def check_variant(drawn, variant, names, width):
+    """Stop unless the variant differs from the drawn cell in exactly the named devices, each at the width given."""
+    before = {device.name.lower(): device for device in drawn.devices}
+    after = {device.name.lower(): device for device in variant.devices}
+    if set(before) != set(after):
+        raise MarginError(f"the variant holds the devices {', '.join(sorted(after))}, not those of the drawn cell")
+    changed = sorted(name for name in after if after[name] != before[name])
+    if changed != sorted(names):
+        raise MarginError(f"the variant changes {', '.join(changed) or 'no device'}, not {', '.join(sorted(names))}")
+    for name in names:
+        if not math.isclose(after[name].width, width, rel_tol=1e-9):
+            raise MarginError(f"the variant draws {name} at {after[name].width:g} m, not {width:g} m")
+
+
+def prepare_variant(size, line, kit, values):
+    """The schematic with the devices of one size, on one line or on both, at the pull-down's width,
+    as a probe copy and its ports."""
+    folder = ROOT / SCRATCH / "variants" / (f"{size}_{line}" if line else size)
+    sizes_file = folder / design.path(KIT, CELL)
+    sizes_file.parent.mkdir(parents=True, exist_ok=True)
+    sizes_file.write_text(toml_text(variant_sizes(values, size)))
+    texts = {"drawn": render(KIT, CELL, junctions=True), "wide": render(KIT, CELL, junctions=True, root=folder)}
+    netlists = {}
+    for name, text in texts.items():
+        (folder / f"{name}.spice").write_text(text)
+        netlists[name] = read_cell(folder / f"{name}.spice", CELL, ports=[port.upper() for port in PORTS])
+    names = part(netlists["wide"], kit.nmos, kit.pmos, size, line)
+
+    path = folder / f"{CELL}.spice"
+    path.write_text(splice(texts["drawn"], texts["wide"], names))
+    variant = read_cell(path, CELL, ports=[port.upper() for port in PORTS])
+    widths = {device.width for device in variant.devices if device.name.lower() in part(variant, kit.nmos, kit.pmos, VARIANT_WIDTH)}
+    if len(widths) != 1:
+        raise MarginError(f"the pull-downs of {path} are drawn at {len(widths)} widths, not one")
+    check_variant(netlists["drawn"], variant, names, widths.pop())
+    nodes = storage_nodes(variant, kit.nmos)
+    return path, probe(path.read_text(), variant.ports, nodes), variant.ports
+
+
 def run(text, folder, name, cell_text=None):
     folder.mkdir(parents=True, exist_ok=True)
     if cell_text is not None:
@@ -372,8 +481,10 @@ def measure(corner, library, cell_text, ports, folder, kit, sizes):
     columns = read_columns(folder / "write" / "write.txt",
                            ["v(wl)", "v(write_q_q)", "v(write_q_qb)", "v(write_qb_q)", "v(write_qb_qb)"])
     result = {name: values[name] for name in ("nfet_ua", "pfet_ua", "access_ua", "pull_down_ohm")}
+    result["trips"] = trips
     try:
         bumps = read_bumps(values)
+        result["bumps"] = bumps
         result["margin"], result["trip"], result["bump"] = read_margin(trips, bumps, vdd)
         result["estimate"] = bump_estimate(values["access_ua"] * 1e-6, values["pull_down_ohm"], vdd)
     except MarginError as error:
@@ -382,6 +493,7 @@ def measure(corner, library, cell_text, ports, folder, kit, sizes):
         result["write_ps"] = write_time(columns, vdd) * 1e12
     except MarginError as error:
         result["write_error"] = str(error)
+        result["no_flip"] = isinstance(error, NoFlip)
     return result
 
 
@@ -418,7 +530,62 @@ def estimate_row(corner, result):
             f"| {result['bump']:.3f} | {ratio:.3f} | {verdict} |")
 
 
-def table(command, commit, changed, script_state, seconds, choices, currents, sizes, runs):
+def variant_row(name, line, corner, result):
+    """The read on the side of the line named, or on the side of the smaller margin, and the write."""
+    if "error" in result:
+        return f"| {name} | {corner[0]} | failed: {result['error']} | | | | |"
+    if "read_error" in result:
+        read = f"| failed: {result['read_error']} | |"
+    else:
+        margins = {side: result["trips"][side] - result["bumps"][side] for side in ("q", "qb")}
+        side = SIDES[line] if line else min(margins, key=margins.get)
+        read = f"{side} | {result['trips'][side]:.3f} | {result['bumps'][side]:.3f} | {margins[side]:.3f}"
+    if "write_error" not in result:
+        write = f"{result['write_ps']:.1f}"
+    elif result["no_flip"]:
+        write = f"fails within {WINDOW * 1e9:g} ns"
+    else:
+        write = f"failed: {result['write_error']}"
+    return f"| {name} | {corner[0]} | {read} | {write} |"
+
+
+def variant_lines(width, variants):
+    lines = [
+        "",
+        "## Drawn variants",
+        "",
+        f"Each variant is the schematic rendered with junctions from a copy of designs/{KIT}/{CELL}.toml in which one size is "
+        f"drawn at the pull-down's width of {width:.2f} um. The design file gives both access devices one size, so for the "
+        "cell ratio of 1 the card of the access device on BL is taken from that rendering and every other card from the "
+        "rendering of the drawn sizes. The devices are found by their connections, and the run stops unless exactly those "
+        "devices differ from the drawn cell. The corners, figures and write are those of the tables above. The read is given "
+        "on q, the side of the wide access device, for the cell ratio of 1, and on the side of the smaller margin for the "
+        "pull-up at the pull-down's width.",
+        "",
+        "| variant | corner | side | trip point (V) | read bump (V) | read margin (V) | write time (ps) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, line, results in variants:
+        lines += [variant_row(name, line, corner, result) for corner, result in results]
+    lines += [""] + [variant_outcome(name, results) for name, _, results in variants]
+    return lines
+
+
+def variant_outcome(name, results):
+    """One sentence on the corners where the read flips the cell and where the write does not."""
+    def where(test):
+        corners = [corner[0] for corner, result in results if "error" not in result and test(result)]
+        if not corners:
+            return "at no corner"
+        return "at " + (corners[0] if len(corners) == 1 else f"{', '.join(corners[:-1])} and {corners[-1]}")
+
+    flipped = where(lambda result: "read_error" in result and "bumps" not in result)
+    unwritten = where(lambda result: result.get("no_flip", False))
+    return (f"The read flips the cell of the variant {name} {flipped}, and the write leaves it unflipped "
+            f"within {WINDOW * 1e9:g} ns {unwritten}.")
+
+
+def table(command, commit, changed, script_state, seconds, choices, currents, sizes, runs, variants):
     weak_nmos, strong_nmos = choices
     reference_vdd, reference_temperature = REFERENCE
     width, length = ON_DEVICE
@@ -500,6 +667,7 @@ def table(command, commit, changed, script_state, seconds, choices, currents, si
     ]
     lines += [estimate_row(corner, result) for corner, result in results]
     lines += capacitance_lines(runs)
+    lines += variant_lines(sizes[VARIANT_WIDTH][0], variants)
     return "\n".join(lines) + "\n"
 
 
@@ -565,6 +733,8 @@ def main(argv=None):
         cell_sizes = design.load(kit, CELL)
         sizes = {name: (cell_sizes[name].w, cell_sizes[name].l) for name in ("access", "pull_down")}
         prepared = {choice: prepare(choice, kit) for choice in args.netlist}
+        values = tomllib.loads((ROOT / design.path(KIT, CELL)).read_text())
+        drawn_variants = [(name, line, prepare_variant(size, line, kit, values)) for name, size, line in VARIANTS]
         reference_vdd, reference_temperature = REFERENCE
         currents = {section: measure_currents(library, section, reference_vdd, reference_temperature,
                                               ROOT / SCRATCH / "margins" / "choice" / section, kit)
@@ -588,6 +758,18 @@ def main(argv=None):
             results.append((corner, result))
         runs[choice] = (path.relative_to(ROOT), results, capacitance)
 
+    variants = []
+    for name, line, (path, cell_text, ports) in drawn_variants:
+        results = []
+        for corner in corners:
+            try:
+                result = measure(corner, library, cell_text, ports, path.parent / corner[0], kit, sizes)
+            except NetlistError as error:
+                result = {"error": str(error)}
+            print(name, corner[0], result, flush=True)
+            results.append((corner, result))
+        variants.append((name, line, results))
+
     python = Path(sys.executable)
     command = f"{python.relative_to(ROOT) if python.is_relative_to(ROOT) else 'python3'} studies/bitcell/margins.py"
     if list(args.netlist) != list(NETLISTS):
@@ -595,8 +777,10 @@ def main(argv=None):
     if args.table != TABLE:
         command += f" --table {shlex.quote(str(args.table))}"
     seconds = time.monotonic() - began
-    (ROOT / args.table).write_text(table(command, commit, changed, script_state, seconds, choices, currents, sizes, runs))
+    (ROOT / args.table).write_text(table(command, commit, changed, script_state, seconds, choices, currents, sizes, runs,
+                                                  variants))
     failed = any("error" in key for _, results, _ in runs.values() for _, result in results for key in result)
+    failed = failed or any("error" in result for _, _, results in variants for _, result in results)
     return 1 if failed else 0
 
 
