@@ -27,6 +27,16 @@ FREQUENCY = 1e6
 OFFSET = 0.01
 STEP = 0.01
 
+# the driver's input is stepped at START over EDGE. The driver shapes SAE itself, and input edges
+# of 1 ps to 100 ps moved the lost time by under 1 ps on the extracted latch at tt.
+START = 100e-12
+EDGE = 50e-12
+STOP = 1e-9
+
+# the lost time is solved with the levels of the gate's sides, to within SETTLED
+ROUNDS = 20
+SETTLED = 0.01e-12
+
 READ = re.compile(r"read cell (\d+) data (\d+) develop_ps (\S+) split_bl_mv (\S+) split_q_mv (\S+)")
 
 
@@ -69,6 +79,66 @@ class Estimate:
     tau: float
     resistance: float
     level: float
+    window: float
+    window_bl: float
+
+
+@dataclass
+class Enable:
+    times: list
+    volts: list
+
+    @property
+    def half(self):
+        return self.times[-1]
+
+    def level_at(self, time):
+        """SAE at a time of its waveform, which before the waveform is its level at rest."""
+        return interpolate(self.times, self.volts, max(time, self.times[0]))
+
+
+@dataclass
+class Conduction:
+    levels: list
+    currents: list
+
+    def current(self, level):
+        """The isolation gate's current with SAE at level."""
+        if not self.levels[0] <= level <= self.levels[-1]:
+            raise BitlineError(f"SAE at {level:.3f} V lies outside the gate's sweep from {self.levels[0]:.3f} V "
+                               f"to {self.levels[-1]:.3f} V")
+        return interpolate(self.levels, self.currents, level)
+
+
+def interpolate(points, values, point):
+    for index in range(1, len(points)):
+        if point <= points[index]:
+            low, high = points[index - 1], points[index]
+            part = (point - low) / (high - low) if high > low else 0.0
+            return values[index - 1] + part * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def read_pairs(path, what):
+    """The rows of two numbers that a deck wrote with wrdata."""
+    path = Path(path)
+    if not path.is_file():
+        raise BitlineError(f"{path}: no such file")
+    rows = []
+    for row in path.read_text(errors="replace").splitlines():
+        if not row.strip():
+            continue
+        words = row.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise BitlineError(f"{path}: the row '{row.strip()}' of {what} is not two numbers")
+        rows.append(tuple(values))
+    if len(rows) < 2:
+        raise BitlineError(f"{path}: {what} holds {len(rows)} points")
+    return rows
 
 
 def read_reads(path):
@@ -207,20 +277,12 @@ def read_line(log, table):
             values[name] = float(found[0])
         except ValueError:
             raise BitlineError(f"{log}: {name} = {found[0]} is not a number") from None
-    table = Path(table)
-    if not table.is_file():
-        raise BitlineError(f"{table}: no such file")
     levels, resistances = [], []
-    for row in table.read_text().split("\n"):
-        if not row.strip():
-            continue
-        level, amperes = (float(word) for word in row.split())
+    for level, amperes in read_pairs(table, "the gate's sweep"):
         if not amperes > 0:
             raise BitlineError(f"{table}: the isolation gate passes {amperes:g} A at {level:.3f} V, and an open gate passes above zero")
         levels.append(level + OFFSET / 2)
         resistances.append(OFFSET / amperes)
-    if len(levels) < 2:
-        raise BitlineError(f"{table}: the gate's sweep holds {len(levels)} points")
     order = sorted(range(len(levels)), key=lambda index: levels[index])
     return Line(-values["read_amperes"], values["line_farads"], values["node_farads"],
                 [levels[index] for index in order], [resistances[index] for index in order])
@@ -249,22 +311,139 @@ def splits(current, capacitance, node, resistance, time):
     return slope * (time + node / line * tau * settled), slope * (time - tau * settled), tau
 
 
-def estimate(line, time, vdd, rounds=50):
-    """The splits with the gate's resistance taken at the mean level of its two sides over the read.
+def enable_deck(header, cells, vdd):
+    """SAE from the bench's driver with the latch as its load, both bitlines at VDD and the driver's
+    input stepped from VSS to VDD."""
+    return "\n".join([
+        "bitline estimate, the rise of SAE",
+        header.rstrip(),
+        f'.include "{cells}"',
+        ".include probe.spice",
+        "",
+        f"Vsupply vdd 0 {vdd:g}",
+        "Vground vss 0 0",
+        f"Venable enable 0 pwl(0 0 {START:g} 0 {START + EDGE:g} {vdd:g})",
+        "Xdriver enable sae vdd vss sae_driver",
+        f"Xlatch vdd vdd sae vdd dout doutb vdd vss q qb {PROBE}",
+        "",
+        ".control",
+        f"tran 1p {STOP:g} 0 1p",
+        "wrdata enable.txt v(sae)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_enable(table, vdd):
+    """SAE from its level at rest to its first rise through half VDD, which ends the waveform."""
+    rows = read_pairs(table, "the rise of SAE")
+    half = vdd / 2
+    if not rows[0][1] < half:
+        raise BitlineError(f"{table}: SAE rests at {rows[0][1]:.3f} V, not below half VDD, "
+                           f"so the isolation gates are shut")
+    times, volts = [rows[0][0]], [rows[0][1]]
+    for (time, volt), (last_time, last_volt) in zip(rows[1:], rows):
+        if not time > last_time:
+            raise BitlineError(f"{table}: the time {time:g} s does not follow {last_time:g} s")
+        if volt >= half:
+            times.append(last_time + (half - last_volt) / (volt - last_volt) * (time - last_time))
+            volts.append(half)
+            return Enable(times, volts)
+        times.append(time)
+        volts.append(volt)
+    raise BitlineError(f"{table}: SAE does not reach half VDD within {rows[-1][0] * 1e12:.4g} ps")
+
+
+def cut_deck(header, cells, vdd, level_q, level_bl, low):
+    """The isolation gate's current with q and its bitline held at their levels at the end of q's
+    window, swept over SAE from low to above half VDD. Only the gate reaches BL, so its current is
+    the current of BL's source."""
+    return "\n".join([
+        "bitline estimate, the isolation gate against SAE",
+        header.rstrip(),
+        f'.include "{cells}"',
+        ".include probe.spice",
+        "",
+        f"Vsupply vdd 0 {vdd:g}",
+        "Vground vss 0 0",
+        f"Vcut_q cut_q 0 {level_q:.6g}",
+        f"Vcut_bl cut_bl 0 {level_bl:.6g}",
+        "Vcut_sae cut_sae 0 0",
+        f"Xcut cut_bl vdd cut_sae vdd cut_dout cut_doutb vdd vss cut_q cut_qb {PROBE}",
+        "",
+        ".control",
+        f"dc vcut_sae {low:.6g} {vdd / 2 + STEP:.6g} {STEP:g}",
+        "let cut_amperes = i(vcut_bl)",
+        "wrdata cut.txt cut_amperes",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_conduction(table):
+    """The isolation gate's current by the level of SAE."""
+    rows = sorted(read_pairs(table, "the gate's sweep over SAE"))
+    return Conduction([level for level, _ in rows], [amperes for _, amperes in rows])
+
+
+def lost_time(enable, conduction):
+    """The part of q's window that the rise of SAE takes, the integral over SAE's waveform of
+    1 - I(SAE) / I(SAE at rest). It is the time in which the gate, at its current with SAE at rest,
+    would pass the charge that it does not pass while SAE rises. A gate that SAE shuts at once loses
+    the whole time to the half crossing, and one that SAE does not touch loses none.
+
+    The gate's source is q, its higher side, so it conducts until SAE reaches V_q - |V_tp|. Once SAE
+    passes V_bl - |V_tp| the gate is in saturation, and its current falls off between the two levels.
+    So neither level ends the window, and the share is taken from the gate's own current against SAE,
+    with its sides at their levels at the end of the window and its body at VDD."""
+    rest = conduction.current(enable.volts[0])
+    if not rest > 0:
+        raise BitlineError(f"the isolation gate passes {rest:g} A with SAE at rest, "
+                           f"and an open gate passes above zero")
+    shares = [1 - conduction.current(volt) / rest for volt in enable.volts]
+    return sum((shares[index] + shares[index - 1]) / 2 * (enable.times[index] - enable.times[index - 1])
+               for index in range(1, len(shares)))
+
+
+def settle(following, rounds=ROUNDS):
+    """The lost time at which following, the lost time that the gate's levels at the end of q's window
+    give, returns what it was given, starting from none."""
+    lost = 0.0
+    for _ in range(rounds):
+        after = following(lost)
+        if abs(after - lost) < SETTLED:
+            return after
+        lost = after
+    raise BitlineError(f"the time that SAE takes from q's window did not settle within {rounds} rounds")
+
+
+def estimate(line, time, vdd, lost=0.0, rounds=50):
+    """The splits with the gate's resistance taken at the mean level of its two sides at the end of
+    q's window, which is the develop time less the time that the rise of SAE takes.
 
     In its linear region a gate passes I = beta (V_q - |V_t| - u / 2) u, so its chord resistance is its
     on-resistance at the mean of its sides, (V_q + V_bl) / 2. Both sides fall from VDD, so that mean is
-    taken as VDD - (dV_bl + dV_q) / 4, and the splits and the level are solved together."""
+    taken as VDD - (dV_bl + dV_q) / 4 at the end of q's window, and the splits and the level are solved
+    together. The chord over the whole drop at the window's end was not taken, because it puts the
+    largest resistance of the window on all of it and understates q's fall. The bitline keeps the
+    whole develop time."""
+    window = time - lost
+    if not window > 0:
+        raise BitlineError(f"the rise of SAE takes {lost * 1e12:.4g} ps of q's window, and the develop time is "
+                           f"{time * 1e12:.4g} ps")
     level = vdd
     for _ in range(rounds):
         resistance = line.resistance(level)
-        split_bl, split_q, tau = splits(line.current, line.capacitance, line.node, resistance, time)
+        split_bl, _, tau = splits(line.current, line.capacitance, line.node, resistance, time)
         if split_bl >= vdd:
             raise BitlineError(f"the bitline split of {split_bl * 1e3:.4g} mV reaches the supply, where the read current "
                                f"is no longer that of a cell in saturation")
-        following = vdd - (split_bl + split_q) / 4
+        window_bl, split_q, _ = splits(line.current, line.capacitance, line.node, resistance, window)
+        following = vdd - (window_bl + split_q) / 4
         if abs(following - level) < 1e-6:
-            return Estimate(split_bl, split_q, tau, resistance, level)
+            return Estimate(split_bl, split_q, tau, resistance, level, window, window_bl)
         level = following
     raise BitlineError(f"the level of the isolation gate did not settle within {rounds} rounds")
 
@@ -311,9 +490,28 @@ def main(argv=None):
         folder = args.run / "estimate"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "probe.spice").write_text(probe(cells.read_text(errors="replace"), cells))
-        log = simulate(deck(header, cells, vdd), folder, "bitline", init=spice_init())
+        init = spice_init()
+
+        # remove the tables of an earlier run or round, which would pass for new ones if ngspice wrote none
+        for name in ("gate.txt", "enable.txt", "cut.txt"):
+            (folder / name).unlink(missing_ok=True)
+
+        log = simulate(deck(header, cells, vdd), folder, "bitline", init=init)
         line = read_line(log, folder / "gate.txt")
-        result = estimate(line, read.develop_ps * 1e-12, vdd)
+        simulate(enable_deck(header, cells, vdd), folder, "enable", init=init)
+        enable = read_enable(folder / "enable.txt", vdd)
+        develop = read.develop_ps * 1e-12
+        low = min(enable.volts) - STEP
+
+        def following(lost):
+            result = estimate(line, develop, vdd, lost)
+            (folder / "cut.txt").unlink(missing_ok=True)
+            levels = (vdd - result.split_q, vdd - result.window_bl)
+            simulate(cut_deck(header, cells, vdd, *levels, low), folder, "cut", init=init)
+            return lost_time(enable, read_conduction(folder / "cut.txt"))
+
+        lost = settle(following)
+        result = estimate(line, develop, vdd, lost)
         split_bl_mv, split_q_mv = result.split_bl * 1e3, result.split_q * 1e3
         ratio_bl, ok_bl = judge(split_bl_mv, read.split_bl_mv, "split_bl_mv")
         ratio_q, ok_q = judge(split_q_mv, read.split_q_mv, "split_q_mv")
@@ -326,13 +524,17 @@ def main(argv=None):
     print(f"r_gate_kohm = {result.resistance * 1e-3:.4g}")
     print(f"gate_level_v = {result.level:.4g}")
     print(f"tau_ps = {result.tau * 1e12:.4g}")
+    print(f"sae_lost_ps = {lost * 1e12:.4g}")
+    print(f"sae_cut_v = {enable.level_at(enable.half - lost):.4g}")
+    print(f"window_q_ps = {result.window * 1e12:.4g}")
     print(f"split_bl_est_mv = {split_bl_mv:.4g}")
     print(f"split_q_est_mv = {split_q_mv:.4g}")
 
-    # the run's verdict is a figure, so that signoff judges it like any other
+    # each verdict is a figure, so that signoff judges the bitline and the lag to q as rows of their own
     print(f"ratio_bl = {ratio_bl:.4g}")
     print(f"ratio_q = {ratio_q:.4g}")
-    print(f"bitline_estimate_ok = {ok_bl * ok_q}")
+    print(f"bitline_estimate_ok = {ok_bl}")
+    print(f"lag_estimate_ok = {ok_q}")
     return 0
 
 
