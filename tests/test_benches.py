@@ -2,8 +2,9 @@
 
 Each deck runs in ngspice on the stand-ins of tests/cases/bench_standins.sp, whose outputs rise through
 an RC, whose supply draws are set currents and whose decision is a set offset, so that every figure
-has a value worked by hand.
+has a value worked by hand. The column decks run on those of tests/cases/column_standins.sp.
 """
+import importlib.util
 import math
 import os
 import re
@@ -321,3 +322,263 @@ def test_ripple_with_sae_that_never_rises_prints_no_decision(tmp_path):
     assert "decision_ok" not in figures(log)
     assert "the decisions are not judged because SAE did not cross half VDD" in log
     assert figure(log, "ripple_pct") == pytest.approx(ripple_pct(2e-3), rel=0.02)
+
+
+# the column benches run on the stand-ins of tests/cases/column_standins.sp, whose drivers follow their
+# inputs, whose cells draw a set current into bitlines of c_bl and whose latch passes the bitline split
+# to q and qb times q_ratio
+COLUMN_STANDINS = Path(__file__).parent / "cases" / "column_standins.sp"
+COLUMN_PARAMS = {"c_bl": 20e-15, "i_near": 20e-6, "i_far": 20e-6, "i_leak": 0.0, "q_ratio": 1.0, "flip_rate": 0.0,
+                 "cell_sense": 1, "stuck_cell": -1, "memory_one": 0.0, "memory_zero": 0.0, "sense": 1,
+                 "wrong_from": -1.0, "wrong_to": -1.0, "r_dout": 1e3, "r_doutb": 1e3, "kick_bl": 0.0,
+                 "kick_blb": 0.0, "kick_down": 0.0}
+READ_LINE = re.compile(r"^read cell (\d+) data (\d) develop_ps (\S+) split_bl_mv (\S+) split_q_mv (\S+)\s*$", re.M)
+COLUMN_FIGURES = {"read_ok", "cell_kept", "t_read_ps", "split_q_mv", "split_bl_mv", "memory_mv"}
+
+# SAE's input rises 0.15 ns after the word line's, and the drivers add nothing
+DEVELOP_PS = 150.0
+# the word line and the cell current start as the word line crosses half VDD, and the deck steps by at
+# most 2 ps, so a split of 1 V/ns lies within 2 mV of its hand value
+SPLIT_MV = 2.0
+
+
+def run_column(tmp_path, deck, standins=None, **params):
+    text = standins if standins is not None else COLUMN_STANDINS.read_text()
+    return run_deck(tmp_path, deck, standins=text, **{**COLUMN_PARAMS, **params})
+
+
+def split_mv(amps, seconds=DEVELOP_PS * 1e-12):
+    return amps * seconds / COLUMN_PARAMS["c_bl"] * 1e3
+
+
+def read_lines(log):
+    return {(int(cell), int(data)): (float(develop), float(bl), float(q))
+            for cell, data, develop, bl, q in READ_LINE.findall(log)}
+
+
+def test_column_read_against_the_hand_values(tmp_path):
+    log = run_column(tmp_path, "column_read")
+    lines = read_lines(log)
+    assert sorted(lines) == [(0, 0), (0, 1), (15, 0), (15, 1)]
+    for develop, bl, q in lines.values():
+        assert develop == pytest.approx(DEVELOP_PS, abs=1.0)
+        assert bl == pytest.approx(split_mv(20e-6), abs=SPLIT_MV)
+        assert q == pytest.approx(split_mv(20e-6), abs=SPLIT_MV)
+    assert figure(log, "read_ok") == 1
+    assert figure(log, "cell_kept") == 1
+    assert figure(log, "t_read_ps") == pytest.approx(DEVELOP_PS + rc_delay_ps(1e3), abs=2.0)
+    assert figure(log, "memory_mv") == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("i_near, i_far", [(20e-6, 10e-6), (10e-6, 20e-6)])
+def test_column_read_prints_the_least_split(tmp_path, i_near, i_far):
+    log = run_column(tmp_path, "column_read", i_near=i_near, i_far=i_far)
+    assert figure(log, "split_bl_mv") == pytest.approx(split_mv(10e-6), abs=SPLIT_MV)
+    assert figure(log, "split_q_mv") == pytest.approx(split_mv(10e-6), abs=SPLIT_MV)
+    assert figure(log, "read_ok") == 1
+
+
+@pytest.mark.parametrize("r_dout, r_doutb", [(1e3, 2e3), (2e3, 1e3)])
+def test_column_read_prints_the_slower_read(tmp_path, r_dout, r_doutb):
+    log = run_column(tmp_path, "column_read", r_dout=r_dout, r_doutb=r_doutb)
+    assert figure(log, "t_read_ps") == pytest.approx(DEVELOP_PS + rc_delay_ps(2e3), abs=2.0)
+
+
+@pytest.mark.parametrize("q_ratio, ok", [(0.33, 0), (0.34, 1)])
+def test_column_read_split_at_q_just_either_side_of_50_mv(tmp_path, q_ratio, ok):
+    # 150 mV at the bitlines gives 49.5 mV and 51 mV at q
+    log = run_column(tmp_path, "column_read", q_ratio=q_ratio)
+    assert figure(log, "split_q_mv") == pytest.approx(q_ratio * split_mv(20e-6), abs=q_ratio * SPLIT_MV)
+    assert figure(log, "split_bl_mv") == pytest.approx(split_mv(20e-6), abs=SPLIT_MV)
+    assert figure(log, "read_ok") == ok
+
+
+def test_column_read_of_a_cell_that_reads_the_wrong_way_fails(tmp_path):
+    log = run_column(tmp_path, "column_read", cell_sense=-1)
+    assert figure(log, "split_q_mv") == pytest.approx(-split_mv(20e-6), abs=SPLIT_MV)
+    assert figure(log, "read_ok") == 0
+    assert "t_read_ps" not in figures(log)
+
+
+def test_column_read_with_the_right_split_and_the_wrong_output_fails(tmp_path):
+    log = run_column(tmp_path, "column_read", sense=-1)
+    assert figure(log, "split_q_mv") == pytest.approx(split_mv(20e-6), abs=SPLIT_MV)
+    assert figure(log, "read_ok") == 0
+
+
+@pytest.mark.parametrize("r_dout, r_doutb", [(1e9, 1e3), (1e3, 1e9)])
+def test_column_read_with_an_output_that_never_rises_fails(tmp_path, r_dout, r_doutb):
+    log = run_column(tmp_path, "column_read", r_dout=r_dout, r_doutb=r_doutb)
+    assert figure(log, "read_ok") == 0
+    assert "t_read_ps" not in figures(log)
+    assert "the read delay is not printed" in log
+
+
+def test_column_read_of_a_cell_that_flips_after_the_decision_fails_cell_kept(tmp_path):
+    # q moves 2 V/ns towards the other rail against a hold of 1 V/ns per volt, so it crosses half VDD
+    # 0.6 ns after the word line rises, after SAE and before the word line falls
+    log = run_column(tmp_path, "column_read", flip_rate=2e9)
+    assert figure(log, "read_ok") == 1
+    assert figure(log, "cell_kept") == 0
+
+
+def test_column_read_of_a_cell_that_cannot_be_written_fails(tmp_path):
+    # cell 0 keeps the other data from .ic, so both of its reads are wrong
+    log = run_column(tmp_path, "column_read", stuck_cell=0)
+    assert figure(log, "read_ok") == 0
+
+
+def test_column_read_holds_the_other_data_in_the_cells_not_read(tmp_path):
+    # the 15 cells not read leak from the line that the read cell leaves high, and the read cell leaks
+    # from the other, for 250 ps from the rise of PRE_N and through the 1 kOhm precharge before it
+    leak = 0.1e-6
+    net = 14 * leak * (split_mv(1.0, 250e-12) + 1e3 * 1e3)
+    log = run_column(tmp_path, "column_read", i_leak=leak)
+    assert figure(log, "split_bl_mv") == pytest.approx(split_mv(20e-6) - net, abs=SPLIT_MV)
+
+
+@pytest.mark.parametrize("memory_one, memory_zero", [(0.2e-3, 0.4e-3), (0.4e-3, 0.2e-3)])
+def test_column_read_prints_the_larger_memory(tmp_path, memory_one, memory_zero):
+    log = run_column(tmp_path, "column_read", memory_one=memory_one, memory_zero=memory_zero)
+    assert figure(log, "memory_mv") == pytest.approx(0.4, abs=1e-3)
+
+
+def test_column_read_signs_the_memory_by_the_decision_before_it(tmp_path):
+    # a split that opposes the previous decision is negative, and the larger of the two is printed
+    log = run_column(tmp_path, "column_read", memory_one=-0.3e-3, memory_zero=-0.1e-3)
+    assert figure(log, "memory_mv") == pytest.approx(-0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("old, new", [("Bsae OUT VSS V = v(IN)", "Bsae OUT VSS V = 0"),
+                                      ("Bword WL VSS V = v(IN)", "Bword WL VSS V = 0")])
+def test_column_read_without_a_crossing_prints_nothing(tmp_path, old, new):
+    text = COLUMN_STANDINS.read_text()
+    assert text.count(old) == 1
+    log = run_column(tmp_path, "column_read", standins=text.replace(old, new))
+    assert not COLUMN_FIGURES & set(figures(log))
+    assert "the read is not judged" in log
+
+
+# the march deck is written by benches/march.py, whose operations and timing the tests take
+def march_script():
+    spec = importlib.util.spec_from_file_location("march", ROOT / "benches" / "march.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_march_deck_is_what_the_script_writes():
+    assert (ROOT / "benches" / "column_march.sp").read_text() == march_script().deck()
+
+
+def pwl_times(deck, name):
+    """The times in ns of a PWL source of a deck, its continuation lines joined."""
+    text = (ROOT / "benches" / f"{deck}.sp").read_text().replace("\n+", "")
+    found = re.search(rf"^{name} \S+ 0 pwl\((.*)\)\s*$", text, re.M)
+    if found is None:
+        pytest.fail(f"{deck}.sp has no PWL source {name}")
+    return [float(point[:-1]) for point in found.group(1).split()[::2] if point.endswith("n")]
+
+
+def test_march_keeps_the_timing_rules_of_the_read():
+    script = march_script()
+    read = (ROOT / "benches" / "column_read.sp").read_text()
+    march = (ROOT / "benches" / "column_march.sp").read_text()
+    precharge = re.compile(r"^Vprecharge precharge 0 pulse\(0 \{vdd\} (.*)\)\s*$", re.M)
+    scale = {"n": 1e-9, "p": 1e-12}
+    read_pulse, march_pulse = ([float(value[:-1]) * scale[value[-1]] for value in found.group(1).split()]
+                               for found in (precharge.search(read), precharge.search(march)))
+    assert read_pulse == pytest.approx(march_pulse)
+    ramp = script.RAMP
+    assert pwl_times("column_read", "Vword0")[:4] == pytest.approx(
+        [script.WORD_RISE, script.WORD_RISE + ramp, script.WORD_FALL, script.WORD_FALL + ramp])
+    assert pwl_times("column_read", "Venable")[:4] == pytest.approx(
+        [script.CYCLE + script.ENABLE_RISE, script.CYCLE + script.ENABLE_RISE + ramp,
+         script.CYCLE + script.ENABLE_FALL, script.CYCLE + script.ENABLE_FALL + ramp])
+    assert pwl_times("column_read", "Vwrite_bl")[:4] == pytest.approx(
+        [script.PRECHARGE, script.PRECHARGE + ramp, script.WRITE_FALL, script.WRITE_FALL + ramp])
+
+
+def test_march_runs_march_c_minus_over_sixteen_cells():
+    ops = march_script().operations()
+    assert len(ops) == 160
+    assert sum(kind == "r" for _, kind, _ in ops) == 80
+    assert ops[:2] == [(0, "w", 0), (1, "w", 0)]
+    assert ops[16:18] == [(0, "r", 0), (0, "w", 1)]
+    assert ops[48:50] == [(0, "r", 1), (0, "w", 0)]
+    assert ops[80:82] == [(15, "r", 0), (15, "w", 1)]
+    assert ops[112:114] == [(15, "r", 1), (15, "w", 0)]
+    assert ops[-1] == (15, "r", 0)
+
+
+def test_column_march_reads_all_80_values(tmp_path):
+    log = run_column(tmp_path, "column_march")
+    assert figure(log, "reads_right") == 80
+    assert figure(log, "pattern_ok") == 1
+
+
+def test_column_march_with_one_wrong_read_fails(tmp_path):
+    # the latch decides the wrong way only around the SAE edge of the sixth read, cell 5 in the first
+    # read element, whose cycle starts at 26 cycles
+    script = march_script()
+    enable = (26 * script.CYCLE + script.ENABLE_RISE) * 1e-9
+    log = run_column(tmp_path, "column_march", wrong_from=enable - 0.3e-9, wrong_to=enable + 0.3e-9)
+    assert "read 5 of cell 5 with data 0 is wrong or undecided" in log
+    assert figure(log, "reads_right") == 79
+    assert figure(log, "pattern_ok") == 0
+
+
+def test_column_march_with_a_cell_that_cannot_be_written_fails(tmp_path):
+    # the cell keeps the 1 that .ic gave it, so its three reads of 0 are wrong
+    log = run_column(tmp_path, "column_march", stuck_cell=6)
+    assert figure(log, "reads_right") == 77
+    assert figure(log, "pattern_ok") == 0
+
+
+def test_column_march_with_an_output_that_never_rises_fails(tmp_path):
+    # only the 48 reads of 0, which DOUTB gives, are right
+    log = run_column(tmp_path, "column_march", r_dout=1e9)
+    assert figure(log, "reads_right") == 48
+    assert figure(log, "pattern_ok") == 0
+
+
+# the kickback deck: SAE couples into a line of c_bl through kick, so the line moves by 0.9 VDD
+# kick / (kick + c_bl) from SAE at a tenth of VDD to SAE at VDD
+def kick_mv(kick):
+    return 0.9 * VDD * kick / (kick + COLUMN_PARAMS["c_bl"]) * 1e3
+
+
+KICK_LINE = re.compile(r"^kick cycle (\d) line (\w+) up_mv (\S+) down_mv (\S+)\s*$", re.M)
+
+
+@pytest.mark.parametrize("kick_bl, kick_blb", [(2e-15, 1e-15), (1e-15, 2e-15)])
+def test_kickback_prints_the_larger_line(tmp_path, kick_bl, kick_blb):
+    log = run_column(tmp_path, "kickback", kick_bl=kick_bl, kick_blb=kick_blb)
+    for cycle, line, up, down in KICK_LINE.findall(log):
+        kick = kick_bl if line == "bl" else kick_blb
+        assert float(up) == pytest.approx(kick_mv(kick), abs=0.5)
+        assert float(down) < 0.5
+    assert len(KICK_LINE.findall(log)) == 4
+    assert figure(log, "kick_mv") == pytest.approx(kick_mv(2e-15), abs=0.5)
+
+
+def test_kickback_counts_a_line_pulled_down(tmp_path):
+    log = run_column(tmp_path, "kickback", kick_down=1e-15)
+    for cycle, line, up, down in KICK_LINE.findall(log):
+        assert float(up) < 0.5
+        assert float(down) == pytest.approx(kick_mv(1e-15), abs=0.5)
+    assert figure(log, "kick_mv") == pytest.approx(kick_mv(1e-15), abs=0.5)
+
+
+def test_kickback_sets_a_split_of_100_mv_of_each_sign(tmp_path):
+    log = run_column(tmp_path, "kickback")
+    splits = dict(re.findall(r"^split cycle (\d) bl_less_blb_mv (\S+)\s*$", log, re.M))
+    assert float(splits["0"]) == pytest.approx(100.0, abs=0.1)
+    assert float(splits["1"]) == pytest.approx(-100.0, abs=0.1)
+
+
+def test_kickback_without_sae_prints_nothing(tmp_path):
+    text = COLUMN_STANDINS.read_text().replace("Bsae OUT VSS V = v(IN)", "Bsae OUT VSS V = 0")
+    log = run_column(tmp_path, "kickback", standins=text, kick_bl=1e-15)
+    assert "kick_mv" not in figures(log)
+    assert "the kickback is not printed" in log

@@ -113,3 +113,20 @@ Xrow1 WL1 HIGH VSS row
 Xrow2 WL2 HIGH VSS row
 Xrow3 WL3 HIGH VSS row
 .ends row_decoder
+
+* write driver of one bitline, an nmos pulling the line to VSS behind two inverters
+.subckt write_driver IN LINE VDDD VSS
+Xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+Xfirst_p middle IN VDDD VDDD sg13_lv_pmos w=0.60u l=0.13u
+Xsecond_n gate middle VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+Xsecond_p gate middle VDDD VDDD sg13_lv_pmos w=0.60u l=0.13u
+Xpull_down LINE gate VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+.ends write_driver
+
+* word line of one column, which carries the access gates of a single cell
+.subckt column_word_line_driver IN WL VDDR VSS
+Xfirst_n middle IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+Xfirst_p middle IN VDDR VDDR sg13_lv_pmos w=0.60u l=0.13u
+Xsecond_n WL middle VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+Xsecond_p WL middle VDDR VDDR sg13_lv_pmos w=0.60u l=0.13u
+.ends column_word_line_driver

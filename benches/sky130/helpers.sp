@@ -103,3 +103,20 @@ Xrow1 WL1 HIGH VSS row
 Xrow2 WL2 HIGH VSS row
 Xrow3 WL3 HIGH VSS row
 .ends row_decoder
+
+* write driver of one bitline, an nmos pulling the line to VSS behind two inverters
+.subckt write_driver IN LINE VDDD VSS
+Xfirst_n middle IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xfirst_p middle IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xsecond_n gate middle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xsecond_p gate middle VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xpull_down LINE gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+.ends write_driver
+
+* word line of one column, which carries the access gates of a single cell
+.subckt column_word_line_driver IN WL VDDR VSS
+Xfirst_n middle IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xfirst_p middle IN VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+Xsecond_n WL middle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xsecond_p WL middle VDDR VDDR sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends column_word_line_driver
