@@ -1,7 +1,8 @@
-"""The hand estimate of the bitline split: the read current into C_BL, and q behind the isolation gate.
+"""The hand estimate of the bitline split: the read current into C_BL, and q and qb behind the isolation gates.
 
 Most runs use a hand network of ideal elements in place of the cells, whose read current, capacitances,
-gate resistance and gate cut-off are known exactly. One run takes the SKY130 schematics on the kit's models.
+gate resistances, gate cut-off and word-line edge are known exactly. One run takes the SKY130 schematics on
+the kit's models.
 """
 import math
 import os
@@ -10,8 +11,9 @@ import pytest
 
 from conftest import ROOT, figures
 from farsen.analysis import bitline
-from farsen.analysis.bitline import (EDGE, SETTLED, START, BitlineError, Conduction, Enable, Line, judge, lost_time,
-                                     read_conduction, read_enable, read_point, settle, splits)
+from farsen.analysis.bitline import (EDGE, SETTLED, START, STEADY, STEADY_TIME, BitlineError, Conduction, Enable, Gate,
+                                     Line, follow, judge, lost_time, read_conduction, read_enable, read_point, settle,
+                                     splits, word_lost)
 from farsen.analysis.figures import BAND
 
 WORD_LINES = " ".join(f"WL{index}" for index in range(16))
@@ -24,22 +26,27 @@ BUFFER = "Ebuffer OUT VSS IN VSS 1"
 
 
 def hand_cells(line_ff=20.0, node_ff=5.0, gate_ohm=10e3, driver_ff=1.0, transconductance=80e-6, cut=None,
-               driver=BUFFER):
+               driver=BUFFER, coupling_ff=0.0, gate_b_ohm=None, threshold=None, word=BUFFER.replace("OUT", "WL")):
     """Cells of ideal elements: the far cell draws transconductance times its word line from BL, the
-    isolation gate is a resistor, the write driver is a capacitor and the SAE driver passes its input.
-    With cut, an expression in v(SAE) and v(q), the gate's conductance is scaled by it."""
+    isolation gates are resistors, the write driver is a capacitor and the SAE and word-line drivers pass
+    their inputs. With cut, an expression in v(SAE) and v(q), the gate's conductance is scaled by it, and
+    with threshold the cell draws only the part of its word line above it. coupling_ff ties q to qb."""
     gates = [f"Rgate BL q {gate_ohm:g}"] if cut is None else [f"Bgate q BL I=(v(q)-v(BL))/{gate_ohm:g}*{cut}"]
+    cell = (f"Gcell BL VSS WL15 VSS {transconductance:g}" if threshold is None
+            else f"Bcell BL VSS I={transconductance:g}*max(v(WL15)-{threshold:g},0)")
+    couple = [f"Ccouple q qb {coupling_ff:g}f"] if coupling_ff else []
     return "\n".join([
         f".subckt column16 BL BLB {WORD_LINES} PRE_N VDD VSS",
-        f"Gcell BL VSS WL15 VSS {transconductance:g}",
+        cell,
         f"Cline BL VSS {line_ff:g}f",
         f"Cline_b BLB VSS {line_ff:g}f",
         ".ends column16",
         ".subckt sa_latch BL BLB SAE PRE_N DOUT DOUTB VDD VSS",
         *gates,
-        f"Rgate_b BLB qb {gate_ohm:g}",
+        f"Rgate_b BLB qb {gate_ohm if gate_b_ohm is None else gate_b_ohm:g}",
         f"Cq q VSS {node_ff:g}f",
         f"Cqb qb VSS {node_ff:g}f",
+        *couple,
         ".ends sa_latch",
         ".subckt write_driver IN LINE VDDD VSS",
         f"Cdrain LINE VSS {driver_ff:g}f",
@@ -47,8 +54,17 @@ def hand_cells(line_ff=20.0, node_ff=5.0, gate_ohm=10e3, driver_ff=1.0, transcon
         ".subckt sae_driver IN OUT VDDD VSS",
         driver,
         ".ends sae_driver",
+        ".subckt column_word_line_driver IN WL VDDR VSS",
+        word,
+        ".ends column_word_line_driver",
         "",
     ])
+
+
+def hand_line(levels=(0.9, 1.8), resistances=(20e3, 10e3), coupling=0.0, node_b=5e-15, resistances_b=(10e3, 10e3)):
+    """The hand network's line as the estimate takes it, 144 uA into 26 fF with 5 fF at q and at qb."""
+    return Line(144e-6, 26e-15, 5e-15, Gate(list(levels), list(resistances)), coupling, node_b,
+                Gate(list(levels), list(resistances_b)))
 
 
 def linear_cut(level):
@@ -280,18 +296,18 @@ def test_splits_beyond_the_gate_sweep_fail(tmp_path, capsys):
 
 
 def test_a_gate_that_depends_on_its_level_is_taken_at_the_mean_of_its_sides():
-    line = Line(144e-6, 26e-15, 5e-15, [0.9, 1.8], [20e3, 10e3])
+    line = hand_line()
     result = bitline.estimate(line, 100e-12, 1.8)
     assert result.level == pytest.approx(1.8 - (result.split_bl + result.split_q) / 4, abs=1e-5)
-    assert result.resistance == pytest.approx(line.resistance(result.level))
+    assert result.resistance == pytest.approx(line.gate.resistance(result.level))
     assert 10e3 < result.resistance < 20e3
     with pytest.raises(BitlineError):
-        line.resistance(0.85)
+        line.gate.resistance(0.85)
 
 
 def test_a_bitline_split_that_reaches_the_supply_fails():
     # 144 uA for 330 ps into 26 fF is 1.83 V, with the gate's level still inside its sweep
-    line = Line(144e-6, 26e-15, 5e-15, [0.0, 1.8], [10e3, 10e3])
+    line = hand_line(levels=(0.0, 1.8), resistances=(10e3, 10e3))
     assert bitline.estimate(line, 300e-12, 1.8).split_bl < 1.8
     with pytest.raises(BitlineError):
         bitline.estimate(line, 330e-12, 1.8)
@@ -451,7 +467,7 @@ def test_a_lost_time_that_moves_just_past_its_tolerance_does_not_settle(step, ok
 
 
 def test_q_keeps_the_develop_time_less_the_lost_time():
-    line = Line(144e-6, 26e-15, 5e-15, [0.9, 1.8], [20e3, 10e3])
+    line = hand_line()
     whole = bitline.estimate(line, 100e-12, 1.8)
     cut = bitline.estimate(line, 100e-12, 1.8, 30e-12)
     assert cut.window == pytest.approx(70e-12)
@@ -465,7 +481,7 @@ def test_q_keeps_the_develop_time_less_the_lost_time():
 
 @pytest.mark.parametrize("lost, ok", [(99.9e-12, 1), (100e-12, 0), (100.1e-12, 0)])
 def test_a_lost_time_of_the_whole_develop_time_fails(lost, ok):
-    line = Line(144e-6, 26e-15, 5e-15, [0.9, 1.8], [20e3, 10e3])
+    line = hand_line()
     if ok:
         assert bitline.estimate(line, 100e-12, 1.8, lost).split_q > 0
     else:
@@ -540,7 +556,7 @@ def test_an_SAE_that_is_missing_does_not_rise_or_rests_high_fails(tmp_path, caps
     refused(capsys, run_folder(tmp_path, cells=cells))
 
 
-@pytest.mark.parametrize("name", ["bitline", "enable", "cut"])
+@pytest.mark.parametrize("name", ["bitline", "word", "enable", "cut"])
 def test_a_table_that_ngspice_did_not_write_is_not_taken_from_an_earlier_run(tmp_path, capsys, monkeypatch, name):
     folder = run_folder(tmp_path, cells=hand_cells(cut=linear_cut(0.45)))
     estimate(capsys, folder)
@@ -553,6 +569,270 @@ def test_a_table_that_ngspice_did_not_write_is_not_taken_from_an_earlier_run(tmp
 
     monkeypatch.setattr(bitline, "simulate", silent)
     refused(capsys, folder)
+
+
+def integrated_fall(tau, tau_b, time, slope=5e-3 / 1e-12, share=0.2, steps=2000):
+    """qb's fall by a Runge-Kutta integration of dx/dt = share dy/dt - x / tau_b, with q falling as splits gives."""
+
+    def rate(moment, fall):
+        return share * slope * (1 - math.exp(-moment / tau)) - fall / tau_b
+
+    step, fall = time / steps, 0.0
+    for index in range(steps):
+        moment = index * step
+        first = rate(moment, fall)
+        second = rate(moment + step / 2, fall + step / 2 * first)
+        third = rate(moment + step / 2, fall + step / 2 * second)
+        fourth = rate(moment + step, fall + step * third)
+        fall += step / 6 * (first + 2 * second + 2 * third + fourth)
+    return fall
+
+
+@pytest.mark.parametrize("tau, tau_b", [(37.5e-12, 50e-12), (50e-12, 37.5e-12), (50e-12, 50e-12), (10e-12, 400e-12)])
+def test_qb_follows_q_through_its_coupling_and_recovers_through_its_gate(tau, tau_b):
+    # 100 uA into 20 fF is 5 mV/ps at q after its lag, 1 fF of 5 fF at qb is a share of 0.2, and a gate of
+    # tau_b / 5 fF gives tau_b
+    fall, found_tau_b = follow(100e-6, 20e-15, tau, 1e-15, 5e-15, tau_b / 5e-15, 100e-12)
+    assert found_tau_b == pytest.approx(tau_b, rel=1e-12)
+    assert fall == pytest.approx(integrated_fall(tau, tau_b, 100e-12), rel=1e-5)
+
+
+def test_qb_ends_at_the_share_of_q_s_slope_over_its_gate():
+    # long after both lags, x = 0.2 x 5 mV/ps x 50 ps = 50 mV, and early on qb keeps the share 0.2 of q's fall
+    late, _ = follow(100e-6, 20e-15, 37.5e-12, 1e-15, 5e-15, 10e3, 2000e-12)
+    assert late == pytest.approx(50e-3, rel=1e-9)
+    early, _ = follow(100e-6, 20e-15, 37.5e-12, 1e-15, 5e-15, 10e3, 0.1e-12)
+    _, q, tau = splits(100e-6, 20e-15, 5e-15, 10e3, 0.1e-12)
+    assert tau == pytest.approx(37.5e-12, rel=1e-9)
+    assert early == pytest.approx(0.2 * q, rel=1e-2)
+
+
+def test_qb_is_even_where_the_two_time_constants_meet():
+    equal, _ = follow(100e-6, 20e-15, 50e-12, 1e-15, 5e-15, 10e3, 100e-12)
+    for apart in (1e-9, -1e-9, 1e-6, -1e-6):
+        near, _ = follow(100e-6, 20e-15, 50e-12 * (1 + apart), 1e-15, 5e-15, 10e3, 100e-12)
+        assert near == pytest.approx(equal, rel=10 * abs(apart))
+
+
+@pytest.mark.parametrize("coupling, ok", [(-1e-21, 0), (0.0, 1), (4.999e-15, 1), (5e-15, 0), (5.001e-15, 0)])
+def test_a_coupling_just_outside_zero_to_the_capacitance_at_qb_fails(coupling, ok):
+    if ok:
+        fall, _ = follow(100e-6, 20e-15, 37.5e-12, coupling, 5e-15, 10e3, 100e-12)
+        assert fall >= 0
+        assert (fall == 0) == (coupling == 0)
+    else:
+        with pytest.raises(BitlineError):
+            follow(100e-6, 20e-15, 37.5e-12, coupling, 5e-15, 10e3, 100e-12)
+
+
+@pytest.mark.parametrize("current, capacitance, tau, coupling, node_b, resistance_b, time", [
+    (0.0, 20e-15, 37.5e-12, 1e-15, 5e-15, 10e3, 1e-10), (1e-4, 0.0, 37.5e-12, 1e-15, 5e-15, 10e3, 1e-10),
+    (1e-4, 20e-15, 0.0, 1e-15, 5e-15, 10e3, 1e-10), (1e-4, 20e-15, 37.5e-12, 1e-15, 0.0, 10e3, 1e-10),
+    (1e-4, 20e-15, 37.5e-12, 1e-15, -5e-15, 10e3, 1e-10), (1e-4, 20e-15, 37.5e-12, 1e-15, 5e-15, 0.0, 1e-10),
+    (1e-4, 20e-15, 37.5e-12, 1e-15, 5e-15, 10e3, 0.0), (1e-4, 20e-15, 37.5e-12, math.nan, 5e-15, 10e3, 1e-10),
+    (1e-4, 20e-15, 37.5e-12, 1e-15, math.nan, 10e3, 1e-10), (1e-4, 20e-15, 37.5e-12, 1e-15, 5e-15, math.inf, 1e-10)])
+def test_qb_refuses_a_value_that_is_none(current, capacitance, tau, coupling, node_b, resistance_b, time):
+    with pytest.raises(BitlineError):
+        follow(current, capacitance, tau, coupling, node_b, resistance_b, time)
+
+
+def test_the_split_at_q_is_q_s_fall_less_qb_s():
+    line = hand_line(coupling=1e-15, resistances_b=(30e3, 10e3))
+    result = bitline.estimate(line, 100e-12, 1.8, 20e-12)
+    _, fall_q, tau = splits(144e-6, 26e-15, 5e-15, result.resistance, 80e-12)
+    fall_qb, tau_b = follow(144e-6, 26e-15, tau, 1e-15, 5e-15, result.resistance_b, 80e-12)
+    assert result.fall_q == pytest.approx(fall_q, rel=1e-9)
+    assert result.fall_qb == pytest.approx(fall_qb, rel=1e-9)
+    assert result.split_q == pytest.approx(fall_q - fall_qb, rel=1e-9)
+    assert result.tau_b == pytest.approx(tau_b, rel=1e-9)
+
+    # qb's gate is taken at the mean of qb and BLB, on its own sweep
+    assert result.level_b == pytest.approx(1.8 - fall_qb / 2, abs=1e-5)
+    assert result.resistance_b == pytest.approx(line.gate_b.resistance(result.level_b))
+    assert result.resistance_b == pytest.approx(10e3 + 20e3 * fall_qb / 2 / 0.9, rel=1e-3)
+    assert bitline.estimate(hand_line(), 100e-12, 1.8, 20e-12).fall_qb == 0
+
+
+@pytest.mark.parametrize("resistances, resistances_b", [((20e3, 10e3), (40e3, 5e3)), ((40e3, 5e3), (20e3, 10e3))])
+def test_each_gate_is_taken_from_its_own_sweep(resistances, resistances_b):
+    line = hand_line(resistances=resistances, coupling=1e-15, resistances_b=resistances_b)
+    result = bitline.estimate(line, 100e-12, 1.8)
+    assert result.resistance == pytest.approx(line.gate.resistance(result.level))
+    assert result.resistance_b == pytest.approx(line.gate_b.resistance(result.level_b))
+    swapped = hand_line(resistances=resistances_b, coupling=1e-15, resistances_b=resistances)
+    swapped = bitline.estimate(swapped, 100e-12, 1.8)
+    assert swapped.resistance != pytest.approx(result.resistance)
+    assert swapped.resistance_b != pytest.approx(result.resistance_b)
+
+
+def test_a_level_of_qb_outside_its_gate_sweep_fails():
+    # qb falls by several mV, and a sweep of its gate that stops 1 mV below VDD has no level for it
+    line = hand_line(coupling=1e-15)
+    line.gate_b = Gate([1.799, 1.8], [10e3, 10e3])
+    with pytest.raises(BitlineError):
+        bitline.estimate(line, 100e-12, 1.8)
+
+
+def test_the_hand_network_gives_its_coupling_and_qb_s_gate(tmp_path, capsys):
+    # 2 fF between q and qb adds to each node's own 5 fF and to C_BL, and qb's gate is 20 kohm
+    found = estimate(capsys, run_folder(tmp_path, cells=hand_cells(coupling_ff=2.0, gate_b_ohm=20e3)))
+    assert found["c_qqb_ff"] == pytest.approx(2.0, rel=1e-4)
+    assert found["c_q_ff"] == pytest.approx(7.0, rel=1e-4)
+    assert found["c_qb_ff"] == pytest.approx(7.0, rel=1e-4)
+    assert found["c_bl_ff"] == pytest.approx(28.0, rel=1e-4)
+    assert found["r_gate_kohm"] == pytest.approx(10.0, rel=1e-4)
+    assert found["r_gate_b_kohm"] == pytest.approx(20.0, rel=1e-4)
+    assert found["tau_b_ps"] == pytest.approx(140.0, rel=1e-3)
+    _, fall_q, tau = splits(144e-6, 28e-15, 7e-15, 10e3, 100e-12)
+    fall_qb, _ = follow(144e-6, 28e-15, tau, 2e-15, 7e-15, 20e3, 100e-12)
+    assert found["fall_q_est_mv"] == pytest.approx(fall_q * 1e3, rel=1e-3)
+    assert found["fall_qb_est_mv"] == pytest.approx(fall_qb * 1e3, rel=1e-3)
+    assert found["split_q_est_mv"] == pytest.approx((fall_q - fall_qb) * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["coupling_farads", "other_farads"])
+@pytest.mark.parametrize("text", ["", "{name} = 1e-15\n{name} = 1e-15\n", "{name} = many\n"])
+def test_a_coupling_or_capacitance_at_qb_missing_or_garbled_fails(tmp_path, name, text):
+    figures_text = {"line_farads": 26e-15, "node_farads": 5e-15, "coupling_farads": 1e-15, "other_farads": 5e-15}
+    lines = [f"{other} = {value:g}\n" for other, value in figures_text.items() if other != name]
+    (tmp_path / "bitline.log").write_text("".join(lines) + text.format(name=name))
+    (tmp_path / "word.log").write_text("read_amperes = -1.44e-4\n")
+    sweep = write_rows(tmp_path / "gate.txt", [(1.8, 1e-6), (0.9, 0.5e-6)])
+    with pytest.raises(BitlineError):
+        bitline.read_line(tmp_path / "bitline.log", tmp_path / "word.log", sweep, sweep)
+
+
+# the extracted run at tt: the bench's split at q of the read of 0 from cell 15, and the estimate with qb's fall
+TT_BENCH_MV = 200.542
+TT_ESTIMATE_MV = 211.2
+
+
+@pytest.mark.parametrize("factor, ok", [(1.0, 1), (2.0, 0), (0.5, 0)])
+def test_an_estimate_off_by_a_factor_of_2_at_the_tt_figures_fails_the_lag(capsys, factor, ok):
+    ratio, verdict = judge(TT_ESTIMATE_MV * factor, TT_BENCH_MV, "split_q_mv")
+    assert ratio == pytest.approx(TT_ESTIMATE_MV * factor / TT_BENCH_MV)
+    assert verdict == ok
+
+
+def word_rows(threshold, start=0.0, stop=400e-12, rise=100e-12, step=0.1e-12, vdd=1.8, drift=0.0):
+    """A word line that rises linearly over EDGE from rise, and a cell that draws the part of it above
+    threshold. Over the last STEADY_TIME the current falls by drift of its end."""
+    words, cells = [], []
+    count = round((stop - start) / step)
+    for index in range(count + 1):
+        time = start + index * step
+        volt = vdd * min(1.0, max(0.0, (time - rise) / EDGE))
+        current = max(0.0, volt - threshold) / (vdd - threshold)
+        current *= 1 + drift * min(1.0, (stop - time) / STEADY_TIME)
+        words.append((time, volt))
+        cells.append((time, current))
+    return words, cells
+
+
+def lost_of(tmp_path, words, cells, vdd=1.8):
+    return word_lost(write_rows(tmp_path / "word.txt", words), write_rows(tmp_path / "cell.txt", cells), vdd)
+
+
+@pytest.mark.parametrize("threshold", [0.0, 0.45, 0.9, 1.35])
+def test_the_word_line_loses_the_time_below_the_cell_s_threshold(tmp_path, threshold):
+    # a cell that draws above V_t from a linear edge loses EDGE V_t / (2 VDD), 12.5 ps at 0.9 V of 1.8 V
+    words, cells = word_rows(threshold)
+    assert lost_of(tmp_path, words, cells) == pytest.approx(EDGE * threshold / 3.6, abs=0.01e-12)
+
+
+def test_a_cell_that_draws_before_its_word_line_gives_back_time(tmp_path):
+    # a whole current from the table's start at 0 ps is drawn 125 ps before the crossing at 125 ps
+    words, cells = word_rows(0.0)
+    cells = [(time, 1.0) for time, _ in cells]
+    assert lost_of(tmp_path, words, cells) == pytest.approx(-125e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("top, ok", [(0.899, 0), (0.901, 1)])
+def test_a_word_line_just_short_of_half_VDD_fails(tmp_path, top, ok):
+    words, cells = word_rows(0.0)
+    words = [(time, volt * top / 1.8) for time, volt in words]
+    if ok:
+        assert lost_of(tmp_path, words, cells) < 0
+    else:
+        with pytest.raises(BitlineError):
+            lost_of(tmp_path, words, cells)
+
+
+@pytest.mark.parametrize("drift, ok", [(0.99 * STEADY, 1), (1.01 * STEADY, 0), (-0.99 * STEADY, 1), (-1.01 * STEADY, 0)])
+def test_a_cell_current_that_moves_just_past_its_tolerance_at_the_end_fails(tmp_path, drift, ok):
+    words, cells = word_rows(0.9, drift=drift)
+    if ok:
+        assert lost_of(tmp_path, words, cells) == pytest.approx(12.5e-12, abs=0.05e-12 + abs(drift) * 400e-12)
+    else:
+        with pytest.raises(BitlineError):
+            lost_of(tmp_path, words, cells)
+
+
+@pytest.mark.parametrize("change", ["high start", "no current", "negative current", "short cells", "late cells",
+                                    "backward time", "garbled"])
+def test_word_and_cell_tables_that_do_not_fit_fail(tmp_path, change):
+    words, cells = word_rows(0.9)
+    if change == "high start":
+        words[0] = (words[0][0], 1.8)
+    elif change == "no current":
+        cells = [(time, 0.0) for time, _ in cells]
+    elif change == "negative current":
+        cells = [(time, -current) for time, current in cells]
+    elif change == "short cells":
+        cells = cells[:-1]
+    elif change == "late cells":
+        cells = cells[1:]
+    elif change == "backward time":
+        words[5], words[6] = words[6], words[5]
+    if change == "garbled":
+        write_rows(tmp_path / "word.txt", words)
+        (tmp_path / "cell.txt").write_text(" 0.0 0.0\n 1e-10 amps\n")
+        with pytest.raises(BitlineError):
+            word_lost(tmp_path / "word.txt", tmp_path / "cell.txt", 1.8)
+        with pytest.raises(BitlineError):
+            word_lost(tmp_path / "none.txt", tmp_path / "cell.txt", 1.8)
+        return
+    with pytest.raises(BitlineError):
+        lost_of(tmp_path, words, cells)
+
+
+def test_the_hand_cell_loses_the_time_below_its_threshold_from_both_windows(tmp_path, capsys):
+    # 80 uS above 0.9 V draws 72 uA, and the driver's linear edge loses 12.5 ps of the 100 ps read
+    found = estimate(capsys, run_folder(tmp_path, cells=hand_cells(threshold=0.9, cut=linear_cut(0.45))))
+    assert found["read_ua"] == pytest.approx(72.0, rel=1e-4)
+    assert found["word_lost_ps"] == pytest.approx(12.5, abs=0.05)
+    assert found["window_bl_ps"] == pytest.approx(87.5, abs=0.05)
+    lost = ramp_lost(0.45)
+    assert found["window_q_ps"] == pytest.approx(87.5 - lost * 1e12, abs=0.1)
+    bl, _, _ = splits(72e-6, 26e-15, 5e-15, 10e3, 87.5e-12)
+    _, q, _ = splits(72e-6, 26e-15, 5e-15, 10e3, 87.5e-12 - lost)
+    assert found["split_bl_est_mv"] == pytest.approx(bl * 1e3, rel=1e-3)
+    assert found["split_q_est_mv"] == pytest.approx(q * 1e3, rel=2e-3)
+
+
+def test_a_linear_hand_cell_loses_no_time_to_its_word_line(tmp_path, capsys):
+    found = estimate(capsys, run_folder(tmp_path))
+    assert found["word_lost_ps"] == pytest.approx(0.0, abs=0.01)
+    assert found["window_bl_ps"] == pytest.approx(100.0, abs=0.01)
+
+
+@pytest.mark.parametrize("develop, ok", [(12.6, 1), (12.4, 0)])
+def test_a_word_line_that_takes_the_whole_develop_time_fails(tmp_path, capsys, develop, ok):
+    folder = run_folder(tmp_path, cells=hand_cells(threshold=0.9), log=bench_log(develop, 1.0, 0.5))
+    if ok:
+        assert bitline.main(["--run", str(folder), "--vdd", "1.8"]) == 0
+        capsys.readouterr()
+    else:
+        refused(capsys, folder)
+
+
+@pytest.mark.parametrize("word", [None, "Rstill WL VSS 1k", "Einvert WL VSS VDDR IN 1"])
+def test_a_word_line_driver_that_is_missing_does_not_rise_or_starts_high_fails(tmp_path, capsys, word):
+    cells = hand_cells(word=word or "")
+    if word is None:
+        cells = cells.replace(".subckt column_word_line_driver IN WL VDDR VSS\n\n.ends column_word_line_driver\n", "")
+        assert "column_word_line_driver" not in cells
+    refused(capsys, run_folder(tmp_path, cells=cells))
 
 
 def test_the_sky130_schematic_cell_keeps_its_0_while_it_is_read(tmp_path, capsys):
@@ -577,4 +857,10 @@ def test_the_sky130_schematic_cell_keeps_its_0_while_it_is_read(tmp_path, capsys
     # the driver's rise takes part of q's window, and its gate shuts between VSS and half VDD
     assert 0 < found["sae_lost_ps"] < EDGE * 1e12
     assert 0 < found["sae_cut_v"] < 0.9
-    assert found["window_q_ps"] == pytest.approx(60 - found["sae_lost_ps"], abs=0.01)
+    assert found["window_q_ps"] == pytest.approx(60 - found["word_lost_ps"] - found["sae_lost_ps"], abs=0.02)
+
+    # the word line's rise takes part of both windows, and qb follows q through their coupling
+    assert 0 < found["word_lost_ps"] < EDGE * 1e12
+    assert found["window_bl_ps"] == pytest.approx(60 - found["word_lost_ps"], abs=0.01)
+    assert 0 < found["c_qqb_ff"] < found["c_qb_ff"]
+    assert 0 < found["fall_qb_est_mv"] < found["fall_q_est_mv"]
