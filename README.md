@@ -1,6 +1,6 @@
 # Farsen
 
-Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the isolated cross-coupled latch sa_latch on SKY130 and on SG13G2.
+Farsen is a kit of SRAM sense amplifiers for SKY130 (sky130A) and SG13G2 (ihp-sg13g2). Every block is drawn from the project's own layout primitives, with no kit macro, bitcell or device generator, and is meant to sit beside decoder and word-line-driver logic. The plan and the specification are in the architecture document that the project was started from. This release holds the primitives and the isolated cross-coupled latch sa_latch on SKY130 and on SG13G2, the current-mirror sense amplifier sa_mirror on SKY130, and on SKY130 the project's own 6T cell and the 16-cell column that is the sense amplifier's test load.
 
 ## Set-up
 
@@ -39,6 +39,7 @@ A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templ
 | farsen/ring_taps.py | the check that every side of every drawn tap ring carries its contacts |
 | studies/sizing | the sizing script of sa_latch, its cases and its tables |
 | studies/mirror | the sizing script of sa_mirror, its cases and its table |
+| studies/bitcell | the read margin and write time of the SKY130 bitcell at the corners and crossings, and its table |
 | designs/KIT | sizes of each cell |
 | cells/KIT | rendered schematics, generated and committed |
 | benches | ngspice decks, benches/KIT/helpers.sp with the kit devices of the benches, the row decoder and the local rail of the ripple bench, and benches/KIT/load.toml with the stated size of the output load |
@@ -65,7 +66,7 @@ The layout model names layers by level, so that both metal stacks fit one plan. 
 | metal2 | metal2 | Metal3 30/0 |
 | nwell | nwell | NWell 31/0 |
 
-A row of devices is drawn with its gate bars on one side and its diffusion strips reaching the other side in local interconnect. Each net of a row side gets its own metal1 track, and the tracks of one net are joined by a metal2 column. A row side that faces its guard ring joins its supply strips straight to the ring. NMOS regions lie in a p+ ring to VSS with the VSS rail along the bottom, and PMOS regions in an n+ ring in the n-well with the VDD rail along the top.
+A row of devices is drawn with its gate bars on one side and its diffusion strips reaching the other side in local interconnect. Each net of a row side gets its own metal1 track, and the tracks of one net are joined by a metal2 column. A row side that faces its guard ring joins its supply strips straight to the ring. NMOS regions lie in a p+ ring to VSS with the VSS rail along the bottom, and PMOS regions in an n+ ring in the n-well with the VDD rail along the top. A net named to run through a cell, as the bitlines and supplies of bitcell, takes a metal2 column over the whole height of the cell, so that cells stacked by mirroring join it, and column16 places its 16 cells as instances that share one ring side and one rail with each neighbour.
 
 A ring that lost its contacts on one side would still pass DRC and LVS, as it stays one net through its diffusion and local metal, and the extraction has no wire resistance. `python3 -m farsen.layout` therefore checks the drawn shape list of every cell before it writes the GDS, and `python3 -m farsen.ring_taps KIT all` prints the same check. Each tap ring must be closed and of one width, and each side must carry as many contacts as its run allows at the kit's contact pitch (licon.1 and licon.2 on SKY130, Cnt.a and Cnt.b on SG13G2), kept the tap enclosure from each end of the run, with no gap wider than the pitch. A side's run lies between the two sides that it meets, and a contact in a corner counts for neither.
 
@@ -81,6 +82,8 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 | prim_mirror | pass | pass | pass | 17.7 | not drawn yet |
 | sa_latch | pass | pass | pass | 103.6 | 126.0 |
 | sa_mirror | pass | pass | pass | 92.8 | not drawn yet |
+| bitcell | pass | pass | pass | 32.5 | not drawn yet |
+| column16 | pass | pass | pass | 490.8 | not drawn yet |
 
 | SKY130 sa_latch row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
@@ -92,6 +95,10 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 | ripple_ok_mismatch | 1 in every sample | 1 in 40 of 40 | | | met |
 | energy (fJ) | at most 150 | 181.9 | 145.6 | 223.7 | missed |
 | area (um2) | at most 150 | 103.6 | | | met |
+| read_ok | 1 | 1 | 1 | 1 | met |
+| cell_kept | 1 | 1 | 1 | 1 | met |
+| march | 1 | 1 | 1 | 1 | met |
+| kickback, stretch (mV) | at most 20 | 24.5 | 21.5 | 28.2 | missed |
 
 | SKY130 sa_mirror row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|

@@ -8,6 +8,7 @@ The estimates of farsen/analysis are set beside the benches at one point each, a
 | delay | farsen/analysis/delay.py | the delay bench's post | t_sense_ps at tt, the same run | delay_estimate |
 | offset | farsen/analysis/offset.py | the command bench offset_estimate | the sigma of the 40 samples of offset_sigma at tt | `make estimates` after `signoff run` |
 | fault offset | farsen/analysis/offset.py | the command bench offset_estimate | the mean of latch_w_half's 40 samples at tt, less the design's mean | `make estimates` after `signoff run` |
+| bitline split | farsen/analysis/bitline.py | the column_read bench's post | split_bl_mv and split_q_mv of the read of 0 from cell 15 at tt, the same run | bitline_estimate and lag_estimate |
 
 The offset and delay estimates take their operating points from one deck of farsen/analysis/operating.py. It holds two copies of the extracted sa_latch with SAE high, one with q joined to qb (the metastable point) and one with q and qb held at VDD (the start of the sense). Each estimate reads the one value of every figure that it needs through farsen/analysis/figures.py, which also holds the band.
 
@@ -80,3 +81,19 @@ The estimate is the regeneration of the bench's input, t = (C / g_m) ln(V_swing 
 | delay bench | 227.1 ps |
 
 The post at commit dd5c37c also worked out two phases that the estimate does not add. The common fall of q and qb from VDD to the metastable point, at the current of the start of the sense, took 66.7 ps, and the rising output with its load to half VDD took 87.1 ps. Added to the regeneration in series they gave 398.7 ps, 1.76 times the bench, because the phases overlap. The difference between q and qb grows while the nodes fall, and the output leaves VSS as soon as its node falls below the metastable point, which lies at about the inverter's threshold. No figure rested on the two phases, so they were taken out of the post. The same ratio was 1.107 at ss_hot (363.1 ps against 328.0 ps) and 0.987 at ff_cold (153.7 ps against 155.6 ps) in runs of `signoff sim signoff/sky130.toml delay --corner CORNER` at commit 4a52d63, which the row does not hold.
+
+## Bitline split
+
+The estimate is the post of the column_read bench, farsen/analysis/bitline.py. It is compared with the read of 0 from cell 15, in which BL falls, at the bitlines and at q and qb inside sa_latch as SAE crosses half VDD. The cell's read current I flows into C_BL for the develop time less the time that the rise of the word line takes. C_BL counts the latch nodes behind the isolation gates and the input gates on them (*Design review of the Farsen plan*, DR9). q lies behind its isolation gate of resistance R and follows BL with the lag tau. q's window ends earlier than the bitline's by the time that the rise of SAE takes from the gate. qb lies behind its own gate, of resistance R_b, on BLB, which does not fall. It is tied to q through C_qqb and follows q's fall as a high-pass of gain C_qqb / C_qb and time constant tau_b. The split that the latch sees is the fall of q less the fall of qb.
+
+    dV_BL = (I / C_BL) (t + (C_q / C_b) tau (1 - exp(-t / tau)))
+    dV_q  = (I / C_BL) (t_q - tau (1 - exp(-t_q / tau)))
+    dV_qb = (C_qqb / C_qb) (I / C_BL) tau_b (1 - exp(-t_q / tau_b) - tau (exp(-t_q / tau) - exp(-t_q / tau_b)) / (tau - tau_b))
+    split at q = dV_q - dV_qb
+
+C_b is C_BL - C_q, tau is R C_b C_q / C_BL and tau_b is R_b C_qb. t is the develop time less the word line's lost time, and t_q is t less the lost time of SAE. Every element is measured on the run's own models and cells. I is the current that BL gives with the word line at VDD after a write of 0. C_BL, C_q, C_qb and C_qqb are taken from an AC run at 1 MHz, in which the column, sa_latch and the write driver are idle at VDD and each latch node is driven while its bitline and the other node are held. R and R_b are taken from a DC sweep of each gate with its sides 10 mV apart, at the mean level of the gate's sides at the end of q's window. The word line's lost time is (t_end - t_wl) - Q / I, where t_wl is the word line's crossing of half VDD through the bench's driver and Q is the charge that the cell draws from BL, less that drawn from BLB, up to t_end. It is the time in which the cell at its whole current would draw the charge that it does not draw while its word line rises.
+
+The isolation gate is a PMOS whose source is q, its higher side. It enters saturation once SAE passes the bitline's level less |V_tp|, and it stops conducting only when SAE reaches q's level less |V_tp|, which lies above half VDD. The lost time of SAE is therefore taken from the gate itself, as the integral over the rise of SAE of 1 - I_gate(SAE) / I_gate(SAE at rest), with the gate's sides at their levels at the end of q's window. The waveform of SAE comes from a transient of the helpers' sae_driver with the extracted sa_latch as its load. The pull of qb on q through C_qqb and the fall of BLB as qb draws charge through its gate are left out. In a linear network of the tt elements they move the split at q by about 3 % up and 1 % down.
+
+tests/test_bitline.py holds each term to a hand case, the closed form of qb's fall to a numerical integration, the elements of a hand network of known values read back through the post's own decks, the band just either side of each bound for each verdict, and an estimate at q twice or half the tt figure outside the band.
+
