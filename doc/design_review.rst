@@ -62,7 +62,7 @@ Findings of the plan's review
      - medium
      - The input gate is a large part of a bitline's capacitance, so it kicks the bitline hard, and the first bitline-split estimate left that gate out.
      - Kickback stays a stretch row, and its figure is printed with the best design reached. The bitline-split estimate counts the input gate in C_BL.
-     - On SKY130, the kickback bench on the extracted column16 and sa_latch, whose kick_mv of 24.5, 21.5 and 28.2 mV at tt, ss_hot and ff_cold stands in stretch:sky130:kickback, and the bitline-split estimate, whose C_BL is measured with the latch nodes behind their isolation gates and the input gates on them, held against column_read at tt by the rows bitline_estimate and lag_estimate (*The 16-cell column on SKY130* and *Hand analysis of sa_latch on SKY130*, section Bitline split), in `signoff run signoff/sky130.toml` on a clean clone of commit 2908a2f. On SG13G2 both are held by stretch:sg13g2:kickback, unbuilt:analysis:estimates and sg13g2:spec:read_ok.
+     - On SKY130, the kickback bench on the extracted column16 and sa_latch, whose kick_mv of 24.5, 21.5 and 28.2 mV at tt, ss_hot and ff_cold stands in stretch:sky130:kickback, and the bitline-split estimate, whose C_BL is measured with the latch nodes behind their isolation gates and the input gates on them, held against column_read at tt by the rows bitline_estimate and lag_estimate (*The 16-cell column on SKY130* and *Hand analysis of sa_latch on SKY130*, section Bitline split), in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1. On SG13G2 both are held by stretch:sg13g2:kickback, unbuilt:analysis:estimates and sg13g2:spec:read_ok.
 
 Cases of the second review
 --------------------------
@@ -82,7 +82,7 @@ The cases were found by reading the plan. Case 3 was run on the drawn sa_latch a
      - Each kit fires SAE after one fixed delay, and the column rows run without mismatch. A delay that leaves a split of a few millivolts at ss_hot is read right by the nominal latch, while a latch with the offset that the offset rows allow misreads that cell every time. No row looks at the split at SAE.
      - built on SKY130
      - The split between q and qb inside sa_latch is measured when SAE crosses half VDD, and read_ok is 1 only when that split is at least 50 mV with the right sign for both data values and both cells at every corner.
-     - benches/column_read.sp, with tests/test_benches.py on stand-ins just under and just over 50 mV and with one wrong read. On SKY130 read_ok is met at every corner with a least split at q of 93.3 mV at ss_hot, and the planted fault access_long, whose split at q at ss_hot is 37.9 mV while the nominal latch still decides right, is caught by read_ok, in `signoff run signoff/sky130.toml` on a clean clone of commit 2908a2f. On SG13G2 it is held by sg13g2:spec:read_ok.
+     - benches/column_read.sp, with tests/test_benches.py on stand-ins just under and just over 50 mV and with one wrong read. On SKY130 read_ok is met at every corner with a least split at q of 93.3 mV at ss_hot, and the planted fault access_long, whose split at q at ss_hot is 37.9 mV while the nominal latch still decides right, is caught by read_ok, in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1. On SG13G2 it is held by sg13g2:spec:read_ok.
    * - 2
      - The crossing runs outside CI use only each block's shortest bench, so no crossing writes a cell. At sf with low supply the access device is weak and the pull-up strong, which is the hardest write, and a cell that fails only there passes every row.
      - not built yet
@@ -127,7 +127,7 @@ The findings are given in *Design review of the Farsen plan*, section Review of 
      - high
      - After SAE falls the low node recovers slowly through the isolation gate and favours the previous data, and a `reset` between offset trials hides that memory.
      - A precharge group on PRE_N resets q and qb from VDD. PRE_N falls 0.25 ns after SAE and stays low for 1.0 ns, the stated precharge time. Every offset trial first senses the full-range input of the opposite sign, then precharges, then senses the trial input, within one transient with no `reset`.
-     - benches/offset.sp, with tests/test_benches.py on stand-ins whose decision depends on the input sensed before (the search finds the offset made worse only when that input took the other sign). offset_sigma and offset_3sigma on the extracted sa_latch at tt. On SKY130 column_read judges the split at q and qb as SAE crosses half VDD, with the precharge time of 1.0 ns as a stated timing rule of the bench, and read_ok is met at every corner in `signoff run signoff/sky130.toml` on a clean clone of commit 2908a2f (*The 16-cell column on SKY130*). On SG13G2 it is held by sg13g2:spec:read_ok.
+     - benches/offset.sp, with tests/test_benches.py on stand-ins whose decision depends on the input sensed before (the search finds the offset made worse only when that input took the other sign). offset_sigma and offset_3sigma on the extracted sa_latch at tt. On SKY130 column_read judges the split at q and qb as SAE crosses half VDD, with the precharge time of 1.0 ns as a stated timing rule of the bench, and read_ok is met at every corner in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1 (*The 16-cell column on SKY130*). On SG13G2 it is held by sg13g2:spec:read_ok.
    * - DR14
      - medium
      - The offset samples with the opposite-sign sense take most of the time of CI.
@@ -226,7 +226,7 @@ Findings of the project's own runs
      - medium
      - The column's planted fault was first to be one access device drawn at the pull-down's width, which was taken to break read stability, and then both pull-ups at the pull-down's width, taken to break the write at ss_hot. In the bitcell study on the schematic the cell ratio of 1 left a read margin of at least 0.361 V at every corner and crossing, and the wide pull-ups still wrote at every corner, in 136.7 ps at ss_hot. A run by hand of column_march at ss_hot on a copy with the wide pull-ups read all 80 values right, so neither fault is caught by any row.
      - The planted fault is access_long, both access devices at L 0.50 in the schematic and the layout, which leaves a split at q of 37.9 mV at ss_hot and fails read_ok. The wide pull-ups stay as tests/faults/pull_up_wide.patch, applied by the unit tests, and as the listed miss miss:pull_up_wide_not_caught. The design was not changed.
-     - studies/bitcell/margins.md, section Drawn variants, the faults check of `signoff run signoff/sky130.toml` on a clean clone of commit 2908a2f, and tests/test_column.py, which holds what each patch draws.
+     - studies/bitcell/margins.md, section Drawn variants, the faults check of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1, and tests/test_column.py, which holds what each patch draws.
    * - P17
      - medium
      - column16 places its cells by mirroring, so that neighbours share one ring side and one rail. The ring tap check, which takes the flat shapes of a cell, found the shared sides merged into no ring of one width and stopped the layout step, although each cell's rings are full.

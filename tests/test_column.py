@@ -85,25 +85,29 @@ def test_column_takes_the_sizes_of_the_cell(kit, tmp_path):
     assert all(" w=0.5 " in line for line in access)
 
 
-def test_the_long_access_fault_draws_both_access_devices_of_every_cell_at_l_050(tmp_path):
-    copy = patched_copy(tmp_path, "access_long.patch", ["farsen", "designs"])
-    for cell, count in (("bitcell", 2), ("column16", 32)):
+def patched_devices(tmp_path, patch):
+    """The device lines of bitcell and column16 rendered in a copy of the project with a fault applied."""
+    copy = patched_copy(tmp_path, patch, ["farsen", "designs"])
+    found = {}
+    for cell in ("bitcell", "column16"):
         done = run_module(copy, "farsen.render", "sky130", cell, "--out", str(tmp_path / "out"))
         assert done.returncode == 0, done.stderr
         lines = (tmp_path / "out" / f"{cell}.spice").read_text().splitlines()
-        devices = [line for line in lines if line.startswith("X")]
+        found[cell] = [line for line in lines if line.startswith("X")]
+    return found
+
+
+def test_the_long_access_fault_draws_both_access_devices_of_every_cell_at_l_050(tmp_path):
+    for cell, devices in patched_devices(tmp_path, "access_long.patch").items():
         access = [line for line in devices if line.startswith("Xaccess_")]
-        assert len(access) == count
+        assert len(access) == (2 if cell == "bitcell" else 32)
         assert all(line.endswith(" l=0.5") for line in access)
         assert not any(line.endswith(" l=0.5") for line in devices if line not in access)
 
 
 def test_the_wide_pull_up_fault_draws_both_pull_ups_of_every_cell_at_the_pull_down_width(tmp_path):
-    copy = patched_copy(tmp_path, "pull_up_wide.patch", ["farsen", "designs"])
-    for cell, count in (("bitcell", 2), ("column16", 32)):
-        done = run_module(copy, "farsen.render", "sky130", cell, "--out", str(tmp_path / "out"))
-        assert done.returncode == 0, done.stderr
-        lines = (tmp_path / "out" / f"{cell}.spice").read_text().splitlines()
-        pull_ups = [line for line in lines if line.startswith("Xpull_up_")]
-        assert len(pull_ups) == count
+    for cell, devices in patched_devices(tmp_path, "pull_up_wide.patch").items():
+        pull_ups = [line for line in devices if line.startswith("Xpull_up_")]
+        assert len(pull_ups) == (2 if cell == "bitcell" else 32)
         assert all(" w=0.84 " in line for line in pull_ups)
+        assert not any(" w=0.84 " in line for line in devices if line.startswith("Xaccess_"))

@@ -72,7 +72,7 @@ A ring that lost its contacts on one side would still pass DRC and LVS, as it st
 
 ## Results
 
-The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit 096a3b7, on the extracted layouts. The figures other than the ripple rows equal those of the run at commit c1baefd, and the sa_latch figures those of the runs at commits fdad809 and a48e7e9. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
+The figures below come from `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` in .ci/run on a clean clone of commit fd1b6a1, on the extracted layouts. The figures of the rows that were built before the column equal those of the run at commit 096a3b7, the figures other than the ripple rows those of the run at commit c1baefd, and the sa_latch figures those of the runs at commits fdad809 and a48e7e9. Both kits end in SIGNOFF OPEN, so nothing is signed off yet. Every row that is not met or not built stands in signoff/pending with its reason.
 
 | cell | DRC | LVS | extraction | SKY130 area (um2) | SG13G2 area (um2) |
 |---|---|---|---|---|---|
@@ -117,10 +117,12 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 | energy (fJ) | at most 150 | 98.8 | 75.1 | 128.8 | met |
 | area (um2) | at most 150 | 126.0 | | | met |
 
+On SKY130 sa_latch reads the extracted 16-cell column of the project's own 6T cells. column_read writes cells 0 and 15 through the bench's write driver, precharges, raises the word line and fires SAE 0.15 ns after it, and read_ok needs a split of at least 50 mV at q inside sa_latch with the right sign as SAE crosses half VDD. The least split at q was 199.4, 93.3 and 340.5 mV at tt, ss_hot and ff_cold, every cell read kept its data, and March C- read all 80 values right at every corner. Kickback on the floating bitlines is 24.5 to 28.2 mV, over the stretch row's 20 mV. The cell's read margin is at least 0.471 V at every corner and crossing (*The 16-cell column on SKY130*).
+
 In the ripple bench, sa_latch shares a local VDD rail with a transistor-level 2-to-4 NAND row decoder that drives four rows of 128 cells, and ripple_pct is the rail's peak-to-peak swing at the VDD pin with SAE held low, in the worse address direction. The six decisions at a 50 mV input, with the dip's minimum placed 100 ps before SAE, at SAE and 100 ps after it, were right at every corner and in every mismatch sample of both kits (*The ripple bench*).
 
-The project adds twelve rows of its own to the specification's on SKY130 and five on SG13G2, all met in the same runs. On sa_mirror, mirror_decision holds a split of at least the 100 mV input in the input's sense 2 ns after SAE, in both signs, and cmrr_nodal holds the gains of the cmrr bench to the node equations of the same operating point (*The mirror sense amplifier on SKY130*). q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). ripple_estimate holds the hand estimate of the dip, the word-line driver's current through the rail's resistance, within the same band of ripple_pct at tt (0.795 on SKY130, 0.816 on SG13G2). On SKY130 only, offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
+The project adds fourteen rows of its own to the specification's on SKY130 and five on SG13G2, all met in the same runs. On sa_mirror, mirror_decision holds a split of at least the 100 mV input in the input's sense 2 ns after SAE, in both signs, and cmrr_nodal holds the gains of the cmrr bench to the node equations of the same operating point (*The mirror sense amplifier on SKY130*). q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). ripple_estimate holds the hand estimate of the dip, the word-line driver's current through the rail's resistance, within the same band of ripple_pct at tt (0.795 on SKY130, 0.816 on SG13G2). On SKY130 only, bitline_estimate holds the hand estimate of the bitline split, the cell's read current over the bitline's capacitance with the latch nodes counted, within the same band of the column_read bench's split at the bitlines at tt (0.996), and lag_estimate holds its split at q and qb through the isolation gates within the same band of the bench's split at q (1.053) (*Hand analysis of sa_latch on SKY130*, section Bitline split). offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
 
 A row that stands in signoff/pending with a measured figure still may not grow unseen. On SKY130 the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot hold the energy at the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % (at most 225.9, 183.7 and 147.0 fJ), and the run gave 223.73, 181.86 and 145.65 fJ. A commit that improves a figure moves its row down. farsen/held_rows.py, which tests/test_held_rows.py runs on the project, holds that every measured figure in signoff/pending has such a row no more than 1 % past it, a max for a row with a greatest value and a min for a row with a least value. The output load of the benches, four inverters on each output, is stated in benches/KIT/load.toml. tests/test_bench_load.py holds fo4_load of benches/KIT/helpers.sp to that statement on both kits, and the energy estimate takes the load from the statement, not from the helpers.
 
-The planted faults were caught on both kits, eight on SKY130 and six on SG13G2. Side B of the nmos pair at half width fails offset_3sigma at 122.5 mV on SKY130 and 115.6 mV on SG13G2. The guard rings of sa_latch removed and DOUT joined to DOUTB are caught by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign by the delay row, which then has no figure. The row decoders of the ripple bench fed from the clean supply leave the rail still, and fail ripple_depth on both kits. On SKY130 the three precharge devices at L 0.50 fail energy_held_ff_cold at 240.2 fJ, and the inputs of sa_mirror swapped in the schematic and the layout alike fail mirror_decision with a split of -494.8 mV at tt. Two more patches are applied to a copy of the project by the unit tests, because a project check catches them and no signoff item does. The right side of every guard ring drawn without tap contacts is refused by the ring tap check on both kits, and the benches' load drawn with three inverters by the load check. The faults and the half-width fault's margin at each corner of SKY130 are given in *The planted faults*. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.
+The planted faults were caught on both kits, nine on SKY130 and six on SG13G2. Side B of the nmos pair at half width fails offset_3sigma at 122.5 mV on SKY130 and 115.6 mV on SG13G2. The guard rings of sa_latch removed and DOUT joined to DOUTB are caught by LVS, an energy window that starts at the operating point, already in reset, by energy_steady, and a delay bench that watches the wrong output in one sign by the delay row, which then has no figure. The row decoders of the ripple bench fed from the clean supply leave the rail still, and fail ripple_depth on both kits. On SKY130 the three precharge devices at L 0.50 fail energy_held_ff_cold at 240.2 fJ, and the inputs of sa_mirror swapped in the schematic and the layout alike fail mirror_decision with a split of -494.8 mV at tt. Both access devices of the bitcell at L 0.50 leave a split at q of 37.9 mV at ss_hot and fail read_ok. Two more patches are applied to a copy of the project by the unit tests, because a project check catches them and no signoff item does. The right side of every guard ring drawn without tap contacts is refused by the ring tap check on both kits, and the benches' load drawn with three inverters by the load check. A third, both pull-ups of the bitcell at the pull-down's width, is applied by the unit tests only to hold what it draws. The cell still writes at every corner with it, no row catches it, and signoff/pending lists it as miss:pull_up_wide_not_caught. The faults and the half-width fault's margin at each corner of SKY130 are given in *The planted faults*. The sizing study, the floor plan, the energy attempts and the StrongARM latch that sa_latch replaced are given in *Sizing of sa_latch on SKY130*. The review findings and their coverage are in *Design review*, and the timing of CI on two cores in *Timing of CI*.

@@ -95,5 +95,30 @@ C_b is C_BL - C_q, tau is R C_b C_q / C_BL and tau_b is R_b C_qb. t is the devel
 
 The isolation gate is a PMOS whose source is q, its higher side. It enters saturation once SAE passes the bitline's level less |V_tp|, and it stops conducting only when SAE reaches q's level less |V_tp|, which lies above half VDD. The lost time of SAE is therefore taken from the gate itself, as the integral over the rise of SAE of 1 - I_gate(SAE) / I_gate(SAE at rest), with the gate's sides at their levels at the end of q's window. The waveform of SAE comes from a transient of the helpers' sae_driver with the extracted sa_latch as its load. The pull of qb on q through C_qqb and the fall of BLB as qb draws charge through its gate are left out. In a linear network of the tt elements they move the split at q by about 3 % up and 1 % down.
 
+The figures below come from `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1. The rows bitline_estimate and lag_estimate hold tt only, and the post prints its figures at every corner.
+
+| term | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| read current I (uA) | 144.4 | 74.94 | 245.9 |
+| C_BL (fF) | 37.40 | 38.73 | 36.63 |
+| C_q, with qb held (fF) | 15.23 | 15.68 | 15.05 |
+| C_qb, with q held (fF) | 15.08 | 15.71 | 14.94 |
+| C_qqb (fF) | 3.447 | 3.577 | 3.508 |
+| R (kohm) at its level (V) | 11.28 at 1.549 | 13.60 at 1.493 | 9.861 at 1.543 |
+| R_b (kohm) at its level (V) | 9.23 at 1.78 | 12.08 at 1.61 | 7.317 at 1.944 |
+| tau, tau_b (ps) | 101.9, 139.2 | 126.9, 189.7 | 87.43, 109.3 |
+| lost time of the word line (ps) | 11.63 | 16.41 | 8.476 |
+| lost time of SAE (ps) | 30.25 | 29.49 | 29.90 |
+| window of the bitline, of q (ps) | 172.1, 141.8 | 175.0, 145.5 | 170.8, 140.9 |
+| fall of q, of qb (mV) | 252.0, 40.78 | 114.0, 19.99 | 476.1, 72.53 |
+
+| corner | bitline estimate (mV) | bitline bench (mV) | ratio | split at q, estimate (mV) | split at q, bench (mV) | ratio |
+|---|---|---|---|---|---|---|
+| tt | 884.5 | 887.8 | 0.996 | 211.2 | 200.5 | 1.053 |
+| ss_hot | 463.6 | 474.8 | 0.977 | 94.03 | 94.33 | 0.997 |
+| ff_cold | 1498 | 1440 | 1.041 | 403.6 | 341.2 | 1.183 |
+
+The highest ratio is 1.183 at q at ff_cold, where BL falls to about 0.54 V. Its cause was not traced. Without the fall of qb and the lost time of the word line the ratio at q was 1.398 at tt in `signoff run signoff/sky130.toml` on a clean clone of commit 2908a2f, where an estimate half as large would still have lain inside the band (*Design review*, P18).
+
 tests/test_bitline.py holds each term to a hand case, the closed form of qb's fall to a numerical integration, the elements of a hand network of known values read back through the post's own decks, the band just either side of each bound for each verdict, and an estimate at q twice or half the tt figure outside the band.
 

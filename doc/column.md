@@ -1,6 +1,6 @@
 # The 16-cell column on SKY130
 
-column16 is the test load of the sense amplifier. It is a bitline column of 16 of the project's own 6T cells with a precharge group, drawn to logic rules, and the column_read, column_march and kickback benches join it to sa_latch on the extracted netlists. This document gives the cell, the column, the benches and their timing rules, the results and the planted fault. The figures of the benches come from `signoff run signoff/sky130.toml` on a clean clone of commit 2908a2f, on the extracted layouts. The bitline-split estimate is given in *Hand analysis of sa_latch on SKY130*, section Bitline split.
+column16 is the test load of the sense amplifier. It is a bitline column of 16 of the project's own 6T cells with a precharge group, drawn to logic rules, and the column_read, column_march and kickback benches join it to sa_latch on the extracted netlists. This document gives the cell, the column, the benches and their timing rules, the results and the planted fault. The figures of the benches come from `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1, on the extracted layouts, and a run of the same command on a clean clone of commit 2908a2f gave the same spec/values.csv. The bitline-split estimate is given in *Hand analysis of sa_latch on SKY130*, section Bitline split.
 
 ## Cells
 
@@ -124,7 +124,7 @@ memory_mv is the split that the previous read leaves at q in a cycle with no wor
 
 Kickback is printed as the stretch row and misses its 20 mV at every corner, most at ff_cold. The line that lies high moves about 10 mV more than the low one. Why was not analysed. The figure stands in signoff/pending as stretch:sky130:kickback.
 
-The column benches took, in CPU seconds a corner with the extraction, about 25 s to 28 s for column_read, 55 s to 63 s for column_march and 7 s to 9 s for kickback. The March deck steps at most 20 ps, and a step of 10 ps moved the split at q by under 1 %.
+In the run named above the column benches took 17.6 s to 18.0 s a corner for column_read with its post, 36.0 s to 42.9 s for column_march and 3.1 s to 3.2 s for kickback, from each run's deck being written to its logs being complete (*Timing of CI*). The March deck steps at most 20 ps, and a step of 10 ps moved the split at q by under 1 %.
 
 ## Planted fault
 
