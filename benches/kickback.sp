@@ -55,6 +55,13 @@ foreach cycle 0 1
     meas tran split find split_bl at=$&rising
     let split_mv = split * 1e3
     echo split cycle $cycle bl_less_blb_mv $&split_mv
+
+    * the split that the switches left, BL above BLB in the first cycle and below it in the second
+    let sense = 1 - 2 * $cycle
+    if sense * split_mv < 90 | sense * split_mv > 110
+      echo cycle $cycle left a split of $&split_mv mV, not 100 mV within 10 mV
+      set failed = 1
+    end
     foreach line bl blb
       meas tran reference find v($line) at=$&rising
       meas tran top max v($line) from=$&rising to=$&until
@@ -78,7 +85,7 @@ end
 if $failed = 0
   print kick_mv
 else
-  echo the kickback is not printed because SAE did not rise in both cycles
+  echo the kickback is not printed because SAE did not rise in both cycles or the split was not set
 end
 .endc
 

@@ -577,6 +577,20 @@ def test_kickback_sets_a_split_of_100_mv_of_each_sign(tmp_path):
     assert float(splits["1"]) == pytest.approx(-100.0, abs=0.1)
 
 
+# a current drawn from BL after the switches open moves the split by drain times about 49 ps over c_bl
+# before SAE crosses a tenth of VDD, down in the first cycle and up in the second
+@pytest.mark.parametrize("drain, printed", [(3.0e-6, True), (5.0e-6, False)])
+def test_kickback_needs_a_split_of_100_mv_within_10_mv(tmp_path, drain, printed):
+    text = COLUMN_STANDINS.read_text() + "\nIdrain bl vss {drain}\n"
+    log = run_column(tmp_path, "kickback", standins=text, drain=drain)
+    splits = dict(re.findall(r"^split cycle (\d) bl_less_blb_mv (\S+)\s*$", log, re.M))
+    moved = drain * 49e-12 / COLUMN_PARAMS["c_bl"] * 1e3
+    assert float(splits["0"]) == pytest.approx(100.0 - moved, abs=1.0)
+    assert float(splits["1"]) == pytest.approx(-100.0 - moved, abs=1.0)
+    assert ("kick_mv" in figures(log)) == printed
+    assert ("not 100 mV within 10 mV" in log) != printed
+
+
 def test_kickback_without_sae_prints_nothing(tmp_path):
     text = COLUMN_STANDINS.read_text().replace("Bsae OUT VSS V = v(IN)", "Bsae OUT VSS V = 0")
     log = run_column(tmp_path, "kickback", standins=text, kick_bl=1e-15)

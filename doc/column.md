@@ -98,7 +98,7 @@ March C- runs over all 16 cells: a write of 0 in either order, then up (read 0, 
 
 ### Kickback
 
-The lines are precharged for 1.0 ns, then switches join them for 0.95 ns to sources at VDD and VDD less 100 mV, with PRE_N high and no word line, and SAE fires 50 ps after the switches open. The latch nodes follow the lines through the isolation gates with a time constant of about 0.2 ns at ss_hot, so a shorter pull of 0.4 ns left a split of only 93.6 mV at SAE. Each line is measured from its level when SAE crosses a tenth of VDD, because the isolation gates couple SAE's edge into the lines before SAE reaches half VDD. kick_mv is the largest excursion of either line from that level to 1 ns after SAE crosses half VDD, over both signs.
+The lines are precharged for 1.0 ns, then switches join them for 0.95 ns to sources at VDD and VDD less 100 mV, with PRE_N high and no word line, and SAE fires 50 ps after the switches open. The latch nodes follow the lines through the isolation gates with a time constant of about 0.2 ns at ss_hot, so a shorter pull of 0.4 ns left a split of only 93.6 mV at SAE. Each line is measured from its level when SAE crosses a tenth of VDD, because the isolation gates couple SAE's edge into the lines before SAE reaches half VDD. kick_mv is the largest excursion of either line from that level to 1 ns after SAE crosses half VDD, over both signs. A cycle whose split at that level lies more than 10 mV from 100 mV in its sense leaves kick_mv unprinted, and the splits lay between 99.3 mV and 101.0 mV in size at every corner.
 
 ## Results
 
