@@ -78,7 +78,7 @@ def test_probe_needs_the_node_itself(tmp_path):
 
 def test_probe_needs_one_subcircuit(tmp_path):
     netlist = cell(tmp_path)
-    with pytest.raises(MarginError, match="2 .subckt and 2 .ends"):
+    with pytest.raises(MarginError, match="1 .subckt bitcell and 2 .ends"):
         margins.probe(CELL + ".subckt other a\n.ends\n", netlist.ports, ("q", "qb"))
 
 

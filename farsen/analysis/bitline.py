@@ -8,8 +8,7 @@ from pathlib import Path
 
 from farsen.analysis.figures import FigureError, compare, logged_value
 from farsen.analysis.netlist import NetlistError
-from farsen.analysis.operating import read_header, simulate
-from farsen.analysis.ripple import spice_init
+from farsen.analysis.operating import read_header, simulate, spice_init
 
 COLUMN = "column16"
 LATCH = "sa_latch"

@@ -38,22 +38,22 @@ def read_header(path, whole=False):
     return "\n".join(lines[:found[0]]) + "\n"
 
 
-def probe(text, ports):
-    """A copy of the extracted sa_latch with q, qb and tail as ports, so that the operating points
-    can join or hold them."""
+def probe(text, ports, inner=INNER, cell=CELL, name=PROBE):
+    """A copy of a netlist's one subcircuit, the extracted sa_latch unless cell names another, with its
+    inner nodes added as ports, so that the operating points can join or hold them."""
     lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{CELL}\b", line, re.I)]
+    heads = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\b", line, re.I)]
     ends = [index for index, line in enumerate(lines) if re.match(r"\s*\.ends\b", line, re.I)]
     if len(heads) != 1 or len(ends) != 1:
-        raise OperatingError(f"the netlist holds {len(heads)} .subckt {CELL} and {len(ends)} .ends, not one each")
-    for node in INNER:
+        raise OperatingError(f"the netlist holds {len(heads)} .subckt {cell} and {len(ends)} .ends, not one each")
+    for node in inner:
         if not any(re.search(rf"\s{node}(\s|$)", line, re.I) for line in lines[heads[0] + 1:ends[0]]):
-            raise OperatingError(f"the netlist has no node named {node} itself, which the operating points reach")
+            raise OperatingError(f"the netlist has no node named {node} itself, which the probe reaches")
     start, stop = heads[0], heads[0] + 1
     while stop < len(lines) and lines[stop].lstrip().startswith("+"):
         stop += 1
-    lines[ends[0]] = f".ends {PROBE}"
-    lines[start:stop] = [f".subckt {PROBE} {' '.join(ports)} {' '.join(INNER)}"]
+    lines[ends[0]] = f".ends {name}"
+    lines[start:stop] = [f".subckt {name} {' '.join(ports)} {' '.join(inner)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -148,3 +148,16 @@ def command_inputs(args):
     if not header.is_file():
         raise OperatingError(f"{header}: no such file")
     return Path(netlist).resolve(), header, Path(folder).resolve(), vdd
+
+
+def spice_init():
+    """The start-up lines of an estimate's own run, in one thread: under signoff its own lines, which
+    load the compiled models that SG13G2 needs, and else those of the sky130 operating points."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return SPICEINIT
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise OperatingError(f"{path}: no such file, and the kit's models may need its lines")
+    lines = [line for line in path.read_text().splitlines() if "num_threads" not in line]
+    return "\n".join(["set num_threads=1", *lines]) + "\n"

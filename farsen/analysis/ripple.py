@@ -5,7 +5,7 @@ from pathlib import Path
 
 from farsen.analysis.figures import FigureError, compare, logged_value
 from farsen.analysis.netlist import NetlistError
-from farsen.analysis.operating import SPICEINIT, read_header, read_values, simulate
+from farsen.analysis.operating import read_header, read_values, simulate, spice_init
 
 # the current drawn at the rail's local end to read its resistance
 PROBE_AMPERES = 1e-3
@@ -57,19 +57,6 @@ def estimate_pct(rail_ohm, driver_ma, vdd):
     if not vdd > 0:
         raise RippleError(f"the supply {vdd} V is not above zero")
     return driver_ma * 1e-3 * rail_ohm / vdd * 100
-
-
-def spice_init():
-    """The start-up lines of the estimate's own run, in one thread: under signoff its own lines, which
-    load the compiled models that SG13G2 needs, and else those of the sky130 operating points."""
-    folder = os.environ.get("SPICE_USERINIT_DIR")
-    if not folder:
-        return SPICEINIT
-    path = Path(folder) / ".spiceinit"
-    if not path.is_file():
-        raise RippleError(f"{path}: no such file, and the kit's models may need its lines")
-    lines = [line for line in path.read_text().splitlines() if "num_threads" not in line]
-    return "\n".join(["set num_threads=1", *lines]) + "\n"
 
 
 def main(argv=None):

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from farsen import design  # noqa: E402
 from farsen.analysis.figures import BAND, FigureError, compare  # noqa: E402
 from farsen.analysis.netlist import NetlistError, loads, read_cell  # noqa: E402
-from farsen.analysis.operating import SPICEINIT, read_values, simulate  # noqa: E402
+from farsen.analysis.operating import SPICEINIT, OperatingError, read_values, simulate  # noqa: E402
+from farsen.analysis.operating import probe as operating_probe  # noqa: E402
 from farsen.kits import KitError, load_kit  # noqa: E402
 from farsen.render import RenderError, render  # noqa: E402
 
@@ -127,21 +128,10 @@ def storage_nodes(netlist, nmos):
 
 def probe(text, ports, nodes):
     """A copy of the cell with its two storage nodes added as ports, the node on BL first."""
-    lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines) if line.split()[:2] and line.split()[0].lower() == ".subckt"]
-    ends = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
-    if len(heads) != 1 or len(ends) != 1:
-        raise MarginError(f"the netlist holds {len(heads)} .subckt and {len(ends)} .ends, not one each")
-    body = [line.lower().split() for line in lines[heads[0] + 1:ends[0]]]
-    for node in nodes:
-        if not any(node in words for words in body):
-            raise MarginError(f"the netlist has no node named {node} itself, which the probe reaches")
-    start, stop = heads[0], heads[0] + 1
-    while stop < len(lines) and lines[stop].lstrip().startswith("+"):
-        stop += 1
-    lines[ends[0]] = f".ends {PROBE}"
-    lines[start:stop] = [f".subckt {PROBE} {' '.join(ports)} {' '.join(nodes)}"]
-    return "\n".join(lines) + "\n"
+    try:
+        return operating_probe(text, ports, inner=nodes, cell=CELL, name=PROBE)
+    except OperatingError as error:
+        raise MarginError(str(error)) from None
 
 
 def instance(name, ports, nets):
