@@ -64,7 +64,7 @@ set unread = 0
 let t_read_ps = 0
 let split_q_mv = 1e9
 let split_bl_mv = 1e9
-let memory_mv = -1e9
+let memory_mv = 0
 set memory_found = 1
 
 foreach data 1 0
@@ -154,7 +154,7 @@ foreach data 1 0
         let memory_q_mv = decision * memory_q * 1e3
         let memory_bl_mv = decision * memory_bl * 1e3
         echo memory cell $cell data $data split_bl_mv $&memory_bl_mv split_q_mv $&memory_q_mv
-        if memory_q_mv > memory_mv
+        if abs(memory_q_mv) > abs(memory_mv)
           let memory_mv = memory_q_mv
         end
       else

@@ -443,10 +443,12 @@ def test_column_read_prints_the_larger_memory(tmp_path, memory_one, memory_zero)
     assert figure(log, "memory_mv") == pytest.approx(0.4, abs=1e-3)
 
 
-def test_column_read_signs_the_memory_by_the_decision_before_it(tmp_path):
-    # a split that opposes the previous decision is negative, and the larger of the two is printed
-    log = run_column(tmp_path, "column_read", memory_one=-0.3e-3, memory_zero=-0.1e-3)
-    assert figure(log, "memory_mv") == pytest.approx(-0.1, abs=1e-3)
+@pytest.mark.parametrize("memory_one, memory_zero, printed", [(-0.3e-3, -0.1e-3, -0.3), (-0.1e-3, -0.3e-3, -0.3),
+                                                              (-0.3e-3, 0.2e-3, -0.3), (0.2e-3, -0.3e-3, -0.3)])
+def test_column_read_signs_the_memory_by_the_decision_before_it(tmp_path, memory_one, memory_zero, printed):
+    # a split that opposes the previous decision is negative, and the one farthest from zero is printed
+    log = run_column(tmp_path, "column_read", memory_one=memory_one, memory_zero=memory_zero)
+    assert figure(log, "memory_mv") == pytest.approx(printed, abs=1e-3)
 
 
 @pytest.mark.parametrize("old, new", [("Bsae OUT VSS V = v(IN)", "Bsae OUT VSS V = 0"),

@@ -88,7 +88,7 @@ All 16 cells start with the data opposite to the cell that is read, set by `.ic`
 | t_read_ps | from the word line at half VDD to the right output at half VDD, the longest of the four reads |
 | split_q_mv, split_bl_mv | the least split at q and at the bitlines of the four reads |
 | develop_ps | from the word line at half VDD to SAE at half VDD, printed for each read |
-| memory_mv | the split at q as SAE crosses half VDD in the cycle with no word line after a read, in the sense of that read's decision, the largest of the four |
+| memory_mv | the split at q as SAE crosses half VDD in the cycle with no word line after a read, in the sense of that read's decision, the one of the four farthest from zero |
 
 q follows its bitline through the isolation gate, so the split at the bitlines overstates what the latch sees, and read_ok is judged at q (second review of the plan, case 1).
 
@@ -120,7 +120,7 @@ The lines are precharged for 1.0 ns, then switches join them for 0.95 ns to sour
 
 The least split at q is always that of cell 15, the cell farthest from the latch. At ss_hot q sees 93.3 mV of a 472.5 mV split at the bitlines, because q follows its bitline through the isolation gate and the latch node carries about 15 fF of its own. That is 1.9 times the 50 mV that read_ok asks for, against 253 mV in the schematic study, whose bitline was about half as heavy and whose latch had no wiring. The committed schematics carry no junction areas, so a run of the column benches on them develops the bitlines three to four times faster than the extracted netlist, and their figures are not used.
 
-memory_mv is the split that the previous read leaves at q in a cycle with no word line. At ss_hot about 0.36 mV of bitline split is still left after the 1.0 ns precharge on the line that the read discharged while its word line stayed on, and q carries 0.351 mV. The review of the lean sa_latch holds this figure under 0.5 mV in the row latch_memory (*Design review of the Farsen plan*, DR20), which is not written yet, and the figure can also be negative, so such a row needs a min as well as a max.
+memory_mv is the split that the previous read leaves at q in a cycle with no word line. At ss_hot about 0.36 mV of bitline split is still left after the 1.0 ns precharge on the line that the read discharged while its word line stayed on, and q carries 0.351 mV. The project row latch_memory holds this figure within 0.5 mV of zero at every corner, as the review of the lean sa_latch asks (*Design review of the Farsen plan*, DR20). A reset that overshoots leaves the figure negative, so the row bounds it on both sides. The row was added after the runs named above, from whose figures it is met.
 
 Kickback is printed as the stretch row and misses its 20 mV at every corner, most at ff_cold. The line that lies high moves about 10 mV more than the low one. Why was not analysed. The figure stands in signoff/pending as stretch:sky130:kickback.
 
