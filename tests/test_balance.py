@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 HAND = CASES / "balance_hand.spice"
 EVEN = CASES / "balance_even.spice"
 
-ROWS = {row["name"]: row for row in tomllib.loads((Path(__file__).parents[1] / "signoff" / "sky130.toml").read_text())["spec"]}
+ROWS = {row["name"]: row for row in tomllib.loads((Path(__file__).parents[1] / "signoff" / "sky130.rows.toml").read_text())["spec"]}
 LIMIT_FF = ROWS["q_balance"]["max"]
 COUPLING_LIMIT_FF = ROWS["q_coupling"]["max"]
 
