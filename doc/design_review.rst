@@ -57,7 +57,7 @@ Findings of the plan's review
      - medium
      - At 1.98 V the energy limit allows only about 38 fF of switched capacitance on SKY130, and latch and input devices sized for offset alone switch far more.
      - Offset area goes into input length, and the latch devices, driver and load stay small. The energy estimate lists the capacitance of every switched net. Issue 4 case 3 corrects one reason given for input length, since the input pair's channel charge is drawn from VDD at reset and is counted by the estimate.
-     - farsen/analysis/energy.py and tests/test_energy.py. The energy bench runs the estimate on its own extracted netlist after each run, and the row energy_estimate of signoff/sky130.toml holds the estimate within 0.67 to 1.5 times the bench at tt. At commit beecd6c the ratio was 1.22, and the energy row itself was missed, as the third table records.
+     - farsen/analysis/energy.py and tests/test_energy.py. The energy bench runs the estimate on its own extracted netlist after each run, and the row energy_estimate of signoff/sky130.rows.toml holds the estimate within 0.67 to 1.5 times the bench at tt. At commit beecd6c the ratio was 1.22, and the energy row itself was missed, as the third table records.
    * - DR9
      - medium
      - The input gate is a large part of a bitline's capacitance, so it kicks the bitline hard, and the first bitline-split estimate left that gate out.

@@ -43,7 +43,7 @@ A cell is described once by its sizes in designs/KIT/CELL.toml. The Jinja2 templ
 | designs/KIT | sizes of each cell |
 | cells/KIT | rendered schematics, generated and committed |
 | benches | ngspice decks, benches/KIT/helpers.sp with the kit devices of the benches, the row decoder and the local rail of the ripple bench, and benches/KIT/load.toml with the stated size of the output load |
-| signoff | configurations, locked limits and the pending list |
+| signoff | configurations, the locked limits with the project's locked rows and faults, and the pending list |
 | tests | unit tests, own cases, fixtures and the planted faults |
 | doc | design review, timing of CI and datasheets |
 
@@ -106,6 +106,8 @@ The figures below come from `signoff run signoff/sky130.toml` and `signoff run s
 | mirror_decision, project (split in mV) | at least 100 | 210.1 | 187.1 | 162.7 | met |
 | cmrr_nodal, project | gains within 10 % of the node equations | 1 | 1 | 1 | met |
 
+At 1.62 V and -40 C, which no corner of the run reaches, mirror_decision fails with slow and typical transistors and cmrr_eq27 with slow ones. signoff/pending lists them as crossing:sky130:ss_cold:mirror_decision, crossing:sky130:tt_cold_low_supply:mirror_decision and crossing:sky130:ss_cold:cmrr_eq27.
+
 | SG13G2 sa_latch row | limit | tt | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|
 | offset_sigma (mV) | at most 8 | 5.60 | | | met |
@@ -121,7 +123,7 @@ On SKY130 sa_latch reads the extracted 16-cell column of the project's own 6T ce
 
 In the ripple bench, sa_latch shares a local VDD rail with a transistor-level 2-to-4 NAND row decoder that drives four rows of 128 cells, and ripple_pct is the rail's peak-to-peak swing at the VDD pin with SAE held low, in the worse address direction. The six decisions at a 50 mV input, with the dip's minimum placed 100 ps before SAE, at SAE and 100 ps after it, were right at every corner and in every mismatch sample of both kits (*The ripple bench*).
 
-The project adds fifteen rows of its own to the specification's on SKY130 and five on SG13G2, all met in the same runs. On sa_mirror, mirror_decision holds a split of at least the 100 mV input in the input's sense 2 ns after SAE, in both signs, and cmrr_nodal holds the gains of the cmrr bench to the node equations of the same operating point (*The mirror sense amplifier on SKY130*). q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). ripple_estimate holds the hand estimate of the dip, the word-line driver's current through the rail's resistance, within the same band of ripple_pct at tt (0.795 on SKY130, 0.816 on SG13G2). On SKY130 only, bitline_estimate holds the hand estimate of the bitline split, the cell's read current over the bitline's capacitance with the latch nodes counted, within the same band of the column_read bench's split at the bitlines at tt (0.996), and lag_estimate holds its split at q and qb through the isolation gates within the same band of the bench's split at q (1.053) (*Hand analysis of sa_latch on SKY130*, section Bitline split). latch_memory holds the split that a read leaves at q for a cycle with no word line within 0.5 mV of zero at every corner (0.100, 0.351 and 0.129 mV at tt, ss_hot and ff_cold). offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
+The project adds fifteen rows of its own to the specification's on SKY130 and five on SG13G2, all met in the same runs. On sa_mirror, mirror_decision holds a split of at least the 100 mV input in the input's sense 2 ns after SAE, in both signs, and cmrr_nodal holds the gains of the cmrr bench to the node equations of the same operating point (*The mirror sense amplifier on SKY130*). q_balance holds the extracted capacitance of q and qb within 0.05 fF (0.00059 fF on SKY130, 0.00029 fF on SG13G2), because a difference becomes offset, and q_coupling holds the coupling of q to each net within 0.05 fF of the coupling of qb to its mirror net (0.028 fF and 0.018 fF). energy_steady holds the energy bench's measured cycle within 2 % of the cycle after it, so that the window holds a whole reset and sense. energy_estimate holds the hand estimate of the energy within 0.67 to 1.5 times the bench at tt (0.978 on SKY130, 1.303 on SG13G2). ripple_estimate holds the hand estimate of the dip, the word-line driver's current through the rail's resistance, within the same band of ripple_pct at tt (0.795 on SKY130, 0.816 on SG13G2). On SKY130 only, bitline_estimate holds the hand estimate of the bitline split, the cell's read current over the bitline's capacitance with the latch nodes counted, within the same band of the column_read bench's split at the bitlines at tt (0.996), and lag_estimate holds its split at q and qb through the isolation gates within the same band of the bench's split at q (1.053) (*Hand analysis of sa_latch on SKY130*, section Bitline split). latch_memory holds the split that a read leaves at q for a cycle with no word line within 0.5 mV of zero at tt, ss_hot and ff_cold (0.100, 0.351 and 0.129 mV). At ss, 1.62 V and -40 C it exceeds 0.5 mV, and signoff/pending lists it as crossing:sky130:ss_cold:latch_memory. offset_budget holds the offset estimate, every device's threshold sigma from the kit times the offset bench's shift per volt summed in quadrature, at 6.5 mV or less (6.23 mV), and delay_estimate holds the hand estimate of the delay within the same band (1.078). `make estimates KIT=sky130`, which .ci/run calls after the run, holds the offset estimate against the sample sigma (1.179) and the fault-offset estimate against the shift of the planted half-width fault (1.299) within the same band. The estimates are given in *Hand analysis of sa_latch on SKY130*, and the SG13G2 sizes, layout and sizing study in *Sizing of sa_latch on SG13G2*.
 
 A row that stands in signoff/pending with a measured figure still may not grow unseen. On SKY130 the rows energy_held_ff_cold, energy_held_tt and energy_held_ss_hot hold the energy at the best recorded 223.7, 181.9 and 145.6 fJ plus 1 % (at most 225.9, 183.7 and 147.0 fJ), and the run gave 223.73, 181.86 and 145.65 fJ. A commit that improves a figure moves its row down. farsen/held_rows.py, which tests/test_held_rows.py runs on the project, holds that every measured figure in signoff/pending has such a row no more than 1 % past it, a max for a row with a greatest value and a min for a row with a least value. The output load of the benches, four inverters on each output, is stated in benches/KIT/load.toml. tests/test_bench_load.py holds fo4_load of benches/KIT/helpers.sp to that statement on both kits, and the energy estimate takes the load from the statement, not from the helpers.
 

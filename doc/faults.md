@@ -1,6 +1,6 @@
 # The planted faults
 
-Each fault is a patch in tests/faults that signoff's faults check applies to a copy of the project, listed as a [[fault]] in signoff/sky130.toml with the build step that remakes what the patch touches. The first lines of each patch say that it is a deliberate test bug. A fault is caught only when it turns an item that passes without it into one that fails.
+Each fault is a patch in tests/faults that signoff's faults check applies to a copy of the project, listed as a [[fault]] with the build step that remakes what the patch touches. The faults are locked in signoff/sky130.rows.toml, which the locked limits include, but for precharge_long, which stays in signoff/sky130.toml because it fails a held energy row that moves with the design. The first lines of each patch say that it is a deliberate test bug. A fault is caught only when it turns an item that passes without it into one that fails.
 
 | fault | patch | build | must fail | caught |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ Each fault is a patch in tests/faults that signoff's faults check applies to a c
 
 The catches of the first five are those of `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fdad809, where the faults check passed 5 of 5. precharge_long was caught in the same run in .ci/run on a clean clone of commit a48e7e9, where the faults check passed 6 of 6 and the other five were caught as before. mirror_inputs_swapped was caught in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit c1baefd, where the faults check passed 7 of 7. The faulted copy passed LVS, since the schematic and the layout swap the inputs alike, and reached its row. decoder_on_clean_supply was caught in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit 096a3b7, where the faults check passed 8 of 8. With the decoder off the rail, the rail carries only the sense amplifier and its SAE and PRE_N drivers. In the decision runs of that copy the rail's minimum, which the decoder no longer sets, lay more than 25 ps from its phase after the correction at every phase and corner, so decision_ok was 0 as well, which the fault's run does not judge, while every decision was right. access_long was caught in `signoff run signoff/sky130.toml` in .ci/run on a clean clone of commit fd1b6a1, where the faults check passed 9 of 9, as it did in the same command on a clean clone of commit 2908a2f. The faulted copy passed LVS, since the schematic and the layout draw the long devices alike, and its cell kept its data, so only the split at q, which falls under 50 mV at ss_hot while the latch still decides right, fails the row (*The 16-cell column on SKY130*, section Planted fault). At commit dd5c37c latch_w_half was caught at 122.3 mV. The strips of a narrow fault island reach lower since the generator learnt to land a Via1 at the middle of a device for SG13G2, which changes the fault's layout a little and not the design's.
 
-SG13G2 lists the same five faults, and decoder_on_clean_supply, in signoff/sg13g2.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
+SG13G2 lists the same five faults, and decoder_on_clean_supply, in signoff/sg13g2.rows.toml. no_guard_ring and outputs_shorted use the same patches as SKY130, since they change the floor plan and the cell generator that both kits share, and their builds draw sa_latch on SG13G2. latch_w_half has a patch of its own, tests/faults/latch_w_half_sg13g2.patch, whose code is that of SKY130 and whose committed schematic is the SG13G2 one, with Xlatch_n_b1 and Xlatch_n_b2 at 0.75 um in place of 1.5 um.
 
 | fault | must fail | caught |
 |---|---|---|
