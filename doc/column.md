@@ -120,7 +120,7 @@ The lines are precharged for 1.0 ns, then switches join them for 0.95 ns to sour
 
 The least split at q is always that of cell 15, the cell farthest from the latch. At ss_hot q sees 93.3 mV of a 472.5 mV split at the bitlines, because q follows its bitline through the isolation gate and the latch node carries about 15 fF of its own. That is 1.9 times the 50 mV that read_ok asks for, against 253 mV in the schematic study, whose bitline was about half as heavy and whose latch had no wiring. The committed schematics carry no junction areas, so a run of the column benches on them develops the bitlines three to four times faster than the extracted netlist, and their figures are not used.
 
-memory_mv is the split that the previous read leaves at q in a cycle with no word line. At ss_hot about 0.36 mV of bitline split is still left after the 1.0 ns precharge on the line that the read discharged while its word line stayed on, and q carries 0.351 mV. The project row latch_memory holds this figure within 0.5 mV of zero at every corner, as the review of the lean sa_latch asks (*Design review of the Farsen plan*, DR20). A reset that overshoots leaves the figure negative, so the row bounds it on both sides. The row was added after the run named above, and in .ci/run on a clean clone of commit 5d18e5e it gave 0.100, 0.351 and 0.129 mV at tt, ss_hot and ff_cold, with every other figure of both kits as in that run.
+memory_mv is the split that the previous read leaves at q in a cycle with no word line. At ss_hot about 0.36 mV of bitline split is still left after the 1.0 ns precharge on the line that the read discharged while its word line stayed on, and q carries 0.351 mV. The project row latch_memory holds this figure within 0.5 mV of zero at tt, ss_hot and ff_cold, as the review of the lean sa_latch asks (*Design review of the Farsen plan*, DR20). At ss, 1.62 V and -40 C it exceeds 0.5 mV, and signoff/pending lists it as crossing:sky130:ss_cold:latch_memory. A reset that overshoots leaves the figure negative, so the row bounds it on both sides. The row was added after the run named above, and in .ci/run on a clean clone of commit 5d18e5e it gave 0.100, 0.351 and 0.129 mV at tt, ss_hot and ff_cold, with every other figure of both kits as in that run.
 
 Kickback is printed as the stretch row and misses its 20 mV at every corner, most at ff_cold. The line that lies high moves about 10 mV more than the low one. Why was not analysed. The figure stands in signoff/pending as stretch:sky130:kickback.
 

@@ -38,7 +38,7 @@ The mirror primitive draws reference and output devices at 1 to N. It spreads th
 
 ## Sizes
 
-A sense amplifier whose inputs sit near VDD must keep its input pair in saturation there. The pair's drain, DATAB, lies one load V_SG below VDD, and its source, the tail, one pair V_GS below the inputs. The pair saturates only while V_SG of the load stays below the pair's threshold with its body effect. On SKY130 the pfet_01v8 at L 0.50 um needs more V_SG than that, and in the study below such a load put the pair 115 mV to 246 mV into its linear region, with a gain at DATA under 1. The short load at L 0.15 um has a lower threshold, and with a small tail current its V_SG stays under the pair's threshold at every corner, with the least margin, 59 mV, at ff_cold.
+A sense amplifier whose inputs sit near VDD must keep its input pair in saturation there. The pair's drain, DATAB, lies one load V_SG below VDD, and its source, the tail, one pair V_GS below the inputs. The pair saturates only while V_SG of the load stays below the pair's threshold with its body effect. On SKY130 the pfet_01v8 at L 0.50 um needs more V_SG than that, and in the study below such a load put the pair 115 mV to 246 mV into its linear region, with a gain at DATA under 1. The short load at L 0.15 um has a lower threshold, and with a small tail current its V_SG stays under the pair's threshold at tt, ss_hot and ff_cold, with the least margin, 59 mV, at ff_cold. At 1.62 V and -40 C it does not, the pair runs in its linear region, and mirror_decision fails there with slow and typical transistors (signoff/pending).
 
 The study studies/mirror/sizing.py simulates each case of studies/mirror/cases.toml on its schematic with junctions, through `signoff sim --schematic`, at tt, ss_hot and ff_cold. Its table, studies/mirror/table.md, was made at commit c106990. The committed sizes were chosen from it for the pair's saturation margin and the split at ff_cold, where the current is highest and the margin least.
 
@@ -98,7 +98,7 @@ The article gives CMRR = (1 + 2 g_md r_dss) / 2 for the differential amplifier o
 | CMRR at DATA | 276.5 | 361.2 | 207.7 |
 | mirror share of DATA's conductance | 0.770 | 0.820 | 0.737 |
 
-ratio_eq27 lies between 0.90 and 0.97, inside the stretch row's 0.5 to 2, and stretch:sky130:cmrr_eq27 is dropped from signoff/pending. The CMRR at DATA is given for the datasheet only. It is about g_m r_o times the CMRR at DATAB, as the review found, and no row holds it.
+ratio_eq27 lies between 0.90 and 0.97 at the three corners, inside the stretch row's 0.5 to 2, and stretch:sky130:cmrr_eq27 is dropped from signoff/pending. At ss, 1.62 V and -40 C the pair runs in its linear region, and the stretch row fails there (signoff/pending). The CMRR at DATA is given for the datasheet only. It is about g_m r_o times the CMRR at DATAB, as the review found, and no row holds it.
 
 Eq. 27 holds at DATAB only while the mirror output carries most of the conductance on DATA. The node equations give, with the mirror's gain at 1, a CMRR at DATAB of about 1/2 + a (g_m + g_mb) r_dss, where a is the mirror output's g_ds over the sum of its g_ds and the BLB device's g_ds. A differential input leaves the tail still only when DATA's current is the BLB device's own. Where the BLB device's drain conductance carries part of DATA's current, DATA's large swing makes the BLB device follow the mirror, the tail moves with the input, and the differential gain at DATAB falls. With a = 1 and no body effect the expression is Eq. 27. At tt it gives 0.5 + 0.770 x 188.8 uS x 107.0 kOhm = 16.1, against 16.67 simulated. In the sizing study a load at L 0.50 left a near 0.01, as its pair lay in its linear region with a large drain conductance, and the ratio fell to 0.08 to 0.24 (case long_load). The short load that keeps the pair in saturation thus also keeps Eq. 27 close at DATAB. The body effect raises the simulated CMRR by about g_mb / g_m, 15 % at tt, which Eq. 27 leaves out.
 
