@@ -26,6 +26,7 @@ CI must end within 60 minutes on a machine with 2 cores. The whole of .ci/run is
 | fd1b6a1 | the same, with bitcell and column16 drawn and signed off on SKY130, the column_read bench with the bitline-split estimate as its post, the column_march and kickback benches at three corners, the planted fault access_long, and the tests of the column, the estimate, the bitcell study and the column decks | 27 min 51 s | 418 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 9 of 9 and 6 of 6, the estimates within their band |
 | d9fd9c3 | the same, with the docs of the column and the kickback bench's check of its split | 27 min 41 s | 417 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 9 of 9 and 6 of 6, the estimates within their band, spec/values.csv of both kits equal to that at fd1b6a1 |
 | 5d18e5e | the same, with the row latch_memory on column_read and the estimates' start-up lines and probe in one place | 28 min 15 s | 418 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 9 of 9 and 6 of 6, the estimates within their band, spec/values.csv of both kits equal to that at d9fd9c3 but for the new row |
+| 4e50e66 | the same, with the project's rows and faults included from the locked rows files and the crossing rows in signoff/pending | 25 min 24 s | 418 MB | SIGNOFF OPEN on sky130 and on sg13g2, faults 9 of 9 and 6 of 6, the estimates within their band |
 
 The run makes the Python environment, runs the unit tests, renders the schematics, draws the layouts of both kits (the four SKY130 layouts only, before commit fdad809) and runs `signoff run` on both kits, faults included. At commit 464c8f3 that is three planted faults on SKY130, and at commit 3001b18 four. At commit e1ecf6c the offset bench adds 40 mismatch samples of 16 trials at tt on the extracted sa_latch, and the spec check took 132 s of the run on two cores, and 137 s at commit 7f1cf80. At commit e3a355b the spec check took 191 s with the offset estimate, and the faults check 222 s, most of it the 40 samples of latch_w_half. At commit fdad809 the SG13G2 run adds its own spec check, 240 s on two cores, and its faults check, 440 s, where its latch_w_half simulates 40 offset samples, while the SKY130 spec and faults checks took 185 s and 232 s. The run at 464c8f3 took less time than the one at beecd6c although its energy bench simulates one more cycle. How much of the difference between those two runs lies in setting up the Python environment, which fetches packages from PyPI, was not measured. The lock check is not applicable in a clone that has no ../shared/lock beside it, and signoff reports the lock check as not applicable with that reason.
 
@@ -37,4 +38,4 @@ The run at 096a3b7 ran on cores 0 and 1, while unit tests of the ripple estimate
 
 The run at 079a5c6 ran alone on cores 0 and 1, with nothing else started on the machine but reads of its log. It has the benches and faults of 096a3b7, and its SKY130 spec and faults checks took 445 s and 368 s, and its SG13G2 ones 677 s and 694 s, against 421 s, 323 s, 609 s and 606 s there, so the spread between runs of the same benches on this machine reaches about 4 minutes.
 
-The run at fd1b6a1 ran alone on cores 0 and 1, while a duplicate check of the source tree and reads of its log ran on cores 2 and 3. 860 unit tests took 76.7 s. Its SKY130 spec and faults checks took 377 s and 233 s, and its SG13G2 ones 448 s and 521 s. The SG13G2 checks have the benches and faults of 079a5c6, where they took 677 s and 694 s, so the machine ran faster during this run than during the runs before it, and the whole run's 27 min 51 s against 36 min 46 s at 4262037 says that and not that the run grew cheaper. The column benches' share was read from their run folders, as the time from each run's deck being written to its logs being complete. The three runs of column_read with the bitline estimate as their post took 53.2 s, the three of kickback 9.3 s and the three of column_read in the fault access_long 87.9 s, about 1.3 min on two cores against the plan's allotment of 2 minutes a kit for the column read and kickback. The three runs of column_march took 115.6 s, about 1.0 min on two cores against the allotment of 4 minutes a kit for March C-. The run at d9fd9c3 ran alone on cores 0 and 1, with nothing else started on the machine but reads of its log, and its SKY130 spec and faults checks took 398 s and 249 s and its SG13G2 ones 457 s and 454 s. The run at 5d18e5e ran alone on cores 0 and 1, and its SKY130 spec and faults checks took 370 s and 254 s and its SG13G2 ones 470 s and 506 s.
+The run at fd1b6a1 ran alone on cores 0 and 1, while a duplicate check of the source tree and reads of its log ran on cores 2 and 3. 860 unit tests took 76.7 s. Its SKY130 spec and faults checks took 377 s and 233 s, and its SG13G2 ones 448 s and 521 s. The SG13G2 checks have the benches and faults of 079a5c6, where they took 677 s and 694 s, so the machine ran faster during this run than during the runs before it, and the whole run's 27 min 51 s against 36 min 46 s at 4262037 says that and not that the run grew cheaper. The column benches' share was read from their run folders, as the time from each run's deck being written to its logs being complete. The three runs of column_read with the bitline estimate as their post took 53.2 s, the three of kickback 9.3 s and the three of column_read in the fault access_long 87.9 s, about 1.3 min on two cores against the plan's allotment of 2 minutes a kit for the column read and kickback. The three runs of column_march took 115.6 s, about 1.0 min on two cores against the allotment of 4 minutes a kit for March C-. The run at d9fd9c3 ran alone on cores 0 and 1, with nothing else started on the machine but reads of its log, and its SKY130 spec and faults checks took 398 s and 249 s and its SG13G2 ones 457 s and 454 s. The run at 5d18e5e ran alone on cores 0 and 1, and its SKY130 spec and faults checks took 370 s and 254 s and its SG13G2 ones 470 s and 506 s. The run at 4e50e66 ran alone on cores 0 and 1, with nothing else started on the machine but reads of its log and a lock check of a second clone, and its SKY130 spec and faults checks took 378 s and 223 s and its SG13G2 ones 434 s and 409 s. 865 unit tests took 65.5 s. The figures of offset_sigma, delay, energy, latch_memory, q_balance and cmrr_eq27 in its spec/values.csv, the rows that were read, equal those that the README gives from the runs before it.
